@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# Makefile   etagear build, simulation and sign-off
+# ----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+PDK      ?= ihp-sg13g2
+CELLS    := etagear_pt etagear_dbl etagear_drv etagear_cmp etagear_vdiv etagear_dec
+CONFIG   := signoff/etagear.toml
+BUILD    := build
+export PDK
+
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all schematics netlist rtl sim converter signoff test check clean
+
+all: netlist rtl
+
+# ----------------------------------------------------------------------------
+# Schematics and netlists
+# ----------------------------------------------------------------------------
+
+schematics: $(CELLS:%=xschem/%.sch)
+
+xschem/%.sch: xschem/gen/%.py tools/schematic.py
+	$(PYTHON) $<
+
+netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
+
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(BUILD)/netlist $(HOME)/.xschem
+	$(XSCHEM) -o $(BUILD)/netlist -N $*.spice $<
+	@grep -q '^.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Ratio logic: co-simulation library and gate-level netlist
+# ----------------------------------------------------------------------------
+
+LIBERTY   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+rtl: $(BUILD)/rtl/ratio_sel_cosim.so $(BUILD)/logic/etagear_logic_gates.spice
+
+# vlnggen names the library after the first file and reads .v files, so the
+# sources are copied under that extension and read as SystemVerilog.
+$(BUILD)/rtl/ratio_sel_cosim.so: rtl/ratio_sel_cosim.sv rtl/ratio_sel.sv
+	@rm -rf $(BUILD)/rtl && mkdir -p $(BUILD)/rtl
+	cp rtl/ratio_sel_cosim.sv $(BUILD)/rtl/ratio_sel_cosim.v
+	cp rtl/ratio_sel.sv $(BUILD)/rtl/ratio_sel.v
+	cd $(BUILD)/rtl && ngspice vlnggen -- -sv ratio_sel_cosim.v ratio_sel.v > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	@test -f $@ || { tail -20 $(BUILD)/rtl/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
+
+$(BUILD)/logic/ratio_sel.json: rtl/ratio_sel.sv
+	@mkdir -p $(BUILD)/logic
+	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/synth.log -p "read_slang $<; synth -top ratio_sel -flatten; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+	  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; \
+	  stat -liberty $(LIBERTY); write_json $@; write_verilog -noattr $(BUILD)/logic/ratio_sel_gates.v"
+
+$(BUILD)/logic/etagear_logic_gates.spice: $(BUILD)/logic/ratio_sel.json tools/gates_to_spice.py
+	$(PYTHON) tools/gates_to_spice.py $< $(KIT_CELLS) $@
+
+# ----------------------------------------------------------------------------
+# Simulation, sign-off and tests
+# ----------------------------------------------------------------------------
+
+CORNER ?= tt
+BENCH  ?= converter
+
+sim: netlist rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+converter: netlist rtl
+	signoff sim $(CONFIG) converter --corner tt
+
+signoff: netlist rtl
+	signoff run $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlist rtl
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)

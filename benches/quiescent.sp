@@ -1,0 +1,30 @@
+* etagear zero-load supply current at 2.4 V
+* ----------------------------------------------------------------------------
+* quiescent.sp   steady currents, output leakage and one pulse
+* ----------------------------------------------------------------------------
+* The logic is its gate-level netlist here, so its own current is counted.
+* The reference steps up by 8 mV at 1.8 us to draw exactly the pulses that
+* the leakage would call for, and the pulse term scales their charge.
+
+.include $ROOT/spice/etagear.spice
+.include $ROOT/build/logic/etagear_logic_gates.spice
+.include $ROOT/benches/include/supplies.spice
+.include $ROOT/benches/include/steady_state.spice
+
+vsrc vsrc 0 {vin}
+.param vinit={vin}
+.ic v(vout)=1.004
+
+vrefsrc vref_s 0 pwl(0 1.000 1.8u 1.000 1.81u 1.008 2.4u 1.008)
+
+cload vout 0 2n
+
+.control
+set num_threads=1
+save v(vout) v(vin) v(vdd) i(vmvin) i(vmvdd) v(xdut.g1)
+tran 1n 2.4u
+set wr_singlescale
+set wr_vecnames
+wrdata quiescent.txt v(vout) v(vin) v(vdd) i(vmvin) i(vmvdd) v(xdut.g1)
+.endc
+.end

@@ -1,0 +1,34 @@
+* etagear start-up from enable with empty capacitors at 0.2 mA
+* ----------------------------------------------------------------------------
+* startup.sp   vout and vdbl from enable to regulation
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/etagear.spice
+.include $ROOT/spice/etagear_logic_cosim.spice
+.model ratio_sel_cosim d_cosim simulation="$ROOT/build/rtl/ratio_sel_cosim.so" delay=10p
+.include $ROOT/benches/include/supplies.spice
+
+vsrc vsrc 0 {vin}
+vrefsrc vref_s 0 1.000
+
+* ----------------------------------------------------------------------------
+* Empty output and flying capacitors
+* ----------------------------------------------------------------------------
+
+.ic v(vout)=0
+.ic v(xdut.xpt.n1t)=0 v(xdut.xpt.n1b)=0 v(xdut.xpt.n2t)=0 v(xdut.xpt.n2b)=0
+.ic v(xdut.xpt.n3t)=0 v(xdut.xpt.n3b)=0
+
+cload vout 0 2n
+vmload vout vout_l 0
+iload vout_l 0 0.2m
+
+.control
+set num_threads=1
+save v(vout) v(xdut.vdbl) v(vdd) v(xdut.g1) v(en)
+tran 1n 5.5u
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vout) v(xdut.vdbl) v(vdd) v(xdut.g1) v(en)
+.endc
+.end

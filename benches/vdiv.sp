@@ -1,0 +1,147 @@
+etagear_vdiv ratio, thin-oxide voltage and settling
+* ----------------------------------------------------------------------------
+* vdiv.sp   divider ratio, thin-oxide voltage and settling
+* ----------------------------------------------------------------------------
+
+.csparam vddc = {vdd}
+
+* ----------------------------------------------------------------------------
+* Supplies and sources
+* ----------------------------------------------------------------------------
+vsup    vdd_src  0        {vdd}
+rsup    vdd_src  vdd      1
+vvin    vin_src  0        3.6
+rvin    vin_src  vin      0.2
+vref    ref      0        1.000
+rref    ref      inn      1k
+vclk    clk_src  0        pulse(0 {vdd} 20n 100p 100p 79.9n 160n)
+rclk    clk_src  clk      50
+
+* selects, from the logic's buffers
+vsel7   sel7_src 0        pwl(0 {vdd} 300n {vdd} 300.1n 0)
+vsel6   sel6_src 0        pwl(0 0 300n 0 300.1n {vdd})
+vsel5   sel5_src 0        0
+vsel4   sel4_src 0        0
+vsel3   sel3_src 0        0
+vsel2   sel2_src 0        0
+vsel1   sel1_src 0        0
+rsel7   sel7_src sel7     1k
+rsel6   sel6_src sel6     1k
+rsel5   sel5_src sel5     1k
+rsel4   sel4_src sel4     1k
+rsel3   sel3_src sel3     1k
+rsel2   sel2_src sel2     1k
+rsel1   sel1_src sel1     1k
+
+* ----------------------------------------------------------------------------
+* Divider and the Vin comparator
+* ----------------------------------------------------------------------------
+xdut vin sense sel7 sel6 sel5 sel4 sel3 sel2 sel1 0 etagear_vdiv
+xcmp sense inn clk 0 0 0 0 q qb dp dn vdd 0 etagear_cmp
+cdp  dp  0  20f
+cdn  dn  0  20f
+cq   q   0  10f
+cqb  qb  0  10f
+.ic v(q)=0 v(qb)={vdd}
+
+.control
+set num_threads=1
+option noinit
+save v(sense) v(xdut.j1) v(xdut.j2) v(xdut.j3) v(xdut.j4) v(xdut.j5) v(xdut.j6) v(xdut.j7)
+
+* ----------------------------------------------------------------------------
+* Thin-oxide voltage at 3.6 V, sel7 then sel6
+* ----------------------------------------------------------------------------
+tran 100p 600n
+let junctions = vecmax(v(xdut.j1))
+let junctions = max(junctions, vecmax(v(xdut.j2)))
+let junctions = max(junctions, vecmax(v(xdut.j3)))
+let junctions = max(junctions, vecmax(v(xdut.j4)))
+let junctions = max(junctions, vecmax(v(xdut.j5)))
+let junctions = max(junctions, vecmax(v(xdut.j6)))
+let junctions = max(junctions, vecmax(v(xdut.j7)))
+meas tran sense_peak max v(sense) from=100n to=600n
+meas tran sense_before avg v(sense) from=170n to=178n
+meas tran sense_kick max v(sense) from=180n to=260n
+let vmax_thin_v = max(junctions, sense_peak)
+let kick_mv = (sense_kick - sense_before) * 1000
+echo "vmax_thin_v = $&vmax_thin_v"
+echo "kick_mv = $&kick_mv"
+
+* ----------------------------------------------------------------------------
+* Ratio at each threshold
+* ----------------------------------------------------------------------------
+* Operating points only, with the comparator precharged, so every setting
+* reads the plain divider ratio.
+alter vclk dc = 0
+alter @vclk[pulse] = [ 0 0 20n 100p 100p 79.9n 160n ]
+alter @vsel7[pwl] = [ 0 0 1n 0 ]
+alter @vsel6[pwl] = [ 0 0 1n 0 ]
+setplot const
+compose thresholds values 2.180 2.210 2.500 2.725 2.755 3.125 3.270 3.300
+let ratio_err_max_pct = 0
+let setting = 0
+while setting < 8
+  let level = thresholds[setting]
+  alter vvin dc = $&level
+  alter vsel1 dc = 0
+  alter vsel2 dc = 0
+  alter vsel3 dc = 0
+  alter vsel4 dc = 0
+  alter vsel5 dc = 0
+  alter vsel6 dc = 0
+  alter vsel7 dc = 0
+  if setting = 1
+    alter vsel1 dc = vddc
+  end
+  if setting = 2
+    alter vsel2 dc = vddc
+  end
+  if setting = 3
+    alter vsel3 dc = vddc
+  end
+  if setting = 4
+    alter vsel4 dc = vddc
+  end
+  if setting = 5
+    alter vsel5 dc = vddc
+  end
+  if setting = 6
+    alter vsel6 dc = vddc
+  end
+  if setting = 7
+    alter vsel7 dc = vddc
+  end
+  op
+  let error_pct = abs(v(sense) - 1.000) * 100
+  set error_text = "$&error_pct"
+  setplot const
+  let ratio_err_max_pct = max(ratio_err_max_pct, $error_text)
+  destroy all
+  let setting = setting + 1
+end
+echo "ratio_err_max_pct = $&ratio_err_max_pct"
+
+* ----------------------------------------------------------------------------
+* Settling after a select change
+* ----------------------------------------------------------------------------
+* At 2.4 V from none to sel5, the largest step the logic makes, with the
+* comparator clock held low so that kickback does not enter the figure.
+alter vvin dc = 2.4
+alter vsel1 dc = 0
+alter vsel2 dc = 0
+alter vsel3 dc = 0
+alter vsel4 dc = 0
+alter vsel6 dc = 0
+alter vsel7 dc = 0
+alter vsel5 dc = 0
+alter @vsel5[pwl] = [ 0 0 20n 0 20.1n $&vddc ]
+tran 100p 500n
+meas tran sense_final avg v(sense) from=480n to=500n
+let deviation = abs(v(sense) - sense_final)
+meas tran settle when deviation=1m fall=last
+let settle_ns = (settle - 20.05n) * 1e9
+echo "settle_ns = $&settle_ns"
+.endc
+
+.end

@@ -1,0 +1,33 @@
+* etagear ratio tracking while vin walks at 2 mA
+* ----------------------------------------------------------------------------
+* vinstep.sp   vin 2.4, 3.0, 3.4 then 2.0 V at 2 mA
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/etagear.spice
+.include $ROOT/spice/etagear_logic_cosim.spice
+.model ratio_sel_cosim d_cosim simulation="$ROOT/build/rtl/ratio_sel_cosim.so" delay=10p
+.include $ROOT/benches/include/supplies.spice
+.include $ROOT/benches/include/steady_state.spice
+
+* ----------------------------------------------------------------------------
+* Input walk and load
+* ----------------------------------------------------------------------------
+* The walk replaces the corner's input, so the start state is that of 2.4 V.
+
+.param vinit=2.4
+vrefsrc vref_s 0 1.000
+vsrc vsrc 0 pwl(0 2.4 1.3u 2.4 1.35u 3.0 2.5u 3.0 2.55u 3.4 3.6u 3.4 3.65u 2.0 4.8u 2.0)
+
+cload vout 0 2n
+vmload vout vout_l 0
+iload vout_l 0 pwl(0 0.2m 0.6u 0.2m 0.61u 2m 4.8u 2m)
+
+.control
+set num_threads=1
+save v(vout) v(vin) v(vdd) i(vmload) v(ratio1) v(ratio0)
+tran 1n 4.8u
+set wr_singlescale
+set wr_vecnames
+wrdata vinstep.txt v(vout) v(vin) v(vdd) i(vmload) v(ratio1) v(ratio0)
+.endc
+.end

@@ -1,0 +1,235 @@
+# ----------------------------------------------------------------------------
+# test_measure.py   measurement code against signals with known answers
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from etagear import measure, post
+
+
+def sawtooth_record(period=40e-9, span=2e-6, step=0.1e-9):
+    """Output that jumps by 20 mV at each pulse and droops linearly between them."""
+    time = np.arange(0, span + step / 2, step)
+    phase = np.mod(time, period) / period
+    vout = 1.010 - 0.020 * phase
+    return time, vout
+
+
+# ----------------------------------------------------------------------------
+# Integrals and crossings
+# ----------------------------------------------------------------------------
+
+def test_average_of_ramp_is_its_midpoint():
+    time = np.linspace(0, 1e-6, 11)
+    assert measure.average(time, 2 * time / 1e-6, 0, 1e-6) == pytest.approx(1.0)
+
+
+def test_integral_interpolates_window_ends():
+    time = np.array([0.0, 1.0, 2.0])
+    assert measure.integral(time, np.array([0.0, 2.0, 4.0]), 0.5, 1.5) == pytest.approx(2.0)
+
+
+def test_crossings_keep_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert list(measure.crossings(time, signal, 0.5, rising=True)) == pytest.approx([0.5, 2.5])
+    assert list(measure.crossings(time, signal, 0.5, rising=False)) == pytest.approx([1.5, 3.5])
+
+
+# ----------------------------------------------------------------------------
+# Efficiency
+# ----------------------------------------------------------------------------
+
+def test_efficiency_of_known_power_ratio():
+    time = np.linspace(0, 1e-6, 1001)
+    vin, iin = np.full_like(time, 2.4), np.full_like(time, 1e-3)
+    vout, iload = np.full_like(time, 1.0), np.full_like(time, 1.8e-3)
+    value = measure.efficiency(time, [(vin, iin)], vout, iload, 5e-9, 0, 1e-6)
+    assert value == pytest.approx(75.0)
+
+
+def test_efficiency_counts_every_supply():
+    time = np.linspace(0, 1e-6, 1001)
+    ones = np.ones_like(time)
+    supplies = [(2.4 * ones, 1e-3 * ones), (1.2 * ones, 0.5e-3 * ones)]
+    value = measure.efficiency(time, supplies, ones, 1.8e-3 * ones, 5e-9, 0, 1e-6)
+    assert value == pytest.approx(100 * 1.8 / 3.0)
+
+
+def test_stored_energy_correction_has_the_right_size_and_sign():
+    time = np.linspace(0, 1e-6, 1001)
+    vout = 1.0 + 0.02 * time / 1e-6            # output charged by 20 mV in the window
+    iin = np.full_like(time, 1e-3)
+    iload = np.full_like(time, 1.5e-3)
+    stored = 0.5 * 5e-9 * (1.02 ** 2 - 1.0 ** 2)
+    expected = 100 * (measure.integral(time, vout * iload, 0, 1e-6) + stored) / (2.4e-3 * 1e-6)
+    value = measure.efficiency(time, [(np.full_like(time, 2.4), iin)], vout, iload, 5e-9, 0, 1e-6)
+    assert value == pytest.approx(expected, rel=1e-9)
+    without = measure.efficiency(time, [(np.full_like(time, 2.4), iin)], vout, iload, 0.0, 0, 1e-6)
+    assert value - without == pytest.approx(100 * stored / 2.4e-9, rel=1e-6)
+    assert value > without
+
+
+def test_pulse_window_ends_on_rising_edges_of_one_phase():
+    time = np.arange(0, 2e-6, 0.1e-9)
+    gate = ((np.mod(time, 70e-9) > 10e-9) & (np.mod(time, 70e-9) < 18e-9)).astype(float) * 2
+    start, stop = measure.pulse_window(time, gate, 1.0, 0.3e-6, 1.0e-6)
+    assert start == pytest.approx(360e-9, abs=0.2e-9)
+    assert stop - start == pytest.approx(980e-9, abs=0.2e-9)
+    assert math.isclose(np.mod(start - 10e-9, 70e-9), 0, abs_tol=0.2e-9)
+
+
+def test_aligned_window_removes_sawtooth_error():
+    time, vout = sawtooth_record()
+    iload = np.full_like(time, 2e-3)
+    iin = np.full_like(time, 1e-3)
+    vin = np.full_like(time, 2.4)
+    aligned = measure.efficiency(time, [(vin, iin)], vout, iload, 5e-9, 0.4e-6, 1.4e-6)
+    shifted = measure.efficiency(time, [(vin, iin)], vout, iload, 5e-9, 0.4e-6, 1.42e-6)
+    assert aligned != pytest.approx(shifted, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Ripple and load step
+# ----------------------------------------------------------------------------
+
+def test_ripple_is_peak_to_peak():
+    time, vout = sawtooth_record()
+    assert measure.ripple(time, vout, 0.2e-6, 1.8e-6) == pytest.approx(0.020, abs=1e-4)
+
+
+@pytest.mark.parametrize("dip_at", [2.05e-6, 2.35e-6])
+def test_undershoot_finds_the_lowest_point_wherever_it_lies(dip_at):
+    time = np.linspace(0, 3e-6, 30001)
+    vout = np.full_like(time, 1.000)
+    vout[np.abs(time - dip_at) < 5e-9] = 0.960
+    vout[np.abs(time - (4.45e-6 - dip_at)) < 5e-9] = 0.980
+    assert measure.undershoot(time, vout, 2.0e-6, 0.4e-6, 0.5e-6) == pytest.approx(0.040)
+
+
+def test_undershoot_is_below_the_prestep_average():
+    time = np.linspace(0, 3e-6, 3001)
+    vout = np.where(time <= 2e-6 + 1e-12, 1.010, 0.990)
+    assert measure.undershoot(time, vout, 2.0e-6, 0.4e-6, 0.5e-6) == pytest.approx(0.020)
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def test_settling_time_of_exponential():
+    tau = 0.4e-6
+    time = np.linspace(0, 5e-6, 50001)
+    vout = 1.0 - np.exp(-time / tau)
+    value = measure.settling_time(time, vout, 1.0, 0.02, 0.0, 1e-9)
+    assert value == pytest.approx(tau * math.log(50), rel=2e-3)
+
+
+def test_settling_time_counts_from_enable():
+    tau = 0.4e-6
+    time = np.linspace(0, 5e-6, 50001)
+    vout = np.where(time < 1e-6, 0.0, 1.0 - np.exp(-(time - 1e-6) / tau))
+    value = measure.settling_time(time, vout, 1.0, 0.02, 1e-6, 1e-9)
+    assert value == pytest.approx(tau * math.log(50), rel=2e-3)
+
+
+def test_settling_fails_when_never_inside():
+    time = np.linspace(0, 5e-6, 501)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, np.full_like(time, 0.9), 1.0, 0.02, 0.0, 0.1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Quiescent current
+# ----------------------------------------------------------------------------
+
+def test_quiescent_pulse_term():
+    # 2 uA of leakage refilled by 100 pC pulses drawing 50 pC each from the supplies
+    value = measure.quiescent_current([10e-6, 5e-6], 2e-6, 100e-12, 50e-12)
+    assert value == pytest.approx(16e-6)
+
+
+def test_quiescent_terms_are_not_interchangeable():
+    assert measure.quiescent_current([10e-6], 2e-6, 100e-12, 50e-12) != pytest.approx(
+        measure.quiescent_current([10e-6], 2e-6, 50e-12, 100e-12))
+
+
+@pytest.mark.parametrize("terms", [([10e-6], 2e-6, 0.0, 50e-12), ([10e-6], float("nan"), 1e-12, 1e-12),
+                                   ([10e-6], -1e-6, 1e-12, 1e-12)])
+def test_quiescent_rejects_bad_terms(terms):
+    with pytest.raises(measure.MeasureError):
+        measure.quiescent_current(*terms)
+
+
+# ----------------------------------------------------------------------------
+# Garbled and missing input
+# ----------------------------------------------------------------------------
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.read_record(tmp_path / "converter.txt")
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "converter.txt"
+    path.write_text("time v(vout)\n0 1.0\n1e-9 nan?\n")
+    with pytest.raises(measure.MeasureError):
+        post.read_record(path)
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "converter.txt"
+    path.write_text("time v(vout) v(vin)\n0 1.0 2.4\n1e-9 1.0\n")
+    with pytest.raises(measure.MeasureError):
+        post.read_record(path)
+
+
+def test_window_outside_record_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, time, 0.5e-6, 2e-6)
+
+
+def test_non_finite_signal_fails():
+    time = np.linspace(0, 1e-6, 11)
+    signal = np.ones_like(time)
+    signal[3] = np.inf
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(time, signal, 0, 1e-6)
+
+
+def test_post_exits_non_zero_on_missing_record(tmp_path, capsys):
+    assert post.main(["post", "converter", str(tmp_path)]) == 1
+
+
+def test_slope_of_ramp():
+    time = np.linspace(0, 1e-6, 101)
+    assert measure.slope(time, 1.0 - 0.4e3 * time, 0, 1e-6) == pytest.approx(-0.4e3)
+
+
+def write_record(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12g}" for value in row) for row in rows) + "\n")
+
+
+def test_quiescent_bench_figure_from_synthetic_record(tmp_path):
+    # 10 uA from vin, 6 uA from vdd, 1 uA of output leakage; one pulse at 2.0 us
+    # moves 50 pC to the output and draws 25 pC from vin and 5 pC from vdd.
+    time = np.arange(0, 2.4e-6 + 1e-12, 1e-9)
+    vout = 1.004 - 1e-6 / 5e-9 * time
+    pulse = (time >= 2.0e-6) & (time < 2.01e-6)
+    vout = vout + np.where(time >= 2.01e-6, 50e-12 / 5e-9, np.where(pulse, (time - 2.0e-6) / 10e-9 * 50e-12 / 5e-9, 0))
+    ivin = 10e-6 + np.where(pulse, 25e-12 / 10e-9, 0)
+    ivdd = 6e-6 + np.where(pulse, 5e-12 / 10e-9, 0)
+    gate = np.where(pulse, 2.0, 0.0)
+    write_record(tmp_path / "quiescent.txt", {"time": time, "v(vout)": vout, "v(vin)": np.full_like(time, 2.4),
+                                              "v(vdd)": np.full_like(time, 1.2), "i(vmvin)": ivin,
+                                              "i(vmvdd)": ivdd, "v(xdut.g1)": gate})
+    figures = post.quiescent(post.read_record(tmp_path / "quiescent.txt"))
+    assert figures["leakage_ua"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["pulse_charge_in_pc"] == pytest.approx(30.0, rel=2e-2)
+    assert figures["iq_ua"] == pytest.approx(16.0 + 1.0 * 30 / 50, rel=2e-3)
