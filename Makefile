@@ -11,7 +11,7 @@ export PDK
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all schematics netlist rtl sim converter signoff test check clean
+.PHONY: all schematics netlist rtl sim converter converter-corners signoff test check clean
 
 all: netlist rtl
 
@@ -45,11 +45,11 @@ rtl: $(BUILD)/rtl/ratio_sel_cosim.so $(BUILD)/logic/etagear_logic_gates.spice
 
 # vlnggen names the library after the first file and reads .v files, so the
 # sources are copied under that extension and read as SystemVerilog.
-$(BUILD)/rtl/ratio_sel_cosim.so: rtl/ratio_sel_cosim.sv rtl/ratio_sel.sv
+$(BUILD)/rtl/ratio_sel_cosim.so: rtl/ratio_sel_cosim.sv rtl/ratio_sel.sv Makefile
 	@rm -rf $(BUILD)/rtl && mkdir -p $(BUILD)/rtl
 	cp rtl/ratio_sel_cosim.sv $(BUILD)/rtl/ratio_sel_cosim.v
 	cp rtl/ratio_sel.sv $(BUILD)/rtl/ratio_sel.v
-	cd $(BUILD)/rtl && ngspice vlnggen -- -sv ratio_sel_cosim.v ratio_sel.v > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	cd $(BUILD)/rtl && ngspice vlnggen -- -sv --x-initial-edge ratio_sel_cosim.v ratio_sel.v > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	@test -f $@ || { tail -20 $(BUILD)/rtl/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
 
 $(BUILD)/logic/ratio_sel.json: rtl/ratio_sel.sv
@@ -67,13 +67,19 @@ $(BUILD)/logic/etagear_logic_gates.spice: $(BUILD)/logic/ratio_sel.json tools/ga
 # ----------------------------------------------------------------------------
 
 CORNER ?= tt
-BENCH  ?= converter
+BENCH  ?= vinstep
 
 sim: netlist rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# The converter bench is outside CI's configuration (signoff/pending).
+SWEEP := sweeps/converter.toml
+
 converter: netlist rtl
-	signoff sim $(CONFIG) converter --corner tt
+	signoff sim $(SWEEP) converter --corner tt
+
+converter-corners: netlist rtl
+	for corner in tt ss_cold ff_hot; do signoff sim $(SWEEP) converter --corner $$corner || exit 1; done
 
 signoff: netlist rtl
 	signoff run $(CONFIG)

@@ -95,18 +95,18 @@ xdrv clk en run dp dn half chg
 +    clkc clk16 vclk nomiss vdd vdbl 0 etagear_drv
 
 * switch gates and power-train level-shifter inputs
-cg1   g1   0  60f
-cg2   g2   0  60f
-cg3   g3   0  2p
-cg4   g4   0  60f
-cg5   g5   0  60f
-cg6   g6   0  2p
-cg7   g7   0  60f
-cg8   g8   0  60f
-cg9   g9   0  60f
-cg10  g10  0  60f
-cg11  g11  0  2p
-cg12  g12  0  2p
+cg1   g1   0  0.35p
+cg2   g2   0  0.7p
+cg3   g3   0  0.35p
+cg4   g4   0  0.7p
+cg5   g5   0  0.7p
+cg6   g6   0  0.35p
+cg7   g7   0  0.7p
+cg8   g8   0  0.7p
+cg9   g9   0  0.7p
+cg10  g10  0  0.35p
+cg11  g11  0  0.35p
+cg12  g12  0  0.35p
 
 * comparator clocks and logic inputs
 cclkc   clkc    0  15f

@@ -11,13 +11,7 @@
 vsrc vsrc 0 {vin}
 vrefsrc vref_s 0 1.000
 
-* ----------------------------------------------------------------------------
-* Empty output and flying capacitors
-* ----------------------------------------------------------------------------
-
-.ic v(vout)=0
-.ic v(xdut.xpt.n1t)=0 v(xdut.xpt.n1b)=0 v(xdut.xpt.n2t)=0 v(xdut.xpt.n2b)=0
-.ic v(xdut.xpt.n3t)=0 v(xdut.xpt.n3b)=0
+.include $ROOT/benches/include/empty_start.spice
 
 cload vout 0 2n
 vmload vout vout_l 0
@@ -25,10 +19,10 @@ iload vout_l 0 0.2m
 
 .control
 set num_threads=1
-save v(vout) v(xdut.vdbl) v(vdd) v(xdut.g1) v(en)
-tran 1n 5.5u
+save v(vout) v(xdut.vdbl) v(vdd) v(xdut.xdrv.fire) v(en)
+tran 1n 4.5u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vout) v(xdut.vdbl) v(vdd) v(xdut.g1) v(en)
+wrdata startup.txt v(vout) v(xdut.vdbl) v(vdd) v(xdut.xdrv.fire) v(en)
 .endc
 .end

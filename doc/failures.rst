@@ -69,6 +69,62 @@ gave 7.8 uA at tt.
 The first delay measurement read 20 ns, because the trigger and target picked
 edges of different cycles. Both now start after a stated time (``td``).
 
+1.3 Garbled logic outputs
+------------------------
+
+The first converter runs picked 2/5 and then 1/3 at 2.4 V, and the logic
+never left reset. The Verilator shim of d_cosim garbles an output vector
+wider than 32 bits, and the logic had 36 outputs. A test module echoing its
+inputs showed it. The co-simulated view now carries 32 bits: p1[12], p2[2]
+and p2[1] are low in every pattern and are tied low with a kit tie cell,
+and p1[2], which equals p1[1] in every pattern, shares its bridge.
+
+1.4 Wrong switch patterns
+-------------------------
+
+The same runs showed S9 missing from the 1/2 and 1/3 patterns. The
+patterns had been typed as binary literals with a misplaced nibble. They
+are now written as unions of named switch bits.
+
+2. Comparator (etagear_cmp)
+===========================
+
+2.1 Uneven trim step at mid-scale
+---------------------------------
+
+The step from code 7 to code 8 was 3.75 mV against 6 mV elsewhere. The
+channel charge of the trim varactors flowed back through the 1 kohm trim-pin
+sources by an amount that followed the bit weight. Each varactor bank is now
+driven by in-cell inverters sized per unit.
+
+2.2 Trim step that grew along the code
+--------------------------------------
+
+The step grew from 4.5 to 6.5 mV across the code, because varactors on one
+side only changed that node's total load. Each bit now moves its units from
+one integration node to the other, so the total load stays constant.
+
+2.3 Offset above its budget
+---------------------------
+
+Forty mismatch samples gave an offset sigma of 13.4 mV. The latch NMOS and
+the precharge PMOS, whose release timing matters with 100 ps clock edges,
+contributed as much as the input pair. The latch NMOS were made 0.8 by
+0.5 um and the precharge PMOS length 0.52 um, which gave 10.7 mV.
+
+2.4 Supply current over its budget
+----------------------------------
+
+The larger latch raised the current at 100 MHz to 8.4 uA. The input pair
+was made 1.5 by 0.6 um and the unit varactor length cut to 0.13 um, which
+gave 7.8 uA at tt.
+
+2.5 Delay measured between unrelated edges
+------------------------------------------
+
+The first delay measurement read 20 ns, because the trigger and target picked
+edges of different cycles. Both now start after a stated time (``td``).
+
 1.3 Scrambled logic inputs
 --------------------------
 
@@ -77,3 +133,106 @@ build of d_cosim maps the first node of the input vector to bit 0, while the
 output vector starts at its most significant bit, so the logic was clocked by
 nomiss and reset by the Vin comparator. The input nodes are now listed from
 bit 0 up, which a test module echoing its inputs confirmed.
+
+3. Power train (etagear_pt)
+===========================
+
+3.1 Late switch turn-on
+-----------------------
+
+The floating switches closed 2.5 ns after their control edge. A 54 fF kick
+capacitor could not flip the level shifter's latch quickly against its own
+devices. The kick capacitors were raised to 150 fF.
+
+3.2 Level shifter upset by its own domain
+-----------------------------------------
+
+A step of a flying-capacitor node pulled the high node of a closed switch's
+latch to 0.7 V above its reference. Both latch nodes are coupled to the
+ground-referenced control, and a single-ended inverter read only one of them.
+A differential second stage that compares the two latch nodes was added.
+
+3.3 Slow turn-off and solver stalls
+-----------------------------------
+
+A switch took 2 ns to open, overlapped S3, and gave "timestep too small" at g3
+in 2/5 and a stall in 1/3. A 2 um PMOS was charging the driver input. The
+driver is now fed through a buffer with a final stage of 80/30 um, and the
+solver errors have not recurred.
+
+3.4 Bootstrap rail droop
+------------------------
+
+The boost rails drooped 11 % at turn-on of the largest switch, with 12 pF
+gate-boost capacitors. They were raised to 16 pF, which gives 8 %.
+
+4. Driver and doubler (etagear_drv, etagear_dbl)
+================================================
+
+4.1 Level shifter stall at ss_cold
+----------------------------------
+
+The vdbl level shifter stalled for about 1 ns at ss_cold, because its input
+NMOS, with only 1.08 V of gate drive, barely overcame the opposite PMOS. That
+PMOS was reduced to 0.3/1 um.
+
+4.2 Phase latch stuck at ss_cold
+--------------------------------
+
+The phase stayed at 1 at ss_cold, because the keeper held phase2 at 0.32 V
+against the pass gate. The keeper was weakened (0.15/2 um) and the NOR and
+pass gate strengthened.
+
+4.3 Uneven channel delays
+-------------------------
+
+The channels that drive the level shifters of the power train were 0.7 ns
+faster than the four channels that drive ground-referenced switches
+directly, because their output chains differ. The light channels were slowed
+on purpose (a weak output PMOS and a long first stage).
+
+4.4 Slow doubler rise
+---------------------
+
+vdbl took 1.4 us to rise after Vout came up. The output PMOS clamped the top
+plates to the still-low vdbl and left the input NMOS only 0.2 to 0.4 V of gate
+drive. The plates of the vdbl stage are now driven from vdd, and a separate
+boost pair drives the input NMOS gates.
+
+4.5 Weak doubler plates at ss_cold
+----------------------------------
+
+The doubler plates swung only 0.1 to 0.9 V at ss_cold, because the plate
+drivers were too weak for 30 pF at 100 MHz. The drivers were made 32/80 um and
+the switches three times wider.
+
+5. Decoupling (etagear_dec)
+===========================
+
+5.1 Thin-oxide leakage
+----------------------
+
+3 nF of thin-oxide MOS capacitance leaked 33 uA at 1.0 V and 27 C (211 uA at
+ff_hot), most of the 40 uA quiescent limit. The decoupling is now thick
+oxide (4.1 fF/um2 against 12.5), which takes 0.73 mm2 instead of 0.24 mm2
+under the capacitor arrays.
+
+1.5 Logic never reset
+---------------------
+
+With en low from time zero, the co-simulated logic never reset: its
+asynchronous reset waits for a falling edge, which never comes at time
+zero, and en rose before the first clk16 edge. The logic ran from all-zero
+state, tracked from 2/3 upward and left the divider unselected, which put
+1.6 V on the sense node. Verilator now builds with --x-initial-edge, so the
+reset acts at time zero.
+
+4.6 Driver channels too slow for the level shifters
+--------------------------------------------------
+
+In 2/3 the floating switches S2, S5, S7, S8, S9 and S10 never closed, so the
+converter delivered almost nothing. The driver's light channels had been
+slowed to match the heavy ones and rose over 3 ns to about 1.2 V, which
+did not kick the capacitively coupled level shifters over. Once every
+switch went through a level shifter, all twelve channels were made alike,
+sized for 0.7 pF with 0.3 ns edges.

@@ -134,7 +134,7 @@ FINAL_BAND = (0.97, 1.03)
 def startup(record):
     """Settling from enable of vout and vdbl.
 
-    The final value is the average of the last 1.5 us, which holds at least two
+    The final value is the average of the last 1.5 us, about two and a half
     pulse periods at 0.2 mA, and must itself lie within 0.97 to 1.03 V, so a
     start-up that stalls short of regulation can't pass by settling early.
     """
@@ -148,11 +148,11 @@ def startup(record):
     end = time[-1]
     final = measure.average(time, vout, end - FINAL_WINDOW, end)
     final_vdbl = measure.average(time, vdbl, end - FINAL_WINDOW, end)
-    edges = measure.crossings(time, column(record, "v(xdut.g1)"), vdd, rising=True)
+    edges = measure.crossings(time, column(record, "v(xdut.xdrv.fire)"), vdd / 2, rising=True)
     edges = edges[edges >= end - FINAL_WINDOW]
     if edges.size < 2:
-        raise measure.MeasureError("fewer than two phase-1 pulses in the final window")
-    pulse_period = float(np.mean(np.diff(edges))) / 2
+        raise measure.MeasureError("fewer than two pulses in the final window")
+    pulse_period = float(np.mean(np.diff(edges)))
     figures = {"final_v": final, "vdbl_final_v": final_vdbl, "pulse_period_us": 1e6 * pulse_period}
     settle_vout = measure.settling_time(time, vout, final, START_TOLERANCE, enable[0], pulse_period)
     settle_vdbl = measure.settling_time(time, vdbl, final_vdbl, START_TOLERANCE, enable[0], pulse_period)

@@ -76,22 +76,32 @@ module ratio_sel (
     // Switch patterns, bit k-1 closes switch Sk
     // ------------------------------------------------------------------------
 
-    localparam logic [12:1] RESET_PATTERN = 12'b0100_0010_0100;   // S3 S6 S11
+    localparam logic [12:1] S1  = 12'd1 << 0;
+    localparam logic [12:1] S2  = 12'd1 << 1;
+    localparam logic [12:1] S3  = 12'd1 << 2;
+    localparam logic [12:1] S4  = 12'd1 << 3;
+    localparam logic [12:1] S5  = 12'd1 << 4;
+    localparam logic [12:1] S6  = 12'd1 << 5;
+    localparam logic [12:1] S7  = 12'd1 << 6;
+    localparam logic [12:1] S8  = 12'd1 << 7;
+    localparam logic [12:1] S9  = 12'd1 << 8;
+    localparam logic [12:1] S10 = 12'd1 << 9;
+    localparam logic [12:1] S11 = 12'd1 << 10;
+    localparam logic [12:1] S12 = 12'd1 << 11;
+
+    localparam logic [12:1] RESET_PATTERN = S3 | S6 | S11;
 
     function automatic logic [12:1] pattern(input logic [1:0] code, input logic phase2);
-        logic [12:1] closed;
-        closed = '0;
         case ({code, phase2})
-            {R13, 1'b0}: closed = 12'b0000_1011_0011;   // S1 S2 S5 S6 S8 S9
-            {R13, 1'b1}: closed = 12'b0000_1100_1100;   // S3 S4 S7 S8 S9
-            {R12, 1'b0}: closed = 12'b0000_1100_1011;   // S1 S2 S4 S7 S8 S9
-            {R12, 1'b1}: closed = 12'b0000_1011_1100;   // S3 S4 S5 S6 S8 S9
-            {R25, 1'b0}: closed = 12'b0110_0001_0011;   // S1 S2 S5 S10 S11
-            {R25, 1'b1}: closed = 12'b0000_1100_1100;   // S3 S4 S7 S8 S9
-            {R23, 1'b0}: closed = 12'b0000_1100_1011;   // S1 S2 S4 S7 S8 S9
-            {R23, 1'b1}: closed = 12'b1110_0001_1000;   // S4 S5 S10 S11 S12
+            {R13, 1'b0}: return S1 | S2 | S5 | S6 | S8 | S9;
+            {R13, 1'b1}: return S3 | S4 | S7 | S8 | S9;
+            {R12, 1'b0}: return S1 | S2 | S4 | S7 | S8 | S9;
+            {R12, 1'b1}: return S3 | S4 | S5 | S6 | S8 | S9;
+            {R25, 1'b0}: return S1 | S2 | S5 | S10 | S11;
+            {R25, 1'b1}: return S3 | S4 | S7 | S8 | S9;
+            {R23, 1'b0}: return S1 | S2 | S4 | S7 | S8 | S9;
+            default:     return S4 | S5 | S10 | S11 | S12;
         endcase
-        return closed;
     endfunction
 
     // ------------------------------------------------------------------------

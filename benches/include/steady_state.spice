@@ -39,6 +39,10 @@
 +   v(xdut.xpt.r1t_x)={h1t}  v(xdut.xpt.r1t_xb)={h1t+boost}
 +   v(xdut.xpt.r3t_x)={h2t}  v(xdut.xpt.r3t_xb)={h2t+boost}
 +   v(xdut.xpt.r3b_x)={h2b}  v(xdut.xpt.r3b_xb)={h2b+boost}
++   v(xdut.xpt.l3_x)=0       v(xdut.xpt.l3_xb)={1.0 + vdd}
++   v(xdut.xpt.l6_x)=0       v(xdut.xpt.l6_xb)={1.0 + vdd}
++   v(xdut.xpt.l11_x)=0      v(xdut.xpt.l11_xb)={1.0 + vdd}
++   v(xdut.xpt.l12_x)=0      v(xdut.xpt.l12_xb)={1.0 + vdd}
 
 * driver: clock divider, phase and miss latches at a defined start
 .ic v(xdut.xdrv.count0_n)={vdd} v(xdut.xdrv.count1_n)={vdd} v(xdut.xdrv.count2_n)={vdd} v(xdut.xdrv.count3_n)={vdd}

@@ -8,7 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 from schematic import Cell
 
 SWITCHES = range(1, 13)
-HEAVY = (3, 6, 11, 12)
 
 ports = [(name, "in") for name in ("clk", "en", "run", "dp", "dn", "half", "chg")]
 ports += [(f"p1_{k}", "in") for k in SWITCHES]
@@ -27,21 +26,15 @@ BLANK_L = "0.75u"
 GATE_WN = "1.2u"
 REPLICA_LOAD = "100f"
 
-# Driver sizes, SMALL for the 60 fF level-shifter inputs and LARGE for the
-# 2 pF switch gates. SMALL is slowed on purpose (weak pa, long first stage) so
-# its rise and fall match LARGE within 0.2 ns at tt.
-SMALL = dict(na="3u",  nb="3u", pa="0.3u", pa_l="0.45u", pb="0.3u", pb_l="1u", gate_p="0.6u",
-             pre_n="0.3u", pre_ln="0.8u", pre_p="0.8u", pre_lp="0.8u",
-             out_n="1.5u", ng_n=1, out_p="3u", ng_p=1,
-             why_pa="slow rise of v, matches the 2 pF channels",
-             why_pre="long channel, matches the 2 pF channels",
-             why_out="60 fF level-shifter input")
-LARGE = dict(na="16u", nb="6u", pa="4u",   pa_l="0.4u", pb="0.3u", pb_l="1u", gate_p="2u",
-             pre_n="7u",   pre_ln="0.45u", pre_p="20u", pre_lp="0.4u",
-             out_n="48u", ng_n=8, out_p="140u", ng_p=14,
-             why_pa="fast rise of v into the 100 fF first stage",
-             why_pre="drives the 330 fF final-stage gate",
-             why_out="2 pF switch gate, 0.4 ns edges at tt")
+# Driver size. Every channel drives one or two capacitively coupled level
+# shifters in the power train (0.35 to 0.7 pF), whose kick needs a full vdbl
+# step in about 0.3 ns, so all twelve channels are alike.
+CHANNEL = dict(na="8u", nb="4u", pa="2u", pa_l="0.4u", pb="0.3u", pb_l="1u", gate_p="1.2u",
+               pre_n="3u", pre_ln="0.45u", pre_p="8u", pre_lp="0.4u",
+               out_n="20u", ng_n=4, out_p="56u", ng_p=8,
+               why_pa="fast rise of v into the first stage",
+               why_pre="drives the 130 fF final-stage gate",
+               why_out="0.7 pF of level-shifter kick, 0.3 ns edges at tt")
 
 
 # ----------------------------------------------------------------------------
@@ -193,7 +186,7 @@ inverter("XP5", "phase1", "phase2", n=dict(w="0.15u", l="2u"), p=dict(w="0.15u",
 # ----------------------------------------------------------------------------
 # Non-overlap
 # ----------------------------------------------------------------------------
-# Each phase has a replica of a 2 pF switch driver up to its final stage.
+# Each phase has a replica of a channel driver up to its final stage.
 # The replica's drive_n node is at vdbl while that phase is off, and it
 # enables the other phase through an hv pair inside that phase's NAND.
 
@@ -215,7 +208,7 @@ for phase, other in ((1, 2), (2, 1)):
     # replica driver of this phase
     inverter(f"XR{phase}I", f"fire{phase}", f"replica{phase}_n", n=dict(w=GATE_WN, l="0.13u"),
              p=dict(w="0.6u", l="0.13u"), why="as the channel gating gate")
-    free = driver(f"XR{phase}", f"replica{phase}_n", None, LARGE, replica=True)
+    free = driver(f"XR{phase}", f"replica{phase}_n", None, CHANNEL, replica=True)
     cell.wire_load(f"CR{phase}", free, REPLICA_LOAD, why="part of a final-stage gate, gap 1.1 ns at tt")
 
 # ----------------------------------------------------------------------------
@@ -239,7 +232,7 @@ nor("XM5", ["dn", "missed"], "nomiss", why="5 fF logic input")
 # (p1 or fire2) and (p2 or fire1) because fire1 and fire2 are never both high.
 
 for k in SWITCHES:
-    size = LARGE if k in HEAVY else SMALL
+    size = CHANNEL
     gate_n = f"gate{k}_n"
     cell.nmos(f"XG{k}N0", gate_n, f"p1_{k}", f"gate{k}_a", "vss", w=GATE_WN, l="0.13u", why="sinks the level shifter")
     cell.nmos(f"XG{k}N1", gate_n, "fire2", f"gate{k}_a", "vss", w=GATE_WN, l="0.13u", why="sinks the level shifter")

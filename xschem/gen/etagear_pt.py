@@ -174,11 +174,11 @@ for k in range(1, 13):
 # ----------------------------------------------------------------------------
 # Level shifters
 # ----------------------------------------------------------------------------
-def level_shifter(prefix, gate, low, high, out, width):
+def level_shifter(prefix, gate, low, high, out, switch):
     """Capacitive level shifter from gk into the domain low..high.
 
-    With a width it drives a switch gate (out follows gk), without one the
-    gate of a refill PMOS (out is low while the switch is closed).
+    For a switch, out drives its gate and follows gk. Otherwise out drives a
+    refill PMOS gate and is low while the switch is closed.
     """
     x, xb = f"{prefix}_x", f"{prefix}_xb"
     cell.mim(f"C{prefix}P", x, gate, w="14u", l="14u", why="290 fF kick, x moves 1.7 V")
@@ -194,7 +194,7 @@ def level_shifter(prefix, gate, low, high, out, width):
     cell.pmos(f"M{prefix}4", xb, x, high, high, w="2u", l="0.4u", hv=True,
               why="twice M3, latch powers up with xb high")
 
-    if not width:
+    if not switch:
         cell.pmos(f"M{prefix}5", out, x, high, high, w="3u", l="0.4u", hv=True,
                   why="refill gate up in 0.25 ns")
         cell.nmos(f"M{prefix}6", out, x, low, low, w="1.5u", l="0.45u", hv=True,
@@ -212,6 +212,8 @@ def level_shifter(prefix, gate, low, high, out, width):
               why="raises the driver input in 0.25 ns, M5 overrides it")
     cell.pmos(f"M{prefix}8", z, y, high, high, w="6u", l="0.4u", hv=True,
               why="shuts M7 off early, so the M5 fight is short")
+    # S8 and S9 keep the full driver, because a smaller one loads y less and
+    # would move their edges away from the other switches.
     cell.pmos(f"M{prefix}9", out, y, high, high, w="80u", l="0.4u", ng=8, hv=True,
               why="90 ohm, closes the switch in 0.3 ns while its source moves")
     cell.nmos(f"M{prefix}10", out, y, low, low, w="40u", l="0.45u", ng=4, hv=True,
@@ -222,31 +224,30 @@ def level_shifter(prefix, gate, low, high, out, width):
 # their gates follow gk with the delay of the floating ones at every corner.
 domains = {"n1t": "b1t", "n1b": "b1b", "n2t": "b2t", "n2b": "b2b",
            "n3t": "b3t", "n3b": "b3b", "vout": "vtri", "vss": "vdbl"}
-widths = {name: width for name, _, _, _, width, _ in switches}
 
 drives = [
     # prefix  signal  domain   output   switch
-    ("L1",    "g1",   "n1t",   "gs1",   "S1"),
-    ("L2",    "g2",   "n1b",   "gs2",   "S2"),
-    ("L3",    "g3",   "vss",   "gs3",   "S3"),
-    ("L4",    "g4",   "n2t",   "gs4",   "S4"),
-    ("L5",    "g5",   "vout",  "gs5",   "S5"),
-    ("L6",    "g6",   "vss",   "gs6",   "S6"),
-    ("L7",    "g7",   "n2b",   "gs7",   "S7"),
-    ("L8",    "g8",   "n3t",   "gs8",   "S8"),
-    ("L9",    "g9",   "n3b",   "gs9",   "S9"),
-    ("L10",   "g10",  "n2b",   "gs10",  "S10"),
-    ("L11",   "g11",  "vss",   "gs11",  "S11"),
-    ("L12",   "g12",  "vss",   "gs12",  "S12"),
-    ("R1B",   "g2",   "vout",  "r1b",   None),
-    ("R2B",   "g7",   "vout",  "r2b",   None),
-    ("R2T",   "g5",   "n2t",   "r2t",   None),
-    ("R1T",   "g4",   "n1t",   "r1t",   None),
-    ("R3T",   "g8",   "n2t",   "r3t",   None),
-    ("R3B",   "g9",   "n2b",   "r3b",   None),
+    ("L1",    "g1",   "n1t",   "gs1",   True),
+    ("L2",    "g2",   "n1b",   "gs2",   True),
+    ("L3",    "g3",   "vss",   "gs3",   True),
+    ("L4",    "g4",   "n2t",   "gs4",   True),
+    ("L5",    "g5",   "vout",  "gs5",   True),
+    ("L6",    "g6",   "vss",   "gs6",   True),
+    ("L7",    "g7",   "n2b",   "gs7",   True),
+    ("L8",    "g8",   "n3t",   "gs8",   True),
+    ("L9",    "g9",   "n3b",   "gs9",   True),
+    ("L10",   "g10",  "n2b",   "gs10",  True),
+    ("L11",   "g11",  "vss",   "gs11",  True),
+    ("L12",   "g12",  "vss",   "gs12",  True),
+    ("R1B",   "g2",   "vout",  "r1b",   False),
+    ("R2B",   "g7",   "vout",  "r2b",   False),
+    ("R2T",   "g5",   "n2t",   "r2t",   False),
+    ("R1T",   "g4",   "n1t",   "r1t",   False),
+    ("R3T",   "g8",   "n2t",   "r3t",   False),
+    ("R3B",   "g9",   "n2b",   "r3b",   False),
 ]
 for prefix, signal, domain, out, switch in drives:
-    level_shifter(prefix, signal, domain, domains[domain], out, widths.get(switch))
+    level_shifter(prefix, signal, domain, domains[domain], out, switch)
     cell.wire_load(f"CW_{out}", out, "20f" if switch else "10f",
                    why="driver to gate, 100 um run" if switch else "driver to gate, 50 um run")
 
