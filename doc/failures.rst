@@ -236,3 +236,26 @@ slowed to match the heavy ones and rose over 3 ns to about 1.2 V, which
 did not kick the capacitively coupled level shifters over. Once every
 switch went through a level shifter, all twelve channels were made alike,
 sized for 0.7 pF with 0.3 ns edges.
+
+6. Whole converter
+==================
+
+6.1 Doubler drain at zero load
+------------------------------
+
+The quiescent bench found no pulse-free microsecond at zero load: Vout fell
+about 40 mV per microsecond, which is some 200 uA drawn from the output, and
+vdd supplied about 2.5 mA on average. The doubler drives its 340 pF of plates
+from vdd and Vout at the full 100 MHz whether or not the power train needs
+charge, and that also holds the efficiency at 2 mA to 50.6 % at tt. The fix,
+not made yet, is to pump only on pulses or at a divided clock, with plates
+sized for the gate charge actually drawn.
+
+6.2 Solver stops at ratio changes and first pulses
+--------------------------------------------------
+
+At ff_hot the start-up and ratio-walk runs stopped with "timestep too small"
+at a flying-capacitor node as the first pulses fired (0.42 and 0.62 us), and
+the ratio walk at tt stopped the same way at 2.28 us, just after the step to
+3.0 V. The runs use reltol=1e-3, chosen for run time, where the kit's models
+had needed 1e-4. The cause is not traced yet.
