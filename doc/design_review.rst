@@ -143,3 +143,22 @@ its outcome in this release.
      - A trim held from vdd 1.20 V is never measured at another vdd, and the accuracy budget has no vdd term.
      - Open until the trim procedure exists.
      - pending
+
+3. Changes since the review
+===========================
+
+The first cut changed the plan in three places. None of them has been
+through a review yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason
+   * - A third rail, vtri = vdbl + Vout, from a second doubler stage
+     - The bootstrap rails of the nodes that meet Vout (n1b, n2b, n2t) are refreshed from it while their switch to Vout is closed, in every ratio, and the rails of n1t, n3t and n3b from those, so no refresh path depends on the ratio.
+   * - Every switch, the four ground-referenced ones included, is driven through a capacitively coupled level shifter
+     - The floating switches followed their control 1.5 to 2 ns late, and the ground-referenced switches at once, which shorted shared nodes at every phase change. Matched paths keep the skew within 0.23 ns.
+   * - The converter bench runs by make target, outside CI
+     - Its fifteen runs at 8 to 9.5 CPU-minutes per simulated microsecond do not fit CI's 120 minutes beside the other benches.

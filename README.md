@@ -98,7 +98,7 @@ The table below gives every locked row with its state after CI's sign-off run of
 | efficiency, ripple, undershoot | pending | converter bench outside CI; at tt and 2.4 V 50.6 %, 43.0 mV and 15.4 mV |
 | vout_light, vout_full and their mismatch rows | pending | no trim procedure yet (code 8); at tt and 2.4 V 0.972 and 0.978 V |
 | untrimmed_error (reported) | printed | -29.2 mV at tt and 2.4 V, from make converter |
-| startup | pending | Vout does not rise from empty capacitors (section 6 of doc/failures.rst) |
+| startup | pending | Vout does not rise from empty capacitors (etagear design failures, section 6) |
 | quiescent | pending | the doubler drains about 2.5 mA at zero load |
 | function_tt, function | pending | the ratio walk stops in the solver after the first ratio change at tt; at ss_cold it holds 1/2, 2/5 and 1/3 |
 | model_agreement, logic_bench, logic_reset, flow rows | pending | model, logic bench and flow not built yet |
@@ -124,4 +124,4 @@ Other targets: `make converter-corners` (the converter bench at every corner), `
 
 The flow uses xschem, ngspice 45 with Verilator (`ngspice vlnggen`), Yosys with read_slang, the IHP SG13G2 kit under PDK_ROOT, Python 3 with NumPy and pytest, make and g++. `.ci/run` installs make, g++ and rsync from Debian where they are missing and the Python packages from requirements.txt.
 
-The ratio logic runs in the converter benches through ngspice's d_cosim on a Verilator build, because the Icarus build (ivlng) stalled in this ngspice as soon as five or more of the logic's outputs changed at once (doc/failures.rst, 1.1).
+The ratio logic runs in the converter benches through ngspice's d_cosim on a Verilator build, because the Icarus build (ivlng) stalled in this ngspice as soon as five or more of the logic's outputs changed at once (etagear design failures, section 1.1).
