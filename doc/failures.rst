@@ -256,6 +256,10 @@ sized for the gate charge actually drawn.
 
 At ff_hot the start-up and ratio-walk runs stopped with "timestep too small"
 at a flying-capacitor node as the first pulses fired (0.42 and 0.62 us), and
-the ratio walk at tt stopped the same way at 2.28 us, just after the step to
-3.0 V. The runs use reltol=1e-3, chosen for run time, where the kit's models
-had needed 1e-4. The cause is not traced yet.
+the ratio walk at tt stopped the same way at 2.28 us, at the first pulse
+after the change from 1/2 to 2/5. A rerun of the tt walk with reltol=1e-4
+stopped at the same instant, so the solver tolerance is not the cause. The
+first series-phase pulse of 2/5 puts C2 and C3, still at 1 Vout each from
+1/2, in series between Vout and vss, which drives n3b far below vss. The fix,
+not made yet, is to rebalance the flying capacitors at a ratio change before
+the first full series-phase pulse.

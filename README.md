@@ -91,7 +91,7 @@ The converter benches hold 835 MOS instances (power train 198, driver 348, two c
 
 ### 3.4 State of the rows
 
-The table below gives every locked row with its state after CI's sign-off run of this release (55 minutes on 8 cores, of which 50 in the spec check). Rows marked pending are in signoff/pending with their reasons, and the verdict is SIGNOFF OPEN while all that fails is listed there.
+The table below gives every locked row with its state after CI's sign-off run of this release on a clean clone (51 minutes on 8 cores, of which 49 in the spec check; verdict SIGNOFF OPEN). Rows marked pending are in signoff/pending with their reasons, and the verdict is SIGNOFF OPEN while all that fails is listed there.
 
 | Row | State | Figure or reason |
 |---|---|---|
