@@ -11,7 +11,7 @@ export PDK
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all schematics netlist rtl sim converter converter-corners signoff test check clean
+.PHONY: all netlist rtl sim converter converter-corners signoff test check clean
 
 all: netlist rtl
 
@@ -19,14 +19,9 @@ all: netlist rtl
 # Schematics and netlists
 # ----------------------------------------------------------------------------
 
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch: xschem/gen/%.py tools/schematic.py
-	$(PYTHON) $<
-
 netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-$(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*_*_*.sch) $(wildcard xschem/*_*_*.sym)
 	@mkdir -p $(BUILD)/netlist $(HOME)/.xschem
 	$(XSCHEM) -o $(BUILD)/netlist -N $*.spice $<
 	@grep -q '^.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
