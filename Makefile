@@ -11,7 +11,7 @@ export PDK
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist rtl sim converter converter-corners signoff test check clean
+.PHONY: all netlist rtl sim converter signoff test check clean
 
 all: netlist rtl
 
@@ -67,21 +67,17 @@ BENCH  ?= vinstep
 sim: netlist rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# The converter bench is outside CI's configuration (signoff/pending).
-SWEEP := sweeps/converter.toml
-
 converter: netlist rtl
-	signoff sim $(SWEEP) converter --corner tt
+	signoff sim $(CONFIG) converter --corner tt
 
-converter-corners: netlist rtl
-	for corner in tt ss_cold ff_hot; do signoff sim $(SWEEP) converter --corner $$corner || exit 1; done
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: netlist rtl
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 check: netlist rtl
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done

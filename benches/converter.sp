@@ -1,4 +1,4 @@
-* etagear converter at 0.2 mA, a load step and 2 mA
+* etagear converter at 1 mA, 0.2 mA, a load step and 2 mA
 * ----------------------------------------------------------------------------
 * converter.sp   regulation, ripple, load step and efficiency
 * ----------------------------------------------------------------------------
@@ -14,17 +14,17 @@ vrefsrc vref_s 0 1.000
 .param vinit={vin}
 
 * ----------------------------------------------------------------------------
-* Load: 0.2 mA while the logic scans, 1 mA (untrimmed error), 0.2 mA, step to 2 mA at 1.8 us
+* Load sequence
 * ----------------------------------------------------------------------------
+* 0.2 mA while the logic scans, 1 mA for the untrimmed error, 0.2 mA for
+* three pulse periods, then a 10 ns step to 2 mA.
 
-cload vout 0 2n
-vmload vout vout_l 0
-iload vout_l 0 pwl(0 0.2m 0.6u 0.2m 0.61u 1m 1.0u 1m 1.01u 0.2m 1.8u 0.2m 1.81u 2m 3.05u 2m)
+vprog iprog 0 pwl(0 0.2m 0.7u 0.2m 0.71u 1m 1.2u 1m 1.21u 0.2m 2.9u 0.2m 2.91u 2m 4.3u 2m)
 
 .control
 set num_threads=1
 save v(vout) v(vin) v(vdd) i(vmvin) i(vmvdd) i(vmload) v(xdut.g1) v(xdut.xdrv.fire) v(ratio1) v(ratio0)
-tran 1n 3.05u
+tran 1n 4.3u
 set wr_singlescale
 set wr_vecnames
 wrdata converter.txt v(vout) v(vin) v(vdd) i(vmvin) i(vmvdd) i(vmload) v(xdut.g1) v(xdut.xdrv.fire) v(ratio1) v(ratio0)

@@ -2,22 +2,20 @@
 * ----------------------------------------------------------------------------
 * quiescent.sp   steady currents, output leakage and one pulse
 * ----------------------------------------------------------------------------
-* The logic is its gate-level netlist here, so its own current is counted.
 * The reference steps up by 8 mV at 1.8 us to draw exactly the pulses that
-* the leakage would call for, and the pulse term scales their charge.
+* the leakage would call for, and the pulse term scales their charge. The
+* logic's own current is added from its gate-level run (logic_current.sp).
 
 .include $ROOT/spice/etagear.spice
-.include $ROOT/build/logic/etagear_logic_gates.spice
+.include $ROOT/spice/etagear_logic_cosim.spice
+.model ratio_sel_cosim d_cosim simulation="$ROOT/build/rtl/ratio_sel_cosim.so" delay=10p
 .include $ROOT/benches/include/supplies.spice
 .include $ROOT/benches/include/steady_state.spice
 
 vsrc vsrc 0 {vin}
 .param vinit={vin}
-.ic v(vout)=1.004
-
+vprog iprog 0 0
 vrefsrc vref_s 0 pwl(0 1.000 1.8u 1.000 1.81u 1.008 2.4u 1.008)
-
-cload vout 0 2n
 
 .control
 set num_threads=1

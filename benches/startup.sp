@@ -10,12 +10,9 @@
 
 vsrc vsrc 0 {vin}
 vrefsrc vref_s 0 1.000
+vprog iprog 0 0.2m
 
 .include $ROOT/benches/include/empty_start.spice
-
-cload vout 0 2n
-vmload vout vout_l 0
-iload vout_l 0 0.2m
 
 .control
 set num_threads=1

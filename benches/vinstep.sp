@@ -17,17 +17,16 @@
 .param vinit=2.4
 vrefsrc vref_s 0 1.000
 vsrc vsrc 0 pwl(0 2.4 1.3u 2.4 1.35u 3.0 2.5u 3.0 2.55u 3.4 3.6u 3.4 3.65u 2.0 4.8u 2.0)
-
-cload vout 0 2n
-vmload vout vout_l 0
-iload vout_l 0 pwl(0 0.2m 0.6u 0.2m 0.61u 2m 4.8u 2m)
+vprog iprog 0 pwl(0 0.2m 0.6u 0.2m 0.61u 2m 4.8u 2m)
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(vdd) i(vmload) v(ratio1) v(ratio0)
+save v(vout) v(vin) v(vsrc) v(vdd) i(vmload) v(ratio1) v(ratio0)
++ v(xdut.xpt.n1t) v(xdut.xpt.n1b) v(xdut.xpt.n2t) v(xdut.xpt.n2b) v(xdut.xpt.n3t) v(xdut.xpt.n3b)
 tran 1n 4.8u
 set wr_singlescale
 set wr_vecnames
-wrdata vinstep.txt v(vout) v(vin) v(vdd) i(vmload) v(ratio1) v(ratio0)
+wrdata vinstep.txt v(vout) v(vin) v(vsrc) v(vdd) i(vmload) v(ratio1) v(ratio0)
++ v(xdut.xpt.n1t) v(xdut.xpt.n1b) v(xdut.xpt.n2t) v(xdut.xpt.n2b) v(xdut.xpt.n3t) v(xdut.xpt.n3b)
 .endc
 .end

@@ -147,8 +147,9 @@ its outcome in this release.
 3. Changes since the review
 ===========================
 
-The first cut changed the plan in three places. None of them has been
-through a review yet.
+The circuits changed the plan in the places listed below. The first four
+came with the first circuit, the others with its redraw. Section 5 holds the
+review of all of them.
 
 .. list-table::
    :header-rows: 1
@@ -157,8 +158,84 @@ through a review yet.
    * - Change
      - Reason
    * - A third rail, vtri = vdbl + Vout, from a second doubler stage
-     - The bootstrap rails of the nodes that meet Vout (n1b, n2b, n2t) are refreshed from it while their switch to Vout is closed, in every ratio, and the rails of n1t, n3t and n3b from those, so no refresh path depends on the ratio.
-   * - Every switch, the four ground-referenced ones included, is driven through a capacitively coupled level shifter
-     - The floating switches followed their control 1.5 to 2 ns late, and the ground-referenced switches at once, which shorted shared nodes at every phase change. Matched paths keep the skew within 0.23 ns.
-   * - The converter bench runs by make target, outside CI
-     - Its fifteen runs at 8 to 9.5 CPU-minutes per simulated microsecond do not fit CI's 120 minutes beside the other benches.
+     - The bootstrap rail of S5, whose source is always Vout, needs a rail above Vout that does not depend on the ratio.
+   * - Level shifters between the driver and the floating switches
+     - A floating switch's gate must follow its source, which moves with the flying capacitors, so its drive is latched in the switch's own domain.
+   * - Thick-oxide output decoupling
+     - 3 nF of thin-oxide MOS capacitance leaks about 33 uA at tt, most of the quiescent limit.
+   * - The logic is co-simulated through Verilator (ngspice vlnggen)
+     - The Icarus shim of d_cosim stalls when five or more outputs change at once.
+   * - The clock divider by 16 is part of the ratio logic, as a ripple counter
+     - It removes about 40 transistors from the driver and every converter bench.
+   * - Pattern changes under hold
+     - The logic raises hold, changes the pattern eight clocks later on a clock that fires no pulse, and releases hold with the change. The driver starts with a phase-2 pulse after every hold, which puts the flying capacitors in parallel before any series phase.
+   * - The doubler is pumped by the pulses, not the clock
+     - Gate charge is drawn only when pulses fire, so the rails cost nothing at zero load.
+   * - The logic reads the Vout comparator's latched decision for the starvation rule
+     - The miss latch of the driver is replaced by a flag in the logic that must see one clock without a request in every 16.
+   * - Reset closes S3 and S6 only
+     - Closing S10 and S11 as well would short C3 through S6.
+   * - Input bypass capacitance inside etagear_pt
+     - Without it every pulse rang vin by up to 280 mV through the source's 1 nH.
+
+4. Review of the first circuit
+==============================
+
+The landed first circuit was read and run against the plan. The table below
+lists each failing case with its fix in this release and the run or test
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Every leaf schematic was a grid of devices with net labels and no wires, written by a Python generator; no reader could find the input pair, the latch or the trim bank.
+     - high
+     - Every leaf cell is redrawn by hand in xschem with wires, signal flow left to right and supplies at top and bottom; repeated structures are sub-cells placed as instances; the generators are removed.
+     - the schematics themselves, rendered and read; no generator in the repository
+   * - F2
+     - The doubler pumped 340 pF at 100 MHz whatever the load (2.5 mA from vdd at zero load), and efficiency at 2 mA and 2.4 V was 50.6 %.
+     - high
+     - The doubler is pumped once per pulse and sized for the gate charge drawn; switches, level shifters and drivers are sized for a 0.4 mW overhead budget at tt, 2.4 V and 2 mA.
+     - efficiency and quiescent rows; the loss breakdown in the README
+   * - F3
+     - The first series-phase pulse after a ratio change put C2 and C3, still at their old voltages, in series across Vout and drove n3b far below vss; the walk stopped in the solver.
+     - high
+     - Patterns change under hold, the first pulse after a change is a phase-2 half pulse, and the vss switches are sized against the series switches of their loops.
+     - vinstep_flying_nodes row at every corner; pt bench (vfly_step_min_v)
+   * - F4
+     - Start-up from empty capacitors left Vout below 0 V, and the ideal 0.2 mA sink pulled it there.
+     - high
+     - Reset grounds the bottom plates and the bootstrap rails charge before the first full pulse; the benches' load is a sink that fades out below 50 mV.
+     - startup row at every corner
+   * - F5
+     - The converter benches held 835 MOS and cost 8 to 19 CPU-minutes per simulated microsecond, so nine binding rows ran outside CI.
+     - high
+     - At most 400 MOS in each converter bench, and the converter bench is back in CI.
+     - MOS counts and CPU time in the README; the converter rows in CI
+   * - F6
+     - The input had no bypass, and every pulse rang vin through 0.2 ohm and 1 nH by up to 280 mV.
+     - medium
+     - Bypass capacitance from vin to vss inside etagear_pt.
+     - vinstep_input_spike row at every corner
+   * - F7
+     - The architecture changed without review.
+     - medium
+     - The changes are listed in section 3 and reviewed in section 5.
+     - this document
+   * - F8
+     - The failure notes repeated two sections and numbered two entries out of place.
+     - low
+     - Renumbered, each failure once.
+     - etagear design failures
+   * - F9
+     - At 0.2 mA one pulse comes about every 0.55 us, and a 0.6 us window gave no figure in two of three mismatch samples.
+     - medium
+     - The light-load window spans 1.5 us, about three pulse periods, and a window with fewer than two pulses still fails.
+     - converter bench; unit test of the pulse-period average

@@ -6,7 +6,9 @@
 etagear design failures
 ========================
 
-Each entry names what failed, its cause and the fix.
+Each entry names what failed, its cause and the fix. Sections 1 to 6 were
+met on the first circuit. Its leaf cells were then redrawn (section 7), so a
+fix that names a device size describes that first circuit.
 
 1. Logic co-simulation
 ======================
@@ -30,47 +32,8 @@ outputs ran. The logic runs through d_cosim with Verilator instead
 gave a library called ``.so``. The Makefile copies the sources to ``.v`` files
 in the build folder and passes ``-sv`` to Verilator.
 
-2. Comparator (etagear_cmp)
-===========================
-
-2.1 Uneven trim step at mid-scale
----------------------------------
-
-The step from code 7 to code 8 was 3.75 mV against 6 mV elsewhere. The
-channel charge of the trim varactors flowed back through the 1 kohm trim-pin
-sources by an amount that followed the bit weight. Each varactor bank is now
-driven by in-cell inverters sized per unit.
-
-2.2 Trim step that grew along the code
---------------------------------------
-
-The step grew from 4.5 to 6.5 mV across the code, because varactors on one
-side only changed that node's total load. Each bit now moves its units from
-one integration node to the other, so the total load stays constant.
-
-2.3 Offset above its budget
----------------------------
-
-Forty mismatch samples gave an offset sigma of 13.4 mV. The latch NMOS and
-the precharge PMOS, whose release timing matters with 100 ps clock edges,
-contributed as much as the input pair. The latch NMOS were made 0.8 by
-0.5 um and the precharge PMOS length 0.52 um, which gave 10.7 mV.
-
-2.4 Supply current over its budget
-----------------------------------
-
-The larger latch raised the current at 100 MHz to 8.4 uA. The input pair
-was made 1.5 by 0.6 um and the unit varactor length cut to 0.13 um, which
-gave 7.8 uA at tt.
-
-2.5 Delay measured between unrelated edges
-------------------------------------------
-
-The first delay measurement read 20 ns, because the trigger and target picked
-edges of different cycles. Both now start after a stated time (``td``).
-
 1.3 Garbled logic outputs
-------------------------
+-------------------------
 
 The first converter runs picked 2/5 and then 1/3 at 2.4 V, and the logic
 never left reset. The Verilator shim of d_cosim garbles an output vector
@@ -79,7 +42,26 @@ inputs showed it. The co-simulated view now carries 32 bits: p1[12], p2[2]
 and p2[1] are low in every pattern and are tied low with a kit tie cell,
 and p1[2], which equals p1[1] in every pattern, shares its bridge.
 
-1.4 Wrong switch patterns
+1.4 Scrambled logic inputs
+--------------------------
+
+The first converter run picked 2/5 and then 1/3 at 2.4 V. The Verilator
+build of d_cosim maps the first node of the input vector to bit 0, while the
+output vector starts at its most significant bit, so the logic was clocked by
+nomiss and reset by the Vin comparator. The input nodes are now listed from
+bit 0 up, which a test module echoing its inputs confirmed.
+
+1.5 Logic never reset
+---------------------
+
+With en low from time zero, the co-simulated logic never reset: its
+asynchronous reset waits for a falling edge, which never comes at time
+zero, and en rose before the first clk16 edge. The logic ran from all-zero
+state, tracked from 2/3 upward and left the divider unselected, which put
+1.6 V on the sense node. Verilator now builds with --x-initial-edge, so the
+reset acts at time zero.
+
+1.6 Wrong switch patterns
 -------------------------
 
 The same runs showed S9 missing from the 1/2 and 1/3 patterns. The
@@ -124,15 +106,6 @@ gave 7.8 uA at tt.
 
 The first delay measurement read 20 ns, because the trigger and target picked
 edges of different cycles. Both now start after a stated time (``td``).
-
-1.3 Scrambled logic inputs
---------------------------
-
-The first converter run picked 2/5 and then 1/3 at 2.4 V. The Verilator
-build of d_cosim maps the first node of the input vector to bit 0, while the
-output vector starts at its most significant bit, so the logic was clocked by
-nomiss and reset by the Vin comparator. The input nodes are now listed from
-bit 0 up, which a test module echoing its inputs confirmed.
 
 3. Power train (etagear_pt)
 ===========================
@@ -191,7 +164,17 @@ faster than the four channels that drive ground-referenced switches
 directly, because their output chains differ. The light channels were slowed
 on purpose (a weak output PMOS and a long first stage).
 
-4.4 Slow doubler rise
+4.4 Driver channels too slow for the level shifters
+---------------------------------------------------
+
+In 2/3 the floating switches S2, S5, S7, S8, S9 and S10 never closed, so the
+converter delivered almost nothing. The driver's light channels had been
+slowed to match the heavy ones and rose over 3 ns to about 1.2 V, which
+did not kick the capacitively coupled level shifters over. Once every
+switch went through a level shifter, all twelve channels were made alike,
+sized for 0.7 pF with 0.3 ns edges.
+
+4.5 Slow doubler rise
 ---------------------
 
 vdbl took 1.4 us to rise after Vout came up. The output PMOS clamped the top
@@ -199,7 +182,7 @@ plates to the still-low vdbl and left the input NMOS only 0.2 to 0.4 V of gate
 drive. The plates of the vdbl stage are now driven from vdd, and a separate
 boost pair drives the input NMOS gates.
 
-4.5 Weak doubler plates at ss_cold
+4.6 Weak doubler plates at ss_cold
 ----------------------------------
 
 The doubler plates swung only 0.1 to 0.9 V at ss_cold, because the plate
@@ -216,26 +199,6 @@ the switches three times wider.
 ff_hot), most of the 40 uA quiescent limit. The decoupling is now thick
 oxide (4.1 fF/um2 against 12.5), which takes 0.73 mm2 instead of 0.24 mm2
 under the capacitor arrays.
-
-1.5 Logic never reset
----------------------
-
-With en low from time zero, the co-simulated logic never reset: its
-asynchronous reset waits for a falling edge, which never comes at time
-zero, and en rose before the first clk16 edge. The logic ran from all-zero
-state, tracked from 2/3 upward and left the divider unselected, which put
-1.6 V on the sense node. Verilator now builds with --x-initial-edge, so the
-reset acts at time zero.
-
-4.6 Driver channels too slow for the level shifters
---------------------------------------------------
-
-In 2/3 the floating switches S2, S5, S7, S8, S9 and S10 never closed, so the
-converter delivered almost nothing. The driver's light channels had been
-slowed to match the heavy ones and rose over 3 ns to about 1.2 V, which
-did not kick the capacitively coupled level shifters over. Once every
-switch went through a level shifter, all twelve channels were made alike,
-sized for 0.7 pF with 0.3 ns edges.
 
 6. Whole converter
 ==================

@@ -77,7 +77,13 @@ def pulse_average(record, time, signal, start, stop, vdd):
     return measure.average(time, signal, edges[0], edges[-1])
 
 
-STEP_TIME = 1.8e-6
+# load sequence of the converter bench
+UNTRIMMED_WINDOW = (0.9e-6, 1.2e-6)
+LIGHT_WINDOW = (1.4e-6, 2.9e-6)
+STEP_TIME = 2.9e-6
+UNDERSHOOT_SPAN = 0.3e-6
+FULL_WINDOW = (3.2e-6, 4.28e-6)
+EFFICIENCY_SPAN = 1.0e-6
 
 
 def converter(record):
@@ -86,19 +92,19 @@ def converter(record):
     vdd = measure.average(time, column(record, "v(vdd)"), time[0], time[-1])
     load = column(record, "i(vmload)")
     figures = {}
-    figures["untrimmed_error_mv"] = 1e3 * (pulse_average(record, time, vout, 0.75e-6, 1.0e-6, vdd) - REFERENCE)
-    light = pulse_average(record, time, vout, 1.2e-6, STEP_TIME, vdd)
+    figures["untrimmed_error_mv"] = 1e3 * (pulse_average(record, time, vout, *UNTRIMMED_WINDOW, vdd) - REFERENCE)
+    light = pulse_average(record, time, vout, *LIGHT_WINDOW, vdd)
     figures["vout_light_v"] = light
-    after = (time >= STEP_TIME) & (time <= STEP_TIME + 0.3e-6)
+    after = (time >= STEP_TIME) & (time <= STEP_TIME + UNDERSHOOT_SPAN)
     figures["undershoot_mv"] = 1e3 * (light - float(vout[after].min()))
-    figures["vout_full_v"] = pulse_average(record, time, vout, 2.0e-6, 2.95e-6, vdd)
-    figures["ripple_mv"] = 1e3 * measure.ripple(time, vout, 2.0e-6, 2.95e-6)
-    start, stop = measure.pulse_window(time, column(record, "v(xdut.g1)"), vdd, 1.95e-6, 1.0e-6)
+    figures["vout_full_v"] = pulse_average(record, time, vout, *FULL_WINDOW, vdd)
+    figures["ripple_mv"] = 1e3 * measure.ripple(time, vout, *FULL_WINDOW)
+    start, stop = measure.pulse_window(time, column(record, "v(xdut.g1)"), vdd, FULL_WINDOW[0], EFFICIENCY_SPAN)
     supplies = [(column(record, "v(vin)"), column(record, "i(vmvin)")),
                 (column(record, "v(vdd)"), column(record, "i(vmvdd)"))]
     figures["eff_pct"] = measure.efficiency(time, supplies, vout, load, OUTPUT_CAPACITANCE, start, stop)
     figures["eff_window_ns"] = 1e9 * (stop - start)
-    figures["ratio_code"] = ratio_code(record, time, 2.0e-6, 2.95e-6, vdd)
+    figures["ratio_code"] = ratio_code(record, time, *FULL_WINDOW, vdd)
     return figures
 
 
@@ -106,6 +112,7 @@ def converter(record):
 DWELLS = ((1.0e-6, 1.3e-6, 1), (2.2e-6, 2.5e-6, 2), (3.3e-6, 3.6e-6, 3), (4.5e-6, 4.8e-6, 0))
 FALL_TIME = 3.6e-6
 REGULATION_BAND = 0.05
+FLYING_NODES = ("n1t", "n1b", "n2t", "n2b", "n3t", "n3b")
 
 
 def vinstep(record):
@@ -123,6 +130,10 @@ def vinstep(record):
     figures["ratios_ok"] = held
     after = time >= FALL_TIME
     figures["vout_min_after_fall_v"] = float(vout[after].min())
+    flying = [column(record, f"v(xdut.xpt.{node})") for node in FLYING_NODES]
+    figures["vfly_min_v"] = float(min(node.min() for node in flying))
+    spike = column(record, "v(vin)") - column(record, "v(vsrc)")
+    figures["vin_spike_mv"] = 1e3 * float(np.abs(spike).max())
     return figures
 
 

@@ -5,17 +5,16 @@
 `timescale 1ns / 1ps
 
 module ratio_sel (
-    input  logic        clk16,
+    input  logic        clk,
     input  logic        rst_n,
     input  logic        vin_hi,
-    input  logic        nomiss,
+    input  logic        req,
     output logic [1:0]  ratio,
     output logic        half,
-    output logic        chg,
-    output logic        run,
+    output logic        hold,
+    output logic        vclk,
     output logic [7:1]  vsel,
-    output logic [12:1] p1,
-    output logic [12:1] p2
+    output logic [14:0] pattern
 );
 
     // ------------------------------------------------------------------------
@@ -73,52 +72,107 @@ module ratio_sel (
     endfunction
 
     // ------------------------------------------------------------------------
-    // Switch patterns, bit k-1 closes switch Sk
+    // Switch patterns
     // ------------------------------------------------------------------------
+    // One bit pair per driver channel (ch3 S3, ch4 S4, ch5 S5, ch6 S6, ch7 S7,
+    // ch8 S8 and S9, ch10 S10 and S11), phase 1 then phase 2, and p2 of ch12
+    // last. Channel 1 (S1, S2) is the phase-1 pulse itself. A channel set in
+    // both phases stays closed between pulses.
+    //
+    // Reset grounds the bottom plates of C1 and C2 only. Closing S10 and S11
+    // as well would short C3 through S6, so C3 keeps its charge across a
+    // reset and its bottom plate follows C2's once S9 closes.
 
-    localparam logic [12:1] S1  = 12'd1 << 0;
-    localparam logic [12:1] S2  = 12'd1 << 1;
-    localparam logic [12:1] S3  = 12'd1 << 2;
-    localparam logic [12:1] S4  = 12'd1 << 3;
-    localparam logic [12:1] S5  = 12'd1 << 4;
-    localparam logic [12:1] S6  = 12'd1 << 5;
-    localparam logic [12:1] S7  = 12'd1 << 6;
-    localparam logic [12:1] S8  = 12'd1 << 7;
-    localparam logic [12:1] S9  = 12'd1 << 8;
-    localparam logic [12:1] S10 = 12'd1 << 9;
-    localparam logic [12:1] S11 = 12'd1 << 10;
-    localparam logic [12:1] S12 = 12'd1 << 11;
+    localparam logic [1:0] OPEN   = 2'b00;
+    localparam logic [1:0] PHASE2 = 2'b01;
+    localparam logic [1:0] PHASE1 = 2'b10;
+    localparam logic [1:0] BOTH   = 2'b11;
 
-    localparam logic [12:1] RESET_PATTERN = S3 | S6 | S11;
+    //                                          ch3     ch4     ch5     ch6     ch7     ch8     ch10    ch12
+    localparam logic [14:0] RESET_PATTERN = {BOTH,   OPEN,   OPEN,   BOTH,   OPEN,   OPEN,   OPEN,   1'b0};
+    localparam logic [14:0] PATTERN_13    = {PHASE2, PHASE2, PHASE1, PHASE1, PHASE2, BOTH,   OPEN,   1'b0};
+    localparam logic [14:0] PATTERN_12    = {PHASE2, BOTH,   PHASE2, PHASE2, PHASE1, BOTH,   OPEN,   1'b0};
+    localparam logic [14:0] PATTERN_25    = {PHASE2, PHASE2, PHASE1, OPEN,   PHASE2, PHASE2, PHASE1, 1'b0};
+    localparam logic [14:0] PATTERN_23    = {OPEN,   BOTH,   PHASE2, OPEN,   PHASE1, PHASE1, PHASE2, 1'b1};
 
-    function automatic logic [12:1] pattern(input logic [1:0] code, input logic phase2);
-        case ({code, phase2})
-            {R13, 1'b0}: return S1 | S2 | S5 | S6 | S8 | S9;
-            {R13, 1'b1}: return S3 | S4 | S7 | S8 | S9;
-            {R12, 1'b0}: return S1 | S2 | S4 | S7 | S8 | S9;
-            {R12, 1'b1}: return S3 | S4 | S5 | S6 | S8 | S9;
-            {R25, 1'b0}: return S1 | S2 | S5 | S10 | S11;
-            {R25, 1'b1}: return S3 | S4 | S7 | S8 | S9;
-            {R23, 1'b0}: return S1 | S2 | S4 | S7 | S8 | S9;
-            default:     return S4 | S5 | S10 | S11 | S12;
+    function automatic logic [14:0] ratio_pattern(input logic [1:0] code);
+        case (code)
+            R13:     return PATTERN_13;
+            R12:     return PATTERN_12;
+            R25:     return PATTERN_25;
+            default: return PATTERN_23;
         endcase
     endfunction
+
+    // ------------------------------------------------------------------------
+    // Clock division
+    // ------------------------------------------------------------------------
+    // A ripple counter, so only its first stage and the starvation flag run at
+    // 100 MHz. The Vin comparator decides when count3 rises (count 7 to 8) and
+    // the state machine moves when it falls (15 to 0), so a new tap has eight
+    // clocks to settle and the decision eight to arrive.
+
+    logic       count0;
+    logic       count1;
+    logic       count2;
+    logic       count3;
+    logic [3:0] count;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) count0 <= 1'b0;
+        else        count0 <= ~count0;
+
+    always_ff @(negedge count0 or negedge rst_n)
+        if (!rst_n) count1 <= 1'b0;
+        else        count1 <= ~count1;
+
+    always_ff @(negedge count1 or negedge rst_n)
+        if (!rst_n) count2 <= 1'b0;
+        else        count2 <= ~count2;
+
+    always_ff @(negedge count2 or negedge rst_n)
+        if (!rst_n) count3 <= 1'b0;
+        else        count3 <= ~count3;
+
+    assign count = {count3, count2, count1, count0};
+
+    assign vclk = count3;
+
+    // ------------------------------------------------------------------------
+    // Starved output
+    // ------------------------------------------------------------------------
+    // The Vout comparator's latched decision is read at the falling edge, half
+    // a clock after it was made. A window of 16 clocks with a request on every
+    // one means that the present ratio can no longer hold Vout. A held clock
+    // fires no pulse on purpose, so it counts as satisfied.
+
+    logic satisfied;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            satisfied <= 1'b1;
+        else if (count == 4'd0)
+            satisfied <= !req || hold;
+        else
+            satisfied <= satisfied || !req || hold;
+    end
 
     // ------------------------------------------------------------------------
     // State
     // ------------------------------------------------------------------------
 
     logic        scanning;
-    logic [1:0]  target;        // ratio decided, applied after one announced period
+    logic        live;          // pattern shows the applied ratio, not reset
+    logic [1:0]  target;
     logic        target_half;
     logic [1:0]  applied;
     logic        applied_half;
-    logic        announce;
-    probe_t      probe;         // comparison set up on the divider this period
-    logic        other_slot;    // alternates rising and half in the slots between falling probes
+    logic        want;          // toggles to ask for a change
+    logic        done;          // follows want once the change has landed
+    probe_t      probe;
+    logic        other_slot;    // alternates rising and half between falling probes
     logic        confirm;       // one rising sample has agreed
 
-    // next probe for a ratio, given the slot pattern
     function automatic probe_t next_probe(input logic [1:0] code, input probe_t last,
                                           input logic slot, input logic want_rising);
         if (want_rising && has_rising(code))
@@ -143,7 +197,7 @@ module ratio_sel (
     endfunction
 
     // ------------------------------------------------------------------------
-    // Scan, tracking and announced pattern changes
+    // Tracking decision
     // ------------------------------------------------------------------------
 
     logic [1:0]  decided;
@@ -186,56 +240,75 @@ module ratio_sel (
         else if (decided == R13 && decided == target && probe != RISING)
             decided_half = 1'b0;
 
-        // A starved output asks for the falling comparison now, and the step
+        // A starved output asks for the falling comparison next, and the step
         // waits for that comparison, so a cold start at high vin stays at 1/3.
         if (decided != target && has_falling(decided))
             decided_probe = FALLING;
         else if (decided != target)
             decided_probe = RISING;
-        else if (nomiss && has_falling(decided))
+        else if (!satisfied && has_falling(decided))
             decided_probe = FALLING;
         else
             decided_probe = next_probe(decided, probe, decided_slot, decided_confirm);
     end
 
-    always_ff @(posedge clk16 or negedge rst_n) begin
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+    // A change of pattern or pulse width raises hold when count3 falls and
+    // lands eight clocks later, when count3 rises, where hold falls again.
+    // The driver samples hold before it falls, so no pulse is under way when
+    // a switch changes, and the next pulse starts with phase 2. Every register
+    // of the state machine and the pattern runs at clk/16.
+
+    always_ff @(negedge count3 or negedge rst_n) begin
         if (!rst_n) begin
-            scanning     <= 1'b1;
-            target       <= R13;
-            target_half  <= 1'b1;
-            applied      <= R13;
-            applied_half <= 1'b1;
-            announce     <= 1'b0;
-            probe        <= FALLING;
-            other_slot   <= 1'b0;
-            confirm      <= 1'b0;
-        end else if (scanning) begin
-            // falling thresholds from the 1/3 end, no pulses until done
-            if (vin_hi || target == R23) begin
-                scanning     <= 1'b0;
-                applied      <= target;
-                applied_half <= 1'b1;
-                target_half  <= 1'b1;
-                probe        <= next_probe(target, FALLING, 1'b0, 1'b0);
+            scanning    <= 1'b1;
+            want        <= 1'b0;
+            target      <= R13;
+            target_half <= 1'b1;
+            probe       <= FALLING;
+            other_slot  <= 1'b0;
+            confirm     <= 1'b0;
+        end else if (want == done) begin
+            if (scanning) begin
+                // falling thresholds from the 1/3 end
+                if (vin_hi || target == R23) begin
+                    scanning    <= 1'b0;
+                    want        <= ~want;
+                    target_half <= 1'b1;
+                    probe       <= next_probe(target, FALLING, 1'b0, 1'b0);
+                end else begin
+                    target <= target - 2'd1;
+                    probe  <= FALLING;
+                end
             end else begin
-                target  <= target - 2'd1;
-                applied <= target - 2'd1;
-                probe   <= FALLING;
+                target      <= decided;
+                target_half <= decided_half;
+                confirm     <= decided_confirm;
+                other_slot  <= decided_slot;
+                probe       <= decided_probe;
+                if (decided != applied || decided_half != applied_half)
+                    want <= ~want;
             end
-        end else if (announce) begin
-            // the announced change lands now; this period's sample is dropped
-            applied      <= target;
-            applied_half <= target_half;
-            announce     <= 1'b0;
-        end else begin
-            target      <= decided;
-            target_half <= decided_half;
-            confirm     <= decided_confirm;
-            other_slot  <= decided_slot;
-            probe       <= decided_probe;
-            announce    <= (decided != applied) || (decided_half != applied_half);
         end
     end
+
+    always_ff @(posedge count3 or negedge rst_n) begin
+        if (!rst_n) begin
+            done         <= 1'b0;
+            live         <= 1'b0;
+            applied      <= R13;
+            applied_half <= 1'b1;
+        end else if (want != done) begin
+            done         <= want;
+            live         <= 1'b1;
+            applied      <= target;
+            applied_half <= target_half;
+        end
+    end
+
+    assign hold = !live || want != done;
 
     // ------------------------------------------------------------------------
     // Outputs
@@ -243,11 +316,10 @@ module ratio_sel (
 
     logic [2:0] tap;
 
-    assign tap   = scanning ? falling_tap(target) : probe_tap(target, probe);
-    assign ratio = applied;
-    assign half  = applied_half;
-    assign chg   = announce;
-    assign run   = !scanning;
+    assign tap     = scanning ? falling_tap(target) : probe_tap(target, probe);
+    assign ratio   = applied;
+    assign half    = applied_half;
+    assign pattern = live ? ratio_pattern(applied) : RESET_PATTERN;
 
     always_comb begin
         vsel = '0;
@@ -255,7 +327,5 @@ module ratio_sel (
             vsel[tap] = 1'b1;
     end
 
-    assign p1 = scanning ? RESET_PATTERN : pattern(applied, 1'b0);
-    assign p2 = scanning ? RESET_PATTERN : pattern(applied, 1'b1);
 
 endmodule

@@ -233,3 +233,43 @@ def test_quiescent_bench_figure_from_synthetic_record(tmp_path):
     assert figures["leakage_ua"] == pytest.approx(1.0, rel=1e-3)
     assert figures["pulse_charge_in_pc"] == pytest.approx(30.0, rel=2e-2)
     assert figures["iq_ua"] == pytest.approx(16.0 + 1.0 * 30 / 50, rel=2e-3)
+
+
+# ----------------------------------------------------------------------------
+# Ratio walk
+# ----------------------------------------------------------------------------
+
+def walk_record(path, low_node, spike_sign):
+    """Four dwells at their ratios, one flying node dipping to -0.12 V and a 60 mV input spike."""
+    time = np.arange(0, 4.8e-6 + 1e-12, 2e-9)
+    codes = np.select([time < 1.3e-6, time < 2.5e-6, time < 3.6e-6], [1, 2, 3], 0)
+    vdd = np.full_like(time, 1.2)
+    vsrc = np.full_like(time, 2.4)
+    vin = vsrc + np.where(np.abs(time - 2.0e-6) < 1e-9, spike_sign * 0.060, 0.0)
+    columns = {"time": time, "v(vout)": np.full_like(time, 1.0), "v(vin)": vin, "v(vsrc)": vsrc,
+               "v(vdd)": vdd, "i(vmload)": np.full_like(time, 2e-3),
+               "v(ratio1)": 1.2 * (codes >> 1), "v(ratio0)": 1.2 * (codes & 1)}
+    for node in post.FLYING_NODES:
+        dip = -0.12 if node == low_node else -0.05
+        columns[f"v(xdut.xpt.{node})"] = 0.5 + np.where(np.abs(time - 3.0e-6) < 1e-9, dip - 0.5, 0.0)
+    write_record(path, columns)
+    return post.vinstep(post.read_record(path))
+
+
+@pytest.mark.parametrize("low_node, spike_sign", [("n1b", 1.0), ("n3b", -1.0)])
+def test_walk_finds_lowest_flying_node_and_spike(tmp_path, low_node, spike_sign):
+    figures = walk_record(tmp_path / "vinstep.txt", low_node, spike_sign)
+    assert figures["ratios_ok"] == 4
+    assert figures["vfly_min_v"] == pytest.approx(-0.12, abs=1e-9)
+    assert figures["vin_spike_mv"] == pytest.approx(60.0, rel=1e-6)
+
+
+def test_walk_without_flying_nodes_fails(tmp_path):
+    time = np.arange(0, 4.8e-6 + 1e-12, 2e-9)
+    columns = {"time": time, "v(vout)": np.full_like(time, 1.0), "v(vin)": np.full_like(time, 2.4),
+               "v(vsrc)": np.full_like(time, 2.4), "v(vdd)": np.full_like(time, 1.2),
+               "i(vmload)": np.full_like(time, 2e-3), "v(ratio1)": np.zeros_like(time),
+               "v(ratio0)": np.zeros_like(time)}
+    write_record(tmp_path / "vinstep.txt", columns)
+    with pytest.raises(measure.MeasureError):
+        post.vinstep(post.read_record(tmp_path / "vinstep.txt"))

@@ -6,7 +6,7 @@
     python3 tools/gates_to_spice.py NETLIST.json KIT_CELLS.spice OUTPUT.spice
 
 Cell pins follow the kit's own SPICE subcircuits. Every output port is driven
-by a kit buffer, as in the co-simulated view, which also keeps outputs that
+by a kit cell, as in the co-simulated view, which also keeps outputs that
 share a net or a constant apart.
 """
 
@@ -15,11 +15,13 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = ("clk16 en vinhi nomiss ratio1 ratio0 half chg run vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 "
-         + " ".join(f"p1_{bit}" for bit in range(12, 0, -1)) + " "
-         + " ".join(f"p2_{bit}" for bit in range(12, 0, -1)) + " vdd vss").split()
+PORTS = ("clk en vinhi req ratio1 ratio0 half hold vclk vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 "
+         "p1_3 p2_3 p1_4 p2_4 p1_5 p2_5 p1_6 p2_6 p1_7 p2_7 p1_8 p2_8 p1_10 p2_10 p2_12 vdd vss").split()
 
 RENAMED = {"rst_n": "en", "vin_hi": "vinhi"}
+
+# pattern bits, most significant first, as the driver's channel inputs
+PATTERN = ("p1_3 p2_3 p1_4 p2_4 p1_5 p2_5 p1_6 p2_6 p1_7 p2_7 p1_8 p2_8 p1_10 p2_10 p2_12").split()
 
 
 def kit_pins(path):
@@ -34,7 +36,9 @@ def port_bit_name(port, index, width, offset):
     if width == 1:
         return name
     bit = offset + index
-    return f"{name}_{bit}" if port in ("p1", "p2") else f"{name}{bit}"
+    if port == "pattern":
+        return PATTERN[width - 1 - bit]
+    return f"{name}{bit}"
 
 
 def main(argv):

@@ -34,3 +34,14 @@ xdut vin vout vdd 0 vref clk en trim3 trim2 trim1 trim0 vtrim3 vtrim2 vtrim1 vtr
 + ratio1 ratio0 etagear
 cr1 ratio1 0 10f
 cr0 ratio0 0 10f
+
+* ----------------------------------------------------------------------------
+* Load
+* ----------------------------------------------------------------------------
+* 2 nF and a current sink programmed by the deck's own source vprog (1 V per
+* ampere). The sink fades out below about 50 mV, as a real load does, so a
+* slow start cannot be pulled below vss.
+
+cload vout 0 2n
+vmload vout vout_l 0
+bload vout_l 0 i = v(iprog) * tanh(max(v(vout_l), 0) / 0.05)
