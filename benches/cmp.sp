@@ -123,8 +123,11 @@ let above = 1.000 - threshold[8] - 0.005
 let below = 1.000 - threshold[8] + 0.005
 alter @vsearch[pwl] = [ 0 $&above 7n $&above 7.1n $&below 17n $&below 17.1n $&above 27n $&above 27.1n $&below ]
 tran 20p 124n
+let delay_p = -1
+let delay_n = -1
 meas tran delay_p trig v(clk) val=$&half rise=1 td=20n targ v(dp) val=$&half rise=1 td=20n
 meas tran delay_n trig v(clk) val=$&half rise=1 td=30n targ v(dn) val=$&half rise=1 td=30n
+let charge = 1
 meas tran charge integ i(vsup) from=41n to=121n
 if delay_p > 0
   if delay_n > 0
@@ -132,8 +135,10 @@ if delay_p > 0
     echo "delay_ns = $&delay_ns"
   end
 end
-let iq_ua = -charge / 80n * 1e6
-echo "iq_ua = $&iq_ua"
+if charge < 0
+  let iq_ua = -charge / 80n * 1e6
+  echo "iq_ua = $&iq_ua"
+end
 .endc
 
 .end
