@@ -1,76 +1,55 @@
-etagear_dbl rails under load, ripple, feed and rise time
+etagear_dbl rails under pulsed gate-charge load and at idle
 * ----------------------------------------------------------------------------
-* doubler.sp   vdbl and vtri under pulsed load
+* doubler.sp   vdbl and vtri under pulsed load, idle current
 * ----------------------------------------------------------------------------
 
 .csparam vddc = {vdd}
+.ic v(vdbl)={vdd} v(vtri)={vdd} v(xdbl.top_a)=1.0 v(xdbl.top_b)={vdd + 1.0}
+.ic v(xdbl.top_c)={vdd + 1.0} v(xdbl.top_d)={vdd + 1.0}
 
 * ----------------------------------------------------------------------------
-* Timing
-* ----------------------------------------------------------------------------
-* en rises at 100 ns and vout steps from 0 to 1 V at 200 ns. The loads start
-* with en. Figures come from the last 200 ns of the 2 us run.
-.param ten   = 100n
-.param tstep = 200n
-.ic v(vdbl)={vdd} v(vtri)={vdd} v(xdbl.top_a)={vdd} v(xdbl.top_b)=0 v(xdbl.boost_a)={vdd} v(xdbl.boost_b)=0
-.ic v(xdbl.top_c)={vdd} v(xdbl.top_d)={vdd} v(xdbl.boost_c)={vdd} v(xdbl.boost_d)={vdd}
-
-* ----------------------------------------------------------------------------
-* Supplies and clock
+* Supplies and pump
 * ----------------------------------------------------------------------------
 vsup    vdd_src  0        {vdd}
 rsup    vdd_src  vdd      1
-vvout   vout_src 0        pwl(0 0 {tstep} 0 {tstep + 1n} 1.0)
+vvout   vout_src 0        1.0
 rvout   vout_src vout     1
 cvout   vout     0        5n
-vclk    clk_src  0        pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
-rclk    clk_src  clk      50
-ven     en_src   0        pwl(0 0 {ten} 0 {ten + 0.1n} {vdd})
+ven     en_src   0        {vdd}
 ren     en_src   en       1k
+
+* pump toggles at 18 MHz, one edge a pulse
+vpump   pump_src 0        pulse(0 {vdd} 10n 200p 200p 55.4n 111.1n)
+rpump   pump_src pump     50
 
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* vdbl: 4 pC every 40 ns (100 uA), vtri: 6 pC every 40 ns (150 uA), in the
-* first nanoseconds of a clock cycle like the switch drives they stand for.
-idbl    vdbl     0        pulse(0 2m {ten + 1.2n} 200p 200p 1.8n 40n)
-itri    vtri     0        pulse(0 3m {ten + 1.2n} 200p 200p 1.8n 40n)
+* 5 pC from vdbl and 2 pC from vtri in 1 ns after each pump edge, the gate
+* charge of one pulse.
+idbl    vdbl     0        pulse(0 5m 10.3n 100p 100p 0.9n 55.55n)
+itri    vtri     0        pulse(0 2m 10.3n 100p 100p 0.9n 55.55n)
 
-xdbl vout vdbl vtri clk en vdd 0 etagear_dbl
+xdbl vout vdbl vtri pump en vdd 0 etagear_dbl
 
 .control
 set num_threads=1
-save v(vdbl) v(vtri) v(vout) i(vsup) i(vvout)
-tran 100p 2u
+save v(vdbl) v(vtri) i(vsup) i(vvout)
 
 * ----------------------------------------------------------------------------
-* Feed with en low
+* Pumped, last 1 us of 3 us
 * ----------------------------------------------------------------------------
-let held = -1
-meas tran held avg v(vdbl) from=50n to=100n
-if held > 0
-  echo "vdbl_en_low_v = $&held"
-end
-
-* ----------------------------------------------------------------------------
-* Rise after the vout step
-* ----------------------------------------------------------------------------
-let reached = -1
-meas tran reached when v(vdbl)=1.8 rise=1 td=200n
-if reached > 200e-9
-  let rise_ns = (reached - 200e-9) * 1e9
-  echo "vdbl_rise_ns = $&rise_ns"
-end
-
-* ----------------------------------------------------------------------------
-* Rails under load, last 200 ns
-* ----------------------------------------------------------------------------
+tran 200p 3u
 let dbl = -1
 let tri = -1
 let swing = -1
-meas tran dbl avg v(vdbl) from=1.8u to=2u
-meas tran tri avg v(vtri) from=1.8u to=2u
-meas tran swing pp v(vdbl) from=1.8u to=2u
+let qvdd = 1
+let qvout = 1
+meas tran dbl avg v(vdbl) from=2u to=3u
+meas tran tri avg v(vtri) from=2u to=3u
+meas tran swing pp v(vdbl) from=2u to=3u
+meas tran qvdd integ i(vsup) from=2u to=3u
+meas tran qvout integ i(vvout) from=2u to=3u
 if dbl > 0
   echo "vdbl_v = $&dbl"
 end
@@ -78,7 +57,47 @@ if tri > 0
   echo "vtri_v = $&tri"
 end
 if swing ge 0
-  let ripple_mv = swing * 1e3
-  echo "vdbl_ripple_mv = $&ripple_mv"
+  echo "vdbl_droop_v = $&swing"
+end
+if qvdd < 0
+  let i_vdd_ua = -qvdd / 1u * 1e6
+  echo "i_vdd_ua = $&i_vdd_ua"
+end
+if qvout < 0
+  let i_vout_ua = -qvout / 1u * 1e6
+  echo "i_vout_ua = $&i_vout_ua"
+end
+if qvdd < 0
+  if qvout < 0
+    if dbl > 0
+      if tri > 0
+        let delivered = (5p * dbl + 2p * tri) * 18e6
+        let drawn = -qvdd / 1u * vddc - qvout / 1u * 1.0
+        let overhead_pct = (drawn / delivered - 1) * 100
+        echo "overhead_pct = $&overhead_pct"
+      end
+    end
+  end
+end
+destroy all
+
+* ----------------------------------------------------------------------------
+* Idle, pump held low and no load
+* ----------------------------------------------------------------------------
+alter @vpump[pulse] = [ 0 0 10n 200p 200p 55.4n 111.1n ]
+alter @idbl[pulse] = [ 0 0 10.3n 100p 100p 0.9n 55.55n ]
+alter @itri[pulse] = [ 0 0 10.3n 100p 100p 0.9n 55.55n ]
+tran 1n 2u
+let qidle_vdd = 1
+let qidle_vout = 1
+meas tran qidle_vdd integ i(vsup) from=1u to=2u
+meas tran qidle_vout integ i(vvout) from=1u to=2u
+if qidle_vdd < 1
+  if qidle_vout < 1
+    let idle_ua = -(qidle_vdd + qidle_vout) / 1u * 1e6
+    echo "idle_ua = $&idle_ua"
+  end
 end
 .endc
+
+.end

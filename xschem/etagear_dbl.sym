@@ -12,16 +12,16 @@ T {@symname} -90 165 0 0 0.3 0.3 {}
 B 5 117.5 7.5 122.5 12.5 {name=vout dir=inout}
 L 4 100 10 120 10 {}
 T {vout} 95 4 0 1 0.2 0.2 {}
-B 5 117.5 27.5 122.5 32.5 {name=vdbl dir=inout}
+B 5 117.5 27.5 122.5 32.5 {name=vdbl dir=out}
 L 4 100 30 120 30 {}
 T {vdbl} 95 24 0 1 0.2 0.2 {}
-B 5 117.5 47.5 122.5 52.5 {name=vtri dir=inout}
+B 5 117.5 47.5 122.5 52.5 {name=vtri dir=out}
 L 4 100 50 120 50 {}
 T {vtri} 95 44 0 1 0.2 0.2 {}
-B 5 117.5 67.5 122.5 72.5 {name=clk dir=inout}
+B 5 117.5 67.5 122.5 72.5 {name=pump dir=in}
 L 4 100 70 120 70 {}
-T {clk} 95 64 0 1 0.2 0.2 {}
-B 5 117.5 87.5 122.5 92.5 {name=en dir=inout}
+T {pump} 95 64 0 1 0.2 0.2 {}
+B 5 117.5 87.5 122.5 92.5 {name=en dir=in}
 L 4 100 90 120 90 {}
 T {en} 95 84 0 1 0.2 0.2 {}
 B 5 117.5 107.5 122.5 112.5 {name=vdd dir=inout}
