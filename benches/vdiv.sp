@@ -17,26 +17,26 @@ rref    ref      inn      1k
 vclk    clk_src  0        pulse(0 {vdd} 20n 100p 100p 79.9n 160n)
 rclk    clk_src  clk      50
 
-* selects, from the logic's buffers
+* selects, as the kit inverters that drive them
 vsel7   sel7_src 0        pwl(0 {vdd} 300n {vdd} 300.1n 0)
 vsel6   sel6_src 0        pwl(0 0 300n 0 300.1n {vdd})
-vsel5   sel5_src 0        0
-vsel4   sel4_src 0        0
-vsel3   sel3_src 0        0
-vsel2   sel2_src 0        0
+vsel5   sel5_src 0        pwl(0 0 1n 0)
+vsel4   sel4_src 0        pwl(0 0 1n 0)
+vsel3   sel3_src 0        pwl(0 0 1n 0)
+vsel2   sel2_src 0        pwl(0 0 1n 0)
 vsel1   sel1_src 0        0
-rsel7   sel7_src sel7     1k
-rsel6   sel6_src sel6     1k
-rsel5   sel5_src sel5     1k
-rsel4   sel4_src sel4     1k
-rsel3   sel3_src sel3     1k
-rsel2   sel2_src sel2     1k
-rsel1   sel1_src sel1     1k
+rsel7   sel7_src vsel7    1k
+rsel6   sel6_src vsel6    1k
+rsel5   sel5_src vsel5    1k
+rsel4   sel4_src vsel4    1k
+rsel3   sel3_src vsel3    1k
+rsel2   sel2_src vsel2    1k
+rsel1   sel1_src vsel1    1k
 
 * ----------------------------------------------------------------------------
 * Divider and the Vin comparator
 * ----------------------------------------------------------------------------
-xdut vin sense sel7 sel6 sel5 sel4 sel3 sel2 sel1 0 etagear_vdiv
+xdut vin sense vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 0 etagear_vdiv
 xcmp sense inn clk 0 0 0 0 q qb dp dn vdd 0 etagear_cmp
 cdp  dp  0  20f
 cdn  dn  0  20f
@@ -50,8 +50,10 @@ option noinit
 save v(sense) v(xdut.j1) v(xdut.j2) v(xdut.j3) v(xdut.j4) v(xdut.j5) v(xdut.j6) v(xdut.j7)
 
 * ----------------------------------------------------------------------------
-* Thin-oxide voltage at 3.6 V, sel7 then sel6
+* Thin-oxide voltage at 3.6 V, vsel7 then vsel6
 * ----------------------------------------------------------------------------
+* At 3.6 V the logic holds the 1/3 ratio and reads only its falling
+* threshold, so these two settings are the ones held there.
 tran 100p 600n
 let junctions = vecmax(v(xdut.j1))
 let junctions = max(junctions, vecmax(v(xdut.j2)))
@@ -81,7 +83,7 @@ setplot const
 compose thresholds values 2.180 2.210 2.500 2.725 2.755 3.125 3.270 3.300
 let ratio_err_max_pct = 0
 let setting = 0
-while setting < 8
+while setting lt 8
   let level = thresholds[setting]
   alter vvin dc = $&level
   alter vsel1 dc = 0
@@ -125,23 +127,39 @@ echo "ratio_err_max_pct = $&ratio_err_max_pct"
 * ----------------------------------------------------------------------------
 * Settling after a select change
 * ----------------------------------------------------------------------------
-* At 2.4 V from none to sel5, the largest step the logic makes, with the
-* comparator clock held low so that kickback does not enter the figure.
-alter vvin dc = 2.4
+* At 2.75 V through the changes the logic makes there: tracking in 1/2
+* (none, vsel4, vsel2), the step to 2/5 and tracking in it (vsel3, vsel7,
+* vsel5), and a start-up scan (vsel6, vsel3, none). Each change comes 0.5 ns
+* after the comparator clock falls, then 250 ns to the next. The band is
+* 0.05 % of the final level, so the run takes a tighter reltol.
+option reltol=1e-5
+alter vvin dc = 2.75
 alter vsel1 dc = 0
-alter vsel2 dc = 0
-alter vsel3 dc = 0
-alter vsel4 dc = 0
-alter vsel6 dc = 0
-alter vsel7 dc = 0
-alter vsel5 dc = 0
-alter @vsel5[pwl] = [ 0 0 20n 0 20.1n $&vddc ]
-tran 100p 500n
-meas tran sense_final avg v(sense) from=480n to=500n
-let deviation = abs(v(sense) - sense_final)
-meas tran settle when deviation=1m fall=last
-let settle_ns = (settle - 20.05n) * 1e9
+alter @vsel5[pwl] = [ 0 0 1270.5n 0 1270.6n $&vddc 1520.5n $&vddc 1520.6n 0 ]
+alter @vclk[pulse] = [ 0 $&vddc 15n 100p 100p 4.9n 250n ]
+alter @vsel4[pwl] = [ 0 0 20.5n 0 20.6n $&vddc 270.5n $&vddc 270.6n 0 ]
+alter @vsel2[pwl] = [ 0 0 270.5n 0 270.6n $&vddc 520.5n $&vddc 520.6n 0 ]
+alter @vsel3[pwl] = [ 0 0 770.5n 0 770.6n $&vddc 1020.5n $&vddc 1020.6n 0 1520.5n 0 1520.6n $&vddc 1770.5n $&vddc 1770.6n 0 2020.5n 0 2020.6n $&vddc 2270.5n $&vddc 2270.6n 0 ]
+alter @vsel7[pwl] = [ 0 0 1020.5n 0 1020.6n $&vddc 1270.5n $&vddc 1270.6n 0 ]
+alter @vsel6[pwl] = [ 0 0 1770.5n 0 1770.6n $&vddc 2020.5n $&vddc 2020.6n 0 ]
+tran 100p 2520n
+compose changes values 20.5n 270.5n 520.5n 770.5n 1020.5n 1270.5n 1520.5n 1770.5n 2020.5n 2270.5n
+let settle_ns = 0
+let error_80ns_pct = 0
+let change = 0
+while change lt 10
+  let start = changes[change]
+  let final = mean(v(sense) * (time gt start + 200n) * (time lt start + 240n)) / mean((time gt start + 200n) * (time lt start + 240n))
+  let tolerance = 0.0005 * final
+  let outside = (abs(v(sense) - final) gt tolerance) * (time gt start) * (time lt start + 240n)
+  let last_out = vecmax(outside * time)
+  let settle_ns = max(settle_ns, (last_out - start) * 1e9)
+  let at_80ns = abs(v(sense) - final) * (time gt start + 79.5n) * (time lt start + 80.5n)
+  let error_80ns_pct = max(error_80ns_pct, vecmax(at_80ns) / final * 100)
+  let change = change + 1
+end
 echo "settle_ns = $&settle_ns"
+echo "error_80ns_pct = $&error_80ns_pct"
 .endc
 
 .end
