@@ -39,12 +39,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 500 -60 0 0 {name=M5 w=0.5u l=0.2u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -60 0 1 {name=M6 w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M7 w=0.3u l=0.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 1 {name=M8 w=0.3u l=0.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 80 0 0 {name=M3 w=0.8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 80 0 1 {name=M4 w=0.8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 80 0 0 {name=M3 w=0.5u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 80 0 1 {name=M4 w=0.5u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 80 0 0 {name=M9 w=0.3u l=0.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 80 0 1 {name=M10 w=0.3u l=0.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M1 w=1.5u l=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 1 {name=M2 w=1.5u l=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M1 w=0.8u l=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 1 {name=M2 w=0.8u l=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 290 0 0 {name=M0 w=1.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 
 C {lab_pin.sym} 520 -60 0 1 {name=l1 lab=vdd}
@@ -102,9 +102,9 @@ N 760 360 760 200 {lab=inn}
 N 760 200 720 200 {lab=inn}
 
 T {tail, 0.6 ns decision at 5 mV} 440 330 0 0 0.2 0.2 {}
-T {input pair, 0.9 um2 each for offset} 360 240 0 0 0.2 0.2 {}
+T {input pair, 0.26 um2, small for kickback and charge} 360 240 0 0 0.2 0.2 {}
 T {separate draws} 720 240 0 0 0.2 0.2 {}
-T {NMOS latch, 0.4 um2} 360 130 0 0 0.2 0.2 {}
+T {NMOS latch, small for the x-node charge} 360 130 0 0 0.2 0.2 {}
 T {PMOS latch, short for regeneration} 560 -130 0 0 0.2 0.2 {}
 T {resets, long so their release skew stays small} 300 -200 0 0 0.2 0.2 {}
 
@@ -139,6 +139,17 @@ N 0 550 980 550 {lab=trim0}
 N 0 520 1080 520 {lab=trim1}
 N 0 490 1180 490 {lab=trim2}
 N 0 460 1280 460 {lab=trim3}
+N 1280 460 1380 460 {lab=trim3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 460 0 0 {name=MDEC w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1420 430 1420 400 {lab=vdd}
+C {lab_pin.sym} 1420 400 0 1 {name=l51 lab=vdd}
+N 1420 460 1460 460 {lab=vdd}
+N 1460 460 1460 430 {lab=vdd}
+N 1460 430 1420 430 {lab=vdd}
+N 1420 490 1460 490 {lab=vdd}
+N 1460 490 1460 460 {lab=vdd}
+T {trim3 bypass, inverted while the 8-unit group is on, so its ctl} 1500 440 0 0 0.2 0.2 {}
+T {holds through the 1 kohm line while n falls} 1500 465 0 0 0.2 0.2 {}
 T {a set bit removes its units from n, so a higher code raises the threshold} 980 580 0 0 0.2 0.2 {}
 
 C {capa.sym} 1100 -115 2 0 {name=CWP value=0.5f}
@@ -154,10 +165,10 @@ N 1100 -30 1380 -30 {lab=xn}
 N 1380 -30 1380 105 {lab=xn}
 N 1380 105 1480 105 {lab=xn}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -130 0 0 {name=M12 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -40 0 0 {name=M11 w=0.45u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 60 0 0 {name=M14 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M13 w=0.45u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -130 0 0 {name=M12 w=0.4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -40 0 0 {name=M11 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 60 0 0 {name=M14 w=0.4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M13 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -160 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 1520 -130 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1520 -40 0 1 {name=l28 lab=vss}
@@ -174,7 +185,7 @@ N 1520 90 1520 105 {lab=dn}
 N 1520 105 1520 120 {lab=dn}
 N 1480 60 1480 105 {lab=xn}
 N 1480 105 1480 150 {lab=xn}
-T {20 fF in 0.2 ns} 1400 -200 0 0 0.2 0.2 {}
+T {smallest that drive 20 fF within the delay} 1400 -200 0 0 0.2 0.2 {}
 T {low threshold, so the losing side never glitches} 1400 220 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -40 0 0 {name=M15 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
