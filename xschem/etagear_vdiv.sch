@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-B 4 -80 -300 1980 1400 {fill=false}
+B 4 -80 -300 1800 1400 {fill=false}
 T {etagear_vdiv.sch   Vin sense divider with select switches} -40 -280 0 0 0.5 0.5 {}
 T {----------------------------------------------------------------------------} -40 -245 0 0 0.3 0.3 {}
 T {divider string} 860 -100 0 0 0.3 0.3 {}
 T {select switches, thick oxide} 140 180 0 0 0.3 0.3 {}
 
 C {ipin.sym} 100 -100 0 0 {name=p1 lab=vin}
-C {opin.sym} 1840 100 0 0 {name=p2 lab=sense}
+C {opin.sym} 1560 100 0 0 {name=p2 lab=sense}
 C {ipin.sym} 100 280 0 0 {name=p3 lab=vsel7}
 C {ipin.sym} 100 430 0 0 {name=p4 lab=vsel6}
 C {ipin.sym} 100 580 0 0 {name=p5 lab=vsel5}
@@ -32,16 +32,11 @@ T {3.300 V with vsel7} 860 135 0 0 0.2 0.2 {}
 N 700 100 700 130 {lab=sense}
 N 700 190 700 250 {lab=j7}
 N 700 100 1300 100 {lab=sense}
-N 1300 100 1680 100 {lab=sense}
-N 1680 100 1840 100 {lab=sense}
+N 1300 100 1560 100 {lab=sense}
 C {capa.sym} 1300 130 0 0 {name=CW value=10f}
 N 1300 160 1300 190 {lab=vss}
 C {lab_pin.sym} 1300 190 0 0 {name=l1 lab=vss}
-T {CW: wire load, estimate} 1340 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 130 0 0 {name=CS model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
-N 1680 160 1680 190 {lab=vss}
-C {lab_pin.sym} 1680 190 0 0 {name=l9 lab=vss}
-T {CS: 15 fF, keeps the kickback at 3.6 V under 1.32 V} 1340 260 0 0 0.2 0.2 {}
+T {wire load, estimate} 1360 215 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rhigh.sym} 700 310 0 0 {name=R6 model=rhigh w=1u l=1.936u b=0 m=1 body=vss spiceprefix=X}
 T {3.270 V with vsel6, 1 um wide to stay above minimum length} 860 285 0 0 0.2 0.2 {}
