@@ -74,7 +74,8 @@ echo "kick_mv = $&kick_mv"
 * Ratio at each threshold
 * ----------------------------------------------------------------------------
 * Operating points only, with the comparator precharged, so every setting
-* reads the plain divider ratio.
+* reads the plain divider ratio. The closed switch against the leg above it
+* is the drop across it over the drop across that leg.
 alter vclk dc = 0
 alter @vclk[pulse] = [ 0 0 20n 100p 100p 79.9n 160n ]
 alter @vsel7[pwl] = [ 0 0 1n 0 ]
@@ -82,6 +83,7 @@ alter @vsel6[pwl] = [ 0 0 1n 0 ]
 setplot const
 compose thresholds values 2.180 2.210 2.500 2.725 2.755 3.125 3.270 3.300
 let ratio_err_max_pct = 0
+let ron_leg_max_pct = 0
 let setting = 0
 while setting lt 8
   let level = thresholds[setting]
@@ -117,12 +119,37 @@ while setting lt 8
   op
   let error_pct = abs(v(sense) - 1.000) * 100
   set error_text = "$&error_pct"
+  let switch_pct = 0
+  if setting = 1
+    let switch_pct = v(xdut.j1) / (v(sense) - v(xdut.j1)) * 100
+  end
+  if setting = 2
+    let switch_pct = v(xdut.j2) / (v(sense) - v(xdut.j2)) * 100
+  end
+  if setting = 3
+    let switch_pct = v(xdut.j3) / (v(sense) - v(xdut.j3)) * 100
+  end
+  if setting = 4
+    let switch_pct = v(xdut.j4) / (v(sense) - v(xdut.j4)) * 100
+  end
+  if setting = 5
+    let switch_pct = v(xdut.j5) / (v(sense) - v(xdut.j5)) * 100
+  end
+  if setting = 6
+    let switch_pct = v(xdut.j6) / (v(sense) - v(xdut.j6)) * 100
+  end
+  if setting = 7
+    let switch_pct = v(xdut.j7) / (v(sense) - v(xdut.j7)) * 100
+  end
+  set switch_text = "$&switch_pct"
   setplot const
   let ratio_err_max_pct = max(ratio_err_max_pct, $error_text)
+  let ron_leg_max_pct = max(ron_leg_max_pct, $switch_text)
   destroy all
   let setting = setting + 1
 end
 echo "ratio_err_max_pct = $&ratio_err_max_pct"
+echo "ron_leg_max_pct = $&ron_leg_max_pct"
 
 * ----------------------------------------------------------------------------
 * Settling after a select change
