@@ -1,6 +1,6 @@
-etagear_drv non-overlap, pulse width, delay and idle current
+etagear_drv non-overlap, pattern change, delay and energy
 * ----------------------------------------------------------------------------
-* nonoverlap.sp   switch driver gap, pulse width, delay and current
+* nonoverlap.sp   switch driver gap, overlap, delay and energy
 * ----------------------------------------------------------------------------
 
 .csparam vddc = {vdd}
@@ -8,144 +8,136 @@ etagear_drv non-overlap, pulse width, delay and idle current
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-* clk rises at 1 ns + k x 10 ns. The divider starts at state 0000, so clk16
-* rises at 76 ns + k x 160 ns and every stimulus edge below sits 0.5 ns after
-* one of those edges. The first 210 ns have no request and give the idle
-* current over one clk16 period.
-.param tstart  = 210n
-.param tchange = 556.5n
-.param thalf   = 876.5n
+* Clock edge k is at 10k + 1.05 ns. The logic moves its outputs 0.2 ns after
+* an edge: reset pattern until edge 4, then 1/2 with hold low after edge 6.
+* Edges 6 to 16 are idle. Hold rises after edge 47, the 2/5 pattern follows
+* after edge 49 and hold falls after edge 50. A second hold (edges 65 to 68)
+* switches to half pulses. Cycle 74 has only a late decision, 3 ns after clk.
+.param tpat = 491.2n
 
 * ----------------------------------------------------------------------------
 * Supplies and clock
 * ----------------------------------------------------------------------------
-vsup    vdd_src  0        {vdd}
-rsup    vdd_src  vdd      1
-vdbls   vdbl_src 0        2.0
-rdbl    vdbl_src vdbl     10
-cdbl    vdbl     0        100p
+vsup    vdd      0        {vdd}
+vlog    vlogic   0        {vdd}
+vdbls   vdbl_src 0        2.2
+rdbl    vdbl_src vdbl_c   10
+cdbl    vdbl_c   0        100p
+vdblp   vdbl_c   vdbl     0
 vclk    clk_src  0        pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rclk    clk_src  clk      50
-ven     en_src   0        pwl(0 0 28n 0 28.1n {vdd})
+ven     en_src   0        pwl(0 0 20n 0 20.1n {vdd})
 ren     en_src   en       1k
-vrun    run_src  0        {vdd}
-rrun    run_src  run      1k
 
 * ----------------------------------------------------------------------------
-* Comparator decisions
+* Comparator decision
 * ----------------------------------------------------------------------------
-* dp and dn rise 0.5 ns after the clk edge and fall 0.2 ns after clk falls.
-* One cycle in seven asks for no pulse (dn instead of dp).
-vreq    req      0        pulse(0 {vdd} 1.5n 100p 100p 4.6n 10n)
-vkeep   keep     0        pulse({vdd} 0 217n 100p 100p 9.6n 70n)
-vact    active   0        pwl(0 0 {tstart} 0 {tstart + 0.1n} {vdd})
-bdp     dp_src   0        v = v(req) * v(keep) * v(active) / ({vdd} * {vdd})
-bdn     dn_src   0        v = v(req) - v(dp_src)
+* dp rises 0.6 ns after clk on requested cycles and falls with clk.
+vreq    req      0        pulse(0 {vdd} 1.65n 100p 100p 4.4n 10n)
+vreql   reql     0        pulse(0 {vdd} 4.05n 100p 100p 2.0n 10n)
+vsel    sel      0        pwl(0 0 159n 0 159.1n 1 399n 1 399.1n 0 419n 0 419.1n 1
++                             649n 1 649.1n 0 679n 0 679.1n 1 729n 1 729.1n 0
++                             759n 0 759.1n 1 799n 1 799.1n 0)
+vsell   sell     0        pwl(0 0 739n 0 739.1n 1 749n 1 749.1n 0)
+bdp     dp_src   0        v = v(req) * v(sel) + v(reql) * v(sell)
 rdp     dp_src   dp       1k
-rdn     dn_src   dn       1k
 
 * ----------------------------------------------------------------------------
 * Ratio logic outputs
 * ----------------------------------------------------------------------------
-* Patterns 1/2, then 2/5 from tchange. chg is high for the clk16 period
-* before each change, and half rises at thalf.
-.subckt level out before=0 after=0 at=1
-v1 s 0 pwl(0 {before * vdd} {at} {before * vdd} {at + 0.1n} {after * vdd})
-r1 s out 1k
+* Each output is a kit inverter, as in the logic. Values: reset, 1/2, 2/5.
+.subckt bit out supply r=0 a=0 b=0
+vin in 0 pwl(0 {vdd * (1 - r)} 41.2n {vdd * (1 - r)} 41.3n {vdd * (1 - a)}
++            491.2n {vdd * (1 - a)} 491.3n {vdd * (1 - b)})
+xinv out in supply 0 sg13g2_inv_1
 .ends
 
-vchg    chg_src  0        pwl(0 0 396.5n 0 396.6n {vdd} 556.5n {vdd} 556.6n 0
-+                             716.5n 0 716.6n {vdd} 876.5n {vdd} 876.6n 0)
-rchg    chg_src  chg      1k
-xhalf   half     level    before=0 after=1 at={thalf}
+vhold   hold_in  0        pwl(0 0 61.2n 0 61.3n {vdd} 471.2n {vdd} 471.3n 0
++                             501.2n 0 501.3n {vdd} 651.2n {vdd} 651.3n 0
++                             681.2n 0 681.3n {vdd})
+xhold   hold     hold_in  vlogic 0 sg13g2_inv_1
+vhalf   half_in  0        pwl(0 {vdd} 671.2n {vdd} 671.3n 0)
+xhalf   half     half_in  vlogic 0 sg13g2_inv_1
 
-*        switch        1/2   2/5
-xp1_1   p1_1   level  before=1 after=1 at={tchange}
-xp1_2   p1_2   level  before=1 after=1 at={tchange}
-xp1_3   p1_3   level  before=0 after=0 at={tchange}
-xp1_4   p1_4   level  before=1 after=0 at={tchange}
-xp1_5   p1_5   level  before=0 after=1 at={tchange}
-xp1_6   p1_6   level  before=0 after=0 at={tchange}
-xp1_7   p1_7   level  before=1 after=0 at={tchange}
-xp1_8   p1_8   level  before=1 after=0 at={tchange}
-xp1_9   p1_9   level  before=1 after=0 at={tchange}
-xp1_10  p1_10  level  before=0 after=1 at={tchange}
-xp1_11  p1_11  level  before=0 after=1 at={tchange}
-xp1_12  p1_12  level  before=0 after=0 at={tchange}
-xp2_1   p2_1   level  before=0 after=0 at={tchange}
-xp2_2   p2_2   level  before=0 after=0 at={tchange}
-xp2_3   p2_3   level  before=1 after=1 at={tchange}
-xp2_4   p2_4   level  before=1 after=1 at={tchange}
-xp2_5   p2_5   level  before=1 after=0 at={tchange}
-xp2_6   p2_6   level  before=1 after=0 at={tchange}
-xp2_7   p2_7   level  before=0 after=1 at={tchange}
-xp2_8   p2_8   level  before=1 after=1 at={tchange}
-xp2_9   p2_9   level  before=1 after=1 at={tchange}
-xp2_10  p2_10  level  before=0 after=0 at={tchange}
-xp2_11  p2_11  level  before=0 after=0 at={tchange}
-xp2_12  p2_12  level  before=0 after=0 at={tchange}
+*        bit          supply  r  a  b
+xp1_3    p1_3  vlogic bit r=1 a=0 b=0
+xp2_3    p2_3  vlogic bit r=1 a=1 b=1
+xp1_4    p1_4  vlogic bit r=0 a=1 b=0
+xp2_4    p2_4  vlogic bit r=0 a=1 b=1
+xp1_5    p1_5  vlogic bit r=0 a=0 b=1
+xp2_5    p2_5  vlogic bit r=0 a=1 b=0
+xp1_6    p1_6  vlogic bit r=1 a=0 b=0
+xp2_6    p2_6  vlogic bit r=1 a=1 b=0
+xp1_7    p1_7  vlogic bit r=0 a=1 b=0
+xp2_7    p2_7  vlogic bit r=0 a=0 b=1
+xp1_8    p1_8  vlogic bit r=0 a=1 b=0
+xp2_8    p2_8  vlogic bit r=0 a=1 b=1
+xp1_10   p1_10 vlogic bit r=1 a=0 b=1
+xp2_10   p2_10 vlogic bit r=1 a=0 b=0
+xp2_12   p2_12 vlogic bit r=0 a=0 b=0
 
 * ----------------------------------------------------------------------------
 * Driver and its loads
 * ----------------------------------------------------------------------------
-xdrv clk en run dp dn half chg
-+    p1_1 p1_2 p1_3 p1_4 p1_5 p1_6 p1_7 p1_8 p1_9 p1_10 p1_11 p1_12
-+    p2_1 p2_2 p2_3 p2_4 p2_5 p2_6 p2_7 p2_8 p2_9 p2_10 p2_11 p2_12
-+    g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12
-+    clkc clk16 vclk nomiss vdd vdbl 0 etagear_drv
+xdrv clk en dp hold half p1_3 p2_3 p1_4 p2_4 p1_5 p2_5 p1_6 p2_6 p1_7 p2_7
++    p1_8 p2_8 p1_10 p2_10 p2_12 g1 g1n g3 g4 g4n g5 g5n g6 g7 g7n g8 g8n
++    g10 g10n g12 pump clkc vdd vdbl 0 etagear_drv
 
-* switch gates and power-train level-shifter inputs
-cg1   g1   0  0.35p
-cg2   g2   0  0.7p
-cg3   g3   0  0.35p
-cg4   g4   0  0.7p
-cg5   g5   0  0.7p
-cg6   g6   0  0.35p
-cg7   g7   0  0.7p
-cg8   g8   0  0.7p
-cg9   g9   0  0.7p
-cg10  g10  0  0.35p
-cg11  g11  0  0.35p
-cg12  g12  0  0.35p
-
-* comparator clocks and logic inputs
-cclkc   clkc    0  15f
-cvclk   vclk    0  15f
-cclk16  clk16   0  5f
-cnomiss nomiss  0  5f
-
-* divider at state 0000, phase 1 first, no miss latched
-.ic v(xdrv.count0_n)={vdd} v(xdrv.count1_n)={vdd} v(xdrv.count2_n)={vdd} v(xdrv.count3_n)={vdd}
-.ic v(xdrv.xd0_n1)=0 v(xdrv.xd0_n2)=0 v(xdrv.xd1_n1)=0 v(xdrv.xd1_n2)=0 v(xdrv.xd2_n1)=0 v(xdrv.xd2_n2)=0 v(xdrv.xd3_n1)=0 v(xdrv.xd3_n2)=0
-.ic v(xdrv.next2)=0 v(xdrv.next2_n)={vdd} v(xdrv.phase2)=0 v(xdrv.missed)=0
+cg1    g1    0  0.5p
+cg1n   g1n   0  0.5p
+cg3    g3    0  1.5p
+cg4    g4    0  0.5p
+cg4n   g4n   0  0.5p
+cg5    g5    0  0.5p
+cg5n   g5n   0  0.5p
+cg6    g6    0  1.5p
+cg7    g7    0  0.5p
+cg7n   g7n   0  0.5p
+cg8    g8    0  0.5p
+cg8n   g8n   0  0.5p
+cg10   g10   0  2p
+cg10n  g10n  0  0.5p
+cg12   g12   0  1.5p
+cpump  pump  0  50f
+cclkc  clkc  0  20f
 
 .control
 set num_threads=1
-save v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12)
-save v(dp) v(clk) v(clk16) v(nomiss) v(half) i(vsup)
-tran 100p 1100n
-let vh = 1.0
-let tchange = 556.5e-9
+save v(g1) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g10) v(g12) v(dp) v(vdbl)
+save i(vsup) i(vdblp) v(xdrv.fire)
+tran 100p 810n
+let vh = 1.1
+let tpat = 491.2e-9
 
 * ----------------------------------------------------------------------------
-* Phase-exclusive switches
+* Channel states
 * ----------------------------------------------------------------------------
-* ph1 is high while any switch closed in phase 1 alone is above vdbl/2, ph2
-* likewise, for the pattern that is applied at that time.
-let before = time lt tchange
-let ph1a = (v(g1) gt vh) or (v(g2) gt vh) or (v(g7) gt vh)
-let ph2a = (v(g3) gt vh) or (v(g5) gt vh) or (v(g6) gt vh)
-let ph1b = (v(g1) gt vh) or (v(g2) gt vh) or (v(g5) gt vh) or (v(g10) gt vh) or (v(g11) gt vh)
-let ph2b = (v(g3) gt vh) or (v(g4) gt vh) or (v(g7) gt vh) or (v(g8) gt vh) or (v(g9) gt vh)
-let ph1 = before * ph1a + (1 - before) * ph1b
-let ph2 = before * ph2a + (1 - before) * ph2b
-let both = ph1 * ph2
+let on1 = v(g1) gt vh
+let on3 = v(g3) gt vh
+let on4 = v(g4) gt vh
+let on5 = v(g5) gt vh
+let on6 = v(g6) gt vh
+let on7 = v(g7) gt vh
+let on8 = v(g8) gt vh
+let on10 = v(g10) gt vh
+let on12 = v(g12) gt vh
+
+* pulsed channels of each phase, 1/2 before the change and 2/5 after it
+let before = time lt tpat
+let after = 1 - before
+let ph1a = on1 or on7
+let ph2a = on3 or on5 or on6
+let ph1b = on1 or on5 or on10
+let ph2b = on3 or on4 or on7 or on8
+let ph1 = before * ph1a + after * ph1b
+let ph2 = before * ph2a + after * ph2b
+let phany = (ph1 + ph2) gt 0.5
 
 * ----------------------------------------------------------------------------
-* Gap
+* Gap between phases
 * ----------------------------------------------------------------------------
-* Every fall of one phase is paired with the next rise of the other. The
-* counts come from the vectors, so no measurement runs past the last edge.
+* Each fall of one phase is paired with the next rise of the other. Counts
+* come from the vectors, so no measurement runs past the last edge.
 let points = length(time)
 let early1 = ph1[0, points - 2]
 let late1 = ph1[1, points - 1]
@@ -155,8 +147,8 @@ let falls1 = floor(mean(early1 gt late1) * (points - 1) + 0.5)
 let falls2 = floor(mean(early2 gt late2) * (points - 1) + 0.5)
 let rises1 = floor(mean(late1 gt early1) * (points - 1) + 0.5)
 let rises2 = floor(mean(late2 gt early2) * (points - 1) + 0.5)
-let last1 = 0
-let last2 = 0
+let last1 = -1
+let last2 = -1
 meas tran last1 when ph1=0.5 rise=$&rises1
 meas tran last2 when ph2=0.5 rise=$&rises2
 
@@ -164,83 +156,172 @@ let gap = 1
 let count = 0
 let edge = 1
 while edge le falls1
+  let tfall = -1
   meas tran tfall when ph1=0.5 fall=$&edge
-  if tfall < last2
-    meas tran trise when ph2=0.5 rise=1 td=$&tfall
-    if trise - tfall < gap
-      let gap = trise - tfall
+  if tfall > 0
+    if tfall < last2
+      let trise = -1
+      meas tran trise when ph2=0.5 rise=1 td=$&tfall
+      if trise > tfall
+        if trise - tfall < gap
+          let gap = trise - tfall
+        end
+        let count = count + 1
+      end
     end
-    let count = count + 1
   end
   let edge = edge + 1
 end
 let edge = 1
 while edge le falls2
+  let tfall = -1
   meas tran tfall when ph2=0.5 fall=$&edge
-  if tfall < last1
-    meas tran trise when ph1=0.5 rise=1 td=$&tfall
-    if trise - tfall < gap
-      let gap = trise - tfall
+  if tfall > 0
+    if tfall < last1
+      let trise = -1
+      meas tran trise when ph1=0.5 rise=1 td=$&tfall
+      if trise > tfall
+        if trise - tfall < gap
+          let gap = trise - tfall
+        end
+        let count = count + 1
+      end
     end
-    let count = count + 1
   end
   let edge = edge + 1
 end
-if count > 10
+echo "phase_changes = $&count"
+if count > 20
   let gap_ns = gap * 1e9
   echo "gap_min_ns = $&gap_ns"
 end
 
+* ----------------------------------------------------------------------------
+* Overlap on shared nodes
+* ----------------------------------------------------------------------------
+* A pair of channels that share a node may be closed together only where a
+* pattern closes both in the same phase. Around a change either pattern's
+* rule applies, so only a channel turning on against one turning off counts.
+let seg_r = time lt 41.2e-9
+let seg_ra = (time ge 41.2e-9) and (time lt 61.2e-9)
+let seg_a = (time ge 61.2e-9) and (time lt tpat)
+let seg_ab = (time ge tpat) and (time lt 501.2e-9)
+let seg_b = time ge 501.2e-9
+let bad_r = 1 - seg_r - seg_ra
+let bad_a = 1 - seg_ra - seg_a - seg_ab
+let bad_b = 1 - seg_ab - seg_b
+let bad_ab = 1 - seg_ra - seg_a - seg_ab - seg_b
+let bad_none = time ge 0
+let cross = on1 * on3 * bad_r
+let cross = cross + on1 * on4 * bad_a
+let cross = cross + on1 * on5 * bad_b
+let cross = cross + on1 * on7 * bad_a
+let cross = cross + on1 * on12 * bad_none
+let cross = cross + on3 * on12 * bad_none
+let cross = cross + on4 * on5 * bad_a
+let cross = cross + on4 * on8 * bad_ab
+let cross = cross + on5 * on7 * bad_none
+let cross = cross + on5 * on8 * bad_a
+let cross = cross + on6 * on7 * bad_none
+let cross = cross + on6 * on8 * bad_a
+let cross = cross + on6 * on10 * bad_r
+let cross = cross + on6 * on12 * bad_none
+let cross = cross + on7 * on8 * bad_ab
+let cross = cross + on7 * on10 * bad_none
+let cross = cross + on7 * on12 * bad_none
+let cross = cross + on8 * on10 * bad_none
+let cross = cross + on8 * on12 * bad_none
+let cross = cross + on10 * on12 * bad_none
+let conflict = cross gt 0.5
 let overlap = -1
-meas tran overlap integ both from=30n to=1100n
+meas tran overlap integ conflict from=30n to=810n
 if overlap ge 0
   let overlap_ns = overlap * 1e9
   echo "overlap_max_ns = $&overlap_ns"
 end
 
 * ----------------------------------------------------------------------------
-* Pulse width and delay
+* First phase after hold
 * ----------------------------------------------------------------------------
+let first = 2
+let fails = 0
+foreach tfree 61.2e-9 501.2e-9 681.2e-9
+  let t1 = -1
+  let t2 = -1
+  meas tran t1 when ph1=0.5 rise=1 td=$tfree
+  meas tran t2 when ph2=0.5 rise=1 td=$tfree
+  if t2 < 0
+    let fails = fails + 1
+  else
+    if t1 > 0
+      if t1 < t2
+        let first = 1
+      end
+    end
+  end
+end
+if fails = 0
+  echo "first_phase_after_hold = $&first"
+end
+
+* ----------------------------------------------------------------------------
+* Delay, pulse widths and the late decision
+* ----------------------------------------------------------------------------
+let tdp = -1
+let tgate = -1
+meas tran tdp when v(dp)=vddc/2 rise=1 td=150n
+meas tran tgate when phany=0.5 rise=1 td=150n
+if tdp > 0
+  if tgate > tdp
+    let delay_ns = (tgate - tdp) * 1e9
+    echo "dp_to_gate_ns = $&delay_ns"
+  end
+end
+
 let tup = -1
 let tdown = -1
 meas tran tup when v(g1)=vh rise=1 td=300n
 if tup > 0
   meas tran tdown when v(g1)=vh fall=1 td=$&tup
-  if tdown > 0
+  if tdown > tup
     let full_ns = (tdown - tup) * 1e9
     echo "conduct_full_ns = $&full_ns"
   end
 end
 let tup = -1
 let tdown = -1
-meas tran tup when v(g1)=vh rise=1 td=950n
+meas tran tup when v(g1)=vh rise=1 td=690n
 if tup > 0
   meas tran tdown when v(g1)=vh fall=1 td=$&tup
-  if tdown > 0
+  if tdown > tup
     let half_ns = (tdown - tup) * 1e9
     echo "conduct_half_ns = $&half_ns"
   end
 end
 
-let request = -1
-let answer = -1
-let any = ph1a or ph2a
-meas tran request when v(dp)=vddc/2 rise=1 td=200n
-meas tran answer when any=0.5 rise=1 td=200n
-if request > 0
-  if answer > request
-    let delay_ns = (answer - request) * 1e9
-    echo "delay_ns = $&delay_ns"
-  end
+let late = -1
+meas tran late max phany from=741.1n to=751n
+if late ge 0
+  echo "late_pulses = $&late"
 end
 
 * ----------------------------------------------------------------------------
-* Idle current, one clk16 period without a request
+* Idle current and energy per pulse
 * ----------------------------------------------------------------------------
-let supply = 1
-meas tran supply avg i(vsup) from=50n to=210n
-if supply < 0
-  let iq = -supply * 1e6
-  echo "iq_ua = $&iq"
+let idle = 1
+meas tran idle avg i(vsup) from=71.05n to=161.05n
+if idle < 0
+  let idle_ua = -idle * 1e6
+  echo "idle_ua = $&idle_ua"
+end
+
+* cycles 18 to 37: twenty pulses, ten of each phase
+let power = -vddc * i(vsup) + v(vdbl) * i(vdblp)
+let energy = -1
+meas tran energy integ power from=181.05n to=381.05n
+if energy > 0
+  let e_pulse_pj = energy / 20 * 1e12
+  echo "e_pulse_pj = $&e_pulse_pj"
 end
 .endc
+.end
