@@ -21,9 +21,10 @@ both low), so a full pulse ends at the next rising clk whatever dp does.
 dp then sets it while early is high and late_n still high, about 1 ns
 after clk at tt, unless hold is high. In half mode fire_n is also reset
 while clk is low. A late dp therefore starts nothing.} -1600 -120 0 0 0.3 0.3 {}
-T {fire sets the windows f1 and f2 at once and clears them at once.
-Their start waits for late_fire_n, about 0.6 ns, which with the slower
-turn-on of the channels gives the gap between phases.} 200 200 0 0 0.3 0.3 {}
+T {fire_n clears the windows f1 and f2 at once. Their start waits for
+late_fire_n, a few hundred ps, which with the slower turn-on of the
+channels gives the gap between phases. f1 and f2 are buffered because
+they drive seven gating cells each.} 200 200 0 0 0.3 0.3 {}
 T {m takes the next phase during each window (f1 clears it, f2 sets
 it, hold clears it). The transmission gate copies m into phase only
 while fire is low, so phase never moves inside a pulse. After hold
@@ -665,15 +666,15 @@ C {lab_pin.sym} 1500 520 3 0 {name=l102 lab=vdd}
 C {lab_pin.sym} 1500 680 1 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1400 870 0 0 {name=l104 lab=f2}
 C {lab_pin.sym} 1760 -1150 0 0 {name=l105 lab=f1_n}
-C {xschem/etagear_drv_ch.sym} 1900 -1130 0 0 {name=xc1 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=36u ngp=9 wnc=12u ngnc=4 wpc=36u ngpc=9}
-C {xschem/etagear_drv_ch.sym} 1900 -880 0 0 {name=xc3 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=36u ngn=12 wp=108u ngp=27 wnc=0.3u ngnc=1 wpc=0.3u ngpc=1}
-C {xschem/etagear_drv_ch.sym} 1900 -630 0 0 {name=xc4 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=36u ngp=9 wnc=12u ngnc=4 wpc=36u ngpc=9}
-C {xschem/etagear_drv_ch.sym} 1900 -380 0 0 {name=xc5 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=36u ngp=9 wnc=12u ngnc=4 wpc=36u ngpc=9}
-C {xschem/etagear_drv_ch.sym} 1900 -130 0 0 {name=xc6 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=36u ngn=12 wp=108u ngp=27 wnc=0.3u ngnc=1 wpc=0.3u ngpc=1}
-C {xschem/etagear_drv_ch.sym} 1900 120 0 0 {name=xc7 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=36u ngp=9 wnc=12u ngnc=4 wpc=36u ngpc=9}
-C {xschem/etagear_drv_ch.sym} 1900 370 0 0 {name=xc8 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=36u ngp=9 wnc=12u ngnc=4 wpc=36u ngpc=9}
-C {xschem/etagear_drv_ch.sym} 1900 620 0 0 {name=xc10 wna=16u wnb=10u wpl=2.5u wnm=10u wpm=24u wn=48u ngn=16 wp=144u ngp=36 wnc=12u ngnc=4 wpc=36u ngpc=9}
-C {xschem/etagear_drv_ch.sym} 1900 870 0 0 {name=xc12 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=36u ngn=12 wp=108u ngp=27 wnc=0.3u ngnc=1 wpc=0.3u ngpc=1}
+C {xschem/etagear_drv_ch.sym} 1900 -1130 0 0 {name=xc1 wna=6u wnb=4u wpl=0.8u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10}
+C {xschem/etagear_drv_ch.sym} 1900 -880 0 0 {name=xc3 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=36u ngn=12 wp=120u ngp=30 wnc=0.3u ngnc=1 wpc=0.3u ngpc=1}
+C {xschem/etagear_drv_ch.sym} 1900 -630 0 0 {name=xc4 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10}
+C {xschem/etagear_drv_ch.sym} 1900 -380 0 0 {name=xc5 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10}
+C {xschem/etagear_drv_ch.sym} 1900 -130 0 0 {name=xc6 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=36u ngn=12 wp=120u ngp=30 wnc=0.3u ngnc=1 wpc=0.3u ngpc=1}
+C {xschem/etagear_drv_ch.sym} 1900 120 0 0 {name=xc7 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10}
+C {xschem/etagear_drv_ch.sym} 1900 370 0 0 {name=xc8 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10}
+C {xschem/etagear_drv_ch.sym} 1900 620 0 0 {name=xc10 wna=16u wnb=12u wpl=3u wnm=10u wpm=24u wn=48u ngn=16 wp=144u ngp=36 wnc=14u ngnc=4 wpc=40u ngpc=10}
+C {xschem/etagear_drv_ch.sym} 1900 870 0 0 {name=xc12 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=36u ngn=12 wp=120u ngp=30 wnc=0.3u ngnc=1 wpc=0.3u ngpc=1}
 C {lab_pin.sym} 1880 -1210 3 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 1920 -1210 3 0 {name=l107 lab=vdbl}
 C {lab_pin.sym} 1900 -1050 1 0 {name=l108 lab=vss}
@@ -711,4 +712,4 @@ T {0.5 pF loads} 1990 300 0 0 0.22 0.22 {}
 T {2 pF on g10, 0.5 pF on g10n} 1990 550 0 0 0.22 0.22 {}
 T {1.5 pF, no complement} 1990 800 0 0 0.22 0.22 {}
 T {pattern bits from the ratio logic,
-about 6 fF on each} 1100 -1040 0 0 0.22 0.22 {}
+about 9 fF on each} 1100 -1040 0 0 0.22 0.22 {}

@@ -25,7 +25,7 @@ the vdd-driven NMOS} -80 -170 0 0 0.25 0.25 {}
 T {fanout 4 into
 the output stage} 440 150 0 0 0.25 0.25 {}
 T {0.5 ns edges,
-72 um per pF} 640 150 0 0 0.25 0.25 {}
+72 to 80 um per pF} 640 150 0 0 0.25 0.25 {}
 T {0.5 pF complement,
 minimum where unused} 840 150 0 0 0.25 0.25 {}
 N -200 -200 20 -200 {lab=vdbl}

@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname wna=@wna wnb=@wnb wpl=@wpl wnm=@wnm wpm=@wpm wn=@wn ngn=@ngn wp=@wp ngp=@ngp wnc=@wnc ngnc=@ngnc wpc=@wpc ngpc=@ngpc"
-template="name=x1 wna=6u wnb=4u wpl=1.2u wnm=3u wpm=7u wn=12u ngn=4 wp=30u ngp=8 wnc=12u ngnc=4 wpc=30u ngpc=8"
+template="name=x1 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10"
 }
 V {}
 S {}
