@@ -1,288 +1,396 @@
-etagear_pt open-loop power train testbench
+etagear_pt power train testbench
 * ----------------------------------------------------------------------------
-* pt.sp   power train output resistance and gate timing
+* pt.sp   power train resistance, drive energy and ratio steps
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* Ratio and operating point
+* Run parameters, set per run by alterparam
 * ----------------------------------------------------------------------------
-* r selects the ratio: 0 = 2/3, 1 = 1/2, 2 = 2/5, 3 = 1/3
-.param r    = 0
-.param vinr = {r == 0 ? 2.0 : r == 1 ? 2.4 : r == 2 ? 2.8 : 3.4}
-.param vcr  = {r == 0 ? 2/3 : r == 1 ? 1/2 : r == 2 ? 2/5 : 1/3}
-.param iload = 2m
-.param vnom = {vinr * vcr - 0.05}
-.param boost = {3.0 - vnom}
+.param vinr   = 2.4
+.param iload  = 2m
+.param lvl    = {vdd + 1.0}
+.param rail   = {vdd + 1.0}
+.csparam drive_rail = {vdd + 1.0}
+.csparam drive_start = {vdd}
 
-* switch codes: 0 open, 1 phase 1, 2 phase 2, 3 both phases
+* channel codes: 0 open, 1 phase 1, 2 phase 2, 3 closed between pulses too
 .param c1  = 1
-.param c2  = 1
-.param c3  = {r == 0 ? 0 : 2}
-.param c4  = {r <= 1 ? 3 : 2}
-.param c5  = {r <= 1 ? 2 : 1}
-.param c6  = {r == 1 ? 2 : r == 3 ? 1 : 0}
-.param c7  = {r <= 1 ? 1 : 2}
-.param c8  = {r == 0 ? 1 : r == 2 ? 2 : 3}
-.param c9  = {r == 0 ? 1 : r == 2 ? 2 : 3}
-.param c10 = {r == 0 ? 2 : r == 2 ? 1 : 0}
-.param c11 = {r == 0 ? 2 : r == 2 ? 1 : 0}
-.param c12 = {r == 0 ? 2 : 0}
+.param c3  = 2
+.param c4  = 3
+.param c5  = 2
+.param c6  = 2
+.param c7  = 1
+.param c8  = 3
+.param c10 = 0
+.param c12 = 0
+
+* pulse timing: full pulses alternate on every 10 ns clock unless per is long
+.param d1     = 0.5n
+.param w1     = 8.7n
+.param d2     = 10.5n
+.param w2     = 8.7n
+.param per    = 20n
+.param ts     = -1
+.param treset = 0
+.param reset  = 0
+
+* node levels at the start of the run, in volts
+.param po  = 1.0
+.param p1t = 2.0
+.param p1b = 1.0
+.param p2t = 2.0
+.param p2b = 1.0
+.param p3t = 2.0
+.param p3b = 1.0
+.param on4 = 1
+.param on8 = 1
 
 * ----------------------------------------------------------------------------
 * Supplies and load
 * ----------------------------------------------------------------------------
-vvin  vins 0 {vinr}
-rvin  vins vinl 0.2
-lvin  vinl vin 1n
-vdbl  vdbls 0 2.0
-rdbl  vdbls vdbl 10
-vtri  vtris 0 3.0
-rtri  vtris vtri 10
-cout  vout 0 5n
-iout  vout 0 {iload}
+vvin   vins  0     {vinr}
+rvin   vins  vinl  0.2
+lvin   vinl  vin   1n
+vvdbl  vdbls 0     {lvl}
+rvdbl  vdbls vdbl  1
+vvtri  vtris 0     {lvl + po}
+rvtri  vtris vtri  10
+vvout  vout  vouti 0
+cout   vouti 0     5n
+iout   vouti 0     {iload}
 
 * ----------------------------------------------------------------------------
-* Two-phase gate pattern, 100 MHz, 9.0 ns pulses
+* Driver channels: gate and complement through 20 ohm, 0.3 ns edges
 * ----------------------------------------------------------------------------
-* The pulses are 9.0 ns wide at 1 V, so both phase changes leave a 1.0 ns gap
-* between the gk crossings, near the smallest gap the driver block gives.
-.subckt gate out code=0
-v1 s1 0  pulse(0 {code == 1 ? 2.0 : 0} 0.5n 0.3n 0.3n 8.7n 20n)
-v2 s2 s1 pulse(0 {code == 2 ? 2.0 : 0} 10.5n 0.3n 0.3n 8.7n 20n)
-v3 s  s2 pwl(0 0 0.5n 0 0.8n {code == 3 ? 2.0 : 0})
-r1 s out 50
+.subckt channel dg dgn g gn code=0 rs=0
+vp1   a  0  pulse(0 {code == 1 ? lvl : 0} {d1} 0.3n 0.3n {w1} {per})
+vp2   b  a  pulse(0 {code == 2 ? lvl : 0} {d2} 0.3n 0.3n {w2} {per})
+vst0  c  b  dc {code == 3 && ts < 0 ? lvl : 0}
+vst1  d  c  pulse(0 {code == 3 && ts >= 0 ? lvl : 0} {max(ts, 0)} 0.3n 0.3n 1 2)
+vrs   dg d  pulse({rs * lvl} 0 {treset} 0.3n 0.3n 1 2)
+rg    dg g  20
+bgn   dgn 0 v = {lvl} - v(dg)
+rgn   dgn gn 20
 .ends
 
-xg1  g1  gate code={c1}
-xg2  g2  gate code={c2}
-xg3  g3  gate code={c3}
-xg4  g4  gate code={c4}
-xg5  g5  gate code={c5}
-xg6  g6  gate code={c6}
-xg7  g7  gate code={c7}
-xg8  g8  gate code={c8}
-xg9  g9  gate code={c9}
-xg10 g10 gate code={c10}
-xg11 g11 gate code={c11}
-xg12 g12 gate code={c12}
+xch1  d_g1  d_g1n  g1  g1n  channel code={c1}
+xch3  d_g3  d_g3n  g3  g3n  channel code={c3}  rs={reset}
+xch4  d_g4  d_g4n  g4  g4n  channel code={c4}
+xch5  d_g5  d_g5n  g5  g5n  channel code={c5}
+xch6  d_g6  d_g6n  g6  g6n  channel code={c6}  rs={reset}
+xch7  d_g7  d_g7n  g7  g7n  channel code={c7}
+xch8  d_g8  d_g8n  g8  g8n  channel code={c8}
+xch10 d_g10 d_g10n g10 g10n channel code={c10} rs={reset}
+xch12 d_g12 d_g12n g12 g12n channel code={c12}
+
+* unused complements of the ground channels
+rg3n  g3n  0 1meg
+rg6n  g6n  0 1meg
+rg12n g12n 0 1meg
 
 * ----------------------------------------------------------------------------
 * Power train
 * ----------------------------------------------------------------------------
-xpt vin vout vdbl vtri 0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 etagear_pt
+xpt vin vout vdbl vtri 0 g1 g1n g3 g4 g4n g5 g5n g6 g7 g7n g8 g8n g10 g10n g12
++   etagear_pt
 
 * ----------------------------------------------------------------------------
-* Start at the end of a phase 2 pulse, every switch open
+* Start state: rails one drive step above their node, open shifters off
 * ----------------------------------------------------------------------------
-* node levels in units of vnom
-.param h1t = {r == 0 ? 1 : r == 1 ? 1 : r == 2 ? 1.5 : 2}
-.param h1b = {r == 0 ? 0.5 : 0}
-.param h2t = {r == 0 ? 1 : r == 1 ? 1 : r == 2 ? 1.5 : 2}
-.param h2b = {r == 0 ? 0.5 : r == 1 ? 0 : 1}
-.param h3t = {r == 0 ? 0.5 : r == 1 ? 1 : r == 2 ? 1.5 : 2}
-.param h3b = {r <= 1 ? 0 : 1}
-
-.ic v(vout)={vnom} v(xpt.n1t)={h1t*vnom} v(xpt.n1b)={h1b*vnom} v(xpt.n2t)={h2t*vnom}
-+   v(xpt.n2b)={h2b*vnom} v(xpt.n3t)={h3t*vnom} v(xpt.n3b)={h3b*vnom}
-+   v(xpt.b1t)={h1t*vnom+boost} v(xpt.b1b)={h1b*vnom+boost} v(xpt.b2t)={h2t*vnom+boost}
-+   v(xpt.b2b)={h2b*vnom+boost} v(xpt.b3t)={h3t*vnom+boost} v(xpt.b3b)={h3b*vnom+boost}
-+   v(xpt.l1_x)={h1t*vnom} v(xpt.l1_xb)={h1t*vnom+boost}
-+   v(xpt.l2_x)={h1b*vnom} v(xpt.l2_xb)={h1b*vnom+boost}
-+   v(xpt.l3_x)=0 v(xpt.l3_xb)=2.0 v(xpt.l6_x)=0 v(xpt.l6_xb)=2.0
-+   v(xpt.l11_x)=0 v(xpt.l11_xb)=2.0 v(xpt.l12_x)=0 v(xpt.l12_xb)=2.0
-+   v(xpt.l4_x)={h2t*vnom} v(xpt.l4_xb)={h2t*vnom+boost}
-+   v(xpt.l5_x)={vnom} v(xpt.l5_xb)=3.0
-+   v(xpt.l7_x)={h2b*vnom} v(xpt.l7_xb)={h2b*vnom+boost}
-+   v(xpt.l8_x)={h3t*vnom} v(xpt.l8_xb)={h3t*vnom+boost}
-+   v(xpt.l9_x)={h3b*vnom} v(xpt.l9_xb)={h3b*vnom+boost}
-+   v(xpt.l10_x)={h2b*vnom} v(xpt.l10_xb)={h2b*vnom+boost}
-+   v(xpt.r1b_x)={vnom} v(xpt.r1b_xb)=3.0
-+   v(xpt.r2b_x)={vnom} v(xpt.r2b_xb)=3.0
-+   v(xpt.r2t_x)={h2t*vnom} v(xpt.r2t_xb)={h2t*vnom+boost}
-+   v(xpt.r1t_x)={h1t*vnom} v(xpt.r1t_xb)={h1t*vnom+boost}
-+   v(xpt.r3t_x)={h2t*vnom} v(xpt.r3t_xb)={h2t*vnom+boost}
-+   v(xpt.r3b_x)={h2b*vnom} v(xpt.r3b_xb)={h2b*vnom+boost}
+.ic v(vouti)={po} v(xpt.n1t)={p1t} v(xpt.n1b)={p1b} v(xpt.n2t)={p2t}
++   v(xpt.n2b)={p2b} v(xpt.n3t)={p3t} v(xpt.n3b)={p3b}
++   v(xpt.b1t)={p1t + rail} v(xpt.b1b)={p1b + rail} v(vtri)={po + lvl}
++   v(xpt.b2t)={p2t + rail} v(xpt.b2b)={p2b + rail} v(xpt.b3t)={p3t + rail}
++   v(xpt.b3b)={p3b + rail}
++   v(xpt.xls1.a)={p1t} v(xpt.xls1.ab)={p1t + rail}
++   v(xpt.xls2.a)={p1b} v(xpt.xls2.ab)={p1b + rail}
++   v(xpt.xls4.a)={p2t + on4 * rail} v(xpt.xls4.ab)={p2t + (1 - on4) * rail}
++   v(xpt.xls5.a)={po} v(xpt.xls5.ab)={po + rail}
++   v(xpt.xls7.a)={p2b} v(xpt.xls7.ab)={p2b + rail}
++   v(xpt.xls8.a)={p3t + on8 * rail} v(xpt.xls8.ab)={p3t + (1 - on8) * rail}
++   v(xpt.xls9.a)={p3b + on8 * rail} v(xpt.xls9.ab)={p3b + (1 - on8) * rail}
++   v(xpt.xls10.a)={p2b} v(xpt.xls10.ab)={p2b + rail}
++   v(xpt.k3)={rail} v(xpt.k6)={rail} v(xpt.k11)={rail}
++   v(xpt.k2)={p1b + rail} v(xpt.k5)={po + lvl}
++   v(xpt.k4)={p2t + rail} v(xpt.k8)={p3t + rail} v(xpt.k9)={p3b + rail}
++   v(xpt.k10)={p2b + rail}
 
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
-.csparam iloadc = {iload}
-
 .control
 set num_threads=1
-save v(vout) v(g1) v(xpt.gs1) v(xpt.gs2) v(xpt.gs3) v(xpt.gs4) v(xpt.gs5) v(xpt.gs6)
-+ v(xpt.gs7) v(xpt.gs8) v(xpt.gs9) v(xpt.gs10) v(xpt.gs11) v(xpt.gs12)
-+ v(xpt.n1t) v(xpt.n1b) v(xpt.n2t) v(xpt.n2b) v(xpt.n3t) v(xpt.n3b)
+set failed = 0
+let drive = drive_rail
+set drive = $&drive
 
-* ratio names and input points, in the order 2/3, 1/2, 2/5, 1/3
+* ratio table, in the order 2/3, 1/2, 2/5, 1/3
 set names = ( 23 12 25 13 )
 set vins  = ( 2.0 2.4 2.8 3.4 )
 set vcrs  = ( 0.666667 0.5 0.4 0.333333 )
 
-* switch codes S1 to S12, one row of twelve per ratio
-set codes = ( 1 1 0 3 2 0 1 1 1 2 2 2
-+             1 1 2 3 2 2 1 3 3 0 0 0
-+             1 1 2 2 1 0 2 2 2 1 1 0
-+             1 1 2 2 1 1 2 3 3 0 0 0 )
+* channel codes per ratio: ch1 ch3 ch4 ch5 ch6 ch7 ch8 ch10 ch12
+set codes = ( 1 0 3 2 0 1 1 2 2  1 2 3 2 2 1 3 0 0  1 2 2 1 0 2 2 1 0  1 2 2 1 1 2 3 0 0 )
 
-* switch pairs that share a node
-set pair_a = ( 1 2 2 3 4 4 5 6 6 6  6 7 7  7  9  9  10 8  9  2 2 5 3 3  6  )
-set pair_b = ( 4 3 12 12 5 8 8 7 9 10 12 9 10 12 10 12 12 10 11 5 7 7 6 11 11 )
+* node levels at the end of phase 2 in units of vout: n1t n1b n2t n2b n3t n3b
+set levels = ( 1 0.5 1 0.5 0.5 0  1 0 1 0 1 0  1.5 0 1.5 1 1.5 1  2 0 2 1 2 1 )
 
-let skew_max = 0
-let overlap_max = 0
-let failed = 0
-let index = 0
-while index < 4
-  let ratio = index
-  alterparam r = $&ratio
+set routs = ( )
+set settle = 120n
+set window = 80n
+set tstop = 200n
+
+* ----------------------------------------------------------------------------
+* Output resistance, drive energy at 1/2, input spike at 1/3
+* ----------------------------------------------------------------------------
+foreach index 1 2 3 4
+  set name = $names[$index]
+  set vin_run = $vins[$index]
+  set vcr_run = $vcrs[$index]
+  let vnom = $vin_run * $vcr_run - 0.04
+  alterparam vinr = $vin_run
+  alterparam po = $&vnom
+  set channels = ( c1 c3 c4 c5 c6 c7 c8 c10 c12 )
+  foreach k 1 2 3 4 5 6 7 8 9
+    let position = ($index - 1) * 9 + $k
+    set value = $codes[$&position]
+    set channel = $channels[$k]
+    alterparam $channel = $value
+    if $k = 3
+      let static = $value eq 3
+      alterparam on4 = $&static
+    end
+    if $k = 7
+      let static = $value eq 3
+      alterparam on8 = $&static
+    end
+  end
+  set nodes = ( p1t p1b p2t p2b p3t p3b )
+  foreach k 1 2 3 4 5 6
+    let position = ($index - 1) * 6 + $k
+    let volts = $levels[$&position] * vnom
+    set node = $nodes[$k]
+    alterparam $node = $&volts
+  end
   reset
-  destroy all
-  let finished = 0
-  tran 0.01n 500n 0 0.2n
-  let finished = time[length(time) - 1]
-  let index = index + 1
-  set name = $names[$&index]
-
-  if finished < 499.9n
+  save v(vout) v(vin) i(vvout) i(vvdbl) i(vvtri) v(xpt.n1t) v(xpt.n1b)
+  + v(xpt.gs1) v(xpt.gs2) v(d_g1) v(g1) v(d_g1n) v(g1n) v(d_g3) v(g3)
+  + v(d_g4) v(g4) v(d_g4n) v(g4n) v(d_g5) v(g5) v(d_g5n) v(g5n) v(d_g6) v(g6)
+  + v(d_g7) v(g7) v(d_g7n) v(g7n) v(d_g8) v(g8) v(d_g8n) v(g8n)
+  + v(d_g10) v(g10) v(d_g10n) v(g10n) v(d_g12) v(g12)
+  tran 20p $tstop
+  let finished = vecmax(time)
+  if finished < $tstop - 1p
     echo "ratio $name: transient stopped early"
-    let failed = 1
+    set failed = 1
   else
     linearize
-    let late = time ge 400n
+    let late = time ge $settle
     let vout_avg = mean(v(vout) * late) / mean(late)
-    let vin_ratio = $vins[$&index]
-    let vcr_ratio = $vcrs[$&index]
-    let rout = (vin_ratio * vcr_ratio - vout_avg) / $&iloadc
-    let step = time[1] - time[0]
-
-    let n1b = v(xpt.n1b)
-    let n2b = v(xpt.n2b)
-    let vgs1 = v(xpt.gs1) - v(xpt.n1t)
-    let vgs2 = v(xpt.gs2) - n1b
-    let vgs3 = v(xpt.gs3)
-    let vgs4 = v(xpt.gs4) - v(xpt.n2t)
-    let vgs5 = v(xpt.gs5) - v(vout)
-    let vgs6 = v(xpt.gs6)
-    let vgs7 = v(xpt.gs7) - n2b
-    let vgs8 = v(xpt.gs8) - v(xpt.n3t)
-    let vgs9 = v(xpt.gs9) - v(xpt.n3b)
-    let vgs10 = v(xpt.gs10) - n2b
-    let vgs11 = v(xpt.gs11)
-    let vgs12 = v(xpt.gs12) - (n1b + n2b - abs(n1b - n2b)) / 2
-    let drive12 = v(xpt.gs12)
-
-    * conduction windows, from 2 ns after the gate edge to the start of the fall
-    let slot = time / 20n - floor(time / 20n)
-    let phase1 = late * (slot ge 0.125) * (slot le 0.45)
-    let phase2 = late * (slot ge 0.625) * (slot le 0.95)
-
-    * gate delays in the last full period, gk crossing 1 V at 460.65 ns
-    let rise_first = 1
-    let rise_last = -1
-    let fall_first = 1
-    let fall_last = -1
-    let vgs_min = 10
-    let k = 0
-    while k < 12
-      let k = k + 1
-      let position = (index - 1) * 12 + k
-      set code = $codes[$&position]
-      set switch = $&k
-      let vgs = vgs{$switch}
-      if $code > 0
-        let window = late
-        if $code = 1
-          let window = phase1
-        end
-        if $code = 2
-          let window = phase2
-        end
-        let lowest = vecmin(vgs * window + 10 * (1 - window))
-        if k ne 3 & k ne 6 & k ne 11 & k ne 12
-          if lowest < vgs_min
-            let vgs_min = lowest
-          end
-        end
-      end
-      if $code = 1 | $code = 2
-        * S12 is timed on its drive against vss, because its own source sits
-        * at 0.5 vout and would shift its crossings by the source level alone
-        if k = 12
-          let vgs = drive12
-        end
-        let edge = 460.65n + ($code - 1) * 10n
-        let above = vgs gt 1
-        let window = (time ge edge - 0.3n) * (time le edge + 4n)
-        let delay_on = vecmin(time * window * above + (1 - window * above)) - edge
-        let window = (time ge edge + 8.7n) * (time le edge + 13n)
-        let delay_off = vecmin(time * window * (1 - above) + (1 - window * (1 - above))) - edge - 9n
-        echo "ratio $name S$switch: lowest vgs $&lowest, delay on $&delay_on off $&delay_off"
-        if delay_on < rise_first
-          let rise_first = delay_on
-        end
-        if delay_on > rise_last
-          let rise_last = delay_on
-        end
-        if delay_off < fall_first
-          let fall_first = delay_off
-        end
-        if delay_off > fall_last
-          let fall_last = delay_off
-        end
-      end
-    end
-    let skew = rise_last - rise_first
-    if fall_last - fall_first > skew
-      let skew = fall_last - fall_first
-    end
-    if skew > skew_max
-      let skew_max = skew
-    end
-
-    * time both switches of a pair conduct, at each phase change
-    let to_phase2 = (time ge 466n) * (time lt 476n)
-    let to_phase1 = (time ge 476n) * (time lt 486n)
-    let overlap = 0
-    let pair = 0
-    while pair < 25
-      let pair = pair + 1
-      set first = $pair_a[$&pair]
-      set second = $pair_b[$&pair]
-      let position = (index - 1) * 12 + $first
-      set code_a = $codes[$&position]
-      let position = (index - 1) * 12 + $second
-      set code_b = $codes[$&position]
-      if ($code_a = 1 & $code_b = 2) | ($code_a = 2 & $code_b = 1)
-        let both = (vgs{$first} gt 1) * (vgs{$second} gt 1)
-        let shared = mean(both * to_phase2) * length(both) * step
-        if shared > overlap
-          let overlap = shared
-        end
-        let shared = mean(both * to_phase1) * length(both) * step
-        if shared > overlap
-          let overlap = shared
-        end
-      end
-    end
-    if overlap > overlap_max
-      let overlap_max = overlap
-    end
-
-    let skew_ns = skew * 1e9
-    let overlap_ns = overlap * 1e9
-    echo "ratio $name: skew $&skew_ns ns, overlap $&overlap_ns ns"
+    let iout_avg = mean(i(vvout) * late) / mean(late)
+    let rout = ($vin_run * $vcr_run - vout_avg) / iout_avg
     echo "vout_{$name}_v = $&vout_avg"
     echo "rout_{$name}_ohm = $&rout"
-    echo "vgs_min_{$name}_v = $&vgs_min"
+    set routs = ( $routs $&rout )
+
+    * rail charge plus the charge that each driver output sources
+    if $index = 2
+      let span = mean(late) * $tstop
+      let e_rail = mean(-i(vvdbl) * late) * span * $drive
+      let e_rail = e_rail + mean(-i(vvtri) * late) * span * ($drive + vout_avg)
+      let e_gate = 0
+      foreach pin g1 g1n g3 g4 g4n g5 g5n g6 g7 g7n g8 g8n g10 g10n g12
+        let drawn = (v(d_$pin) - v($pin)) / 20
+        let e_gate = e_gate + mean((drawn gt 0) * drawn * late) * span * $drive
+      end
+      let pulses = span / 10n
+      let e_rail_pj = e_rail / pulses * 1e12
+      let e_pulse = (e_rail + e_gate) / pulses * 1e12
+      let q_tri = mean(-i(vvtri) * late) * span / pulses * 1e12
+      echo "e_rail_pj = $&e_rail_pj"
+      echo "q_vtri_pc = $&q_tri"
+      echo "e_pulse_pj = $&e_pulse"
+    end
+
+    if $index = 4
+      let spike = vecmax(abs(v(vin) - $vin_run) * late) * 1000
+      echo "vin_spike_mv = $&spike"
+    end
   end
 end
 
-if failed = 0
-  let skew_max_ns = skew_max * 1e9
-  let overlap_max_ns = overlap_max * 1e9
-  echo "skew_max_ns = $&skew_max_ns"
-  echo "overlap_max_ns = $&overlap_max_ns"
+if $failed = 0
+  compose rout_all values $routs
+  let rout_max = vecmax(rout_all)
+  echo "rout_max_ohm = $&rout_max"
+end
+
+* ----------------------------------------------------------------------------
+* Device voltages at 1/3 and 3.6 V
+* ----------------------------------------------------------------------------
+* codes and static states are still those of 1/3 from the last loop pass
+let vnom = 3.6 / 3 - 0.04
+alterparam vinr = 3.6
+alterparam po = $&vnom
+set nodes = ( p1t p1b p2t p2b p3t p3b )
+foreach k 1 2 3 4 5 6
+  let position = 18 + $k
+  let volts = $levels[$&position] * vnom
+  set node = $nodes[$k]
+  alterparam $node = $&volts
+end
+reset
+save all
+tran 20p 100n
+let finished = vecmax(time)
+if finished < 100n - 1p
+  echo "device voltages: transient stopped early"
+else
+  linearize
+  let late = time ge 40n
+  set high = ( xpt.gs1 vin xpt.gs2 vout xpt.gs4 xpt.n1t xpt.gs5 xpt.n2t xpt.gs7 vout xpt.gs8 xpt.n2t xpt.gs9 xpt.n2b xpt.gs10 xpt.n3t xpt.b1t xpt.b1b vtri xpt.b2t xpt.b2b xpt.b3t xpt.b3b xpt.k3 xpt.b1b xpt.b1b xpt.k6 xpt.b2b xpt.b2b xpt.k11 xpt.b3b xpt.b3b xpt.k2 vtri vtri xpt.k5 xpt.b2t xpt.b2t xpt.k4 xpt.b1t xpt.b1t xpt.k8 xpt.b2t xpt.b2t xpt.k9 xpt.b2b xpt.b2b xpt.k10 xpt.b3t xpt.b3t xpt.n1b )
+  set low  = ( xpt.n1t xpt.n1t xpt.n1b xpt.n1b xpt.n2t xpt.n2t vout vout xpt.n2b xpt.n2b xpt.n3t xpt.n3t xpt.n3b xpt.n3b xpt.n2b xpt.n2b xpt.n1t xpt.n1b vout xpt.n2t xpt.n2b xpt.n3t xpt.n3b vdbl vdbl xpt.k3 vdbl vdbl xpt.k6 vdbl vdbl xpt.k11 xpt.b1b xpt.b1b xpt.k2 vtri vtri xpt.k5 xpt.b2t xpt.b2t xpt.k4 xpt.b3t xpt.b3t xpt.k8 xpt.b3b xpt.b3b xpt.k9 xpt.b2b xpt.b2b xpt.k10 xpt.n2b )
+  let worst = 0
+  let count = 0
+  foreach top $high
+    let count = count + 1
+    set bottom = $low[$&count]
+    let stress = vecmax(abs(v($top) - v($bottom)) * late)
+    if stress > worst
+      let worst = stress
+      set where = ( $top $bottom )
+    end
+  end
+  foreach top g3 g6 g10 g12 xpt.n1b xpt.n2b xpt.n3b
+    let stress = vecmax(abs(v($top)) * late)
+    if stress > worst
+      let worst = stress
+      set where = "$top"
+    end
+  end
+  echo "largest device voltage across $where"
+  echo "vmax_hv_v = $&worst"
+end
+
+* ----------------------------------------------------------------------------
+* Ratio steps from preset capacitor voltages
+* ----------------------------------------------------------------------------
+* A change starts with a half phase-2 pulse and then a full phase-1 pulse.
+alterparam d2 = 0.5n
+alterparam w2 = 3.7n
+alterparam d1 = 10.5n
+alterparam w1 = 8.7n
+alterparam per = 1
+alterparam po = 1.0
+
+* cases: 1/3 to 2/5, 1/2 to 2/3, 1/2 to 2/5
+set step_vin    = ( 3.25 2.17 2.77 )
+set step_codes  = ( 1 2 2 1 0 2 2 1 0  1 0 3 2 0 1 1 2 2  1 2 2 1 0 2 2 1 0 )
+set step_levels = ( 3 1 1 0 1 0  2 1 2 1 2 1  2 1 2 1 2 1 )
+set step_names  = ( thirdtofifths halftothirds halftofifths )
+set step_min = 10
+set step_done = 0
+foreach case 1 2 3
+  set vin_step = $step_vin[$case]
+  alterparam vinr = $vin_step
+  set channels = ( c1 c3 c4 c5 c6 c7 c8 c10 c12 )
+  foreach k 1 2 3 4 5 6 7 8 9
+    let position = ($case - 1) * 9 + $k
+    set value = $step_codes[$&position]
+    set channel = $channels[$k]
+    alterparam $channel = $value
+    if $k = 3
+      let static = $value eq 3
+      alterparam on4 = $&static
+    end
+    if $k = 7
+      let static = $value eq 3
+      alterparam on8 = $&static
+    end
+  end
+  foreach k 1 2 3 4 5 6
+    let position = ($case - 1) * 6 + $k
+    set value = $step_levels[$&position]
+    set node = $nodes[$k]
+    alterparam $node = $value
+  end
+  reset
+  save v(xpt.n1t) v(xpt.n1b) v(xpt.n2t) v(xpt.n2b) v(xpt.n3t) v(xpt.n3b)
+  tran 20p 22n
+  let finished = vecmax(time)
+
+  * a failed step is retried once on a finer step before it counts as failed
+  if finished < 22n - 1p
+    tran 7p 22n
+    let finished = vecmax(time)
+  end
+  set name = $step_names[$case]
+  if finished < 22n - 1p
+    echo "step $name: transient stopped early"
+  else
+    let lowest = 10
+    foreach node n1t n1b n2t n2b n3t n3b
+      let value = vecmin(v(xpt.$node))
+      if value < lowest
+        let lowest = value
+      end
+    end
+    echo "vfly_{$name}_v = $&lowest"
+    if lowest < $step_min
+      set step_min = $&lowest
+    end
+    let step_done = $step_done + 1
+    set step_done = $&step_done
+  end
+end
+if $step_done = 3
+  echo "vfly_step_min_v = $step_min"
+end
+
+* ----------------------------------------------------------------------------
+* Empty start: reset pattern, hold in 1/2, half phase-2 pulse, phase-1 pulse
+* ----------------------------------------------------------------------------
+alterparam vinr = 2.4
+alterparam iload = 0
+let start_level = drive_start
+alterparam lvl = $&start_level
+alterparam rail = 0
+alterparam po = 0
+foreach node p1t p1b p2t p2b p3t p3b on4 on8
+  alterparam $node = 0
+end
+set channels = ( c1 c3 c4 c5 c6 c7 c8 c10 c12 )
+set startup_codes = ( 1 2 3 2 2 1 3 0 0 )
+foreach k 1 2 3 4 5 6 7 8 9
+  set value = $startup_codes[$k]
+  set channel = $channels[$k]
+  alterparam $channel = $value
+end
+alterparam reset = 1
+alterparam treset = 100n
+alterparam ts = 100n
+alterparam d2 = 110.5n
+alterparam d1 = 120.5n
+reset
+save v(xpt.gs1) v(xpt.gs2) v(xpt.n1t) v(xpt.n1b) v(xpt.b1t) v(xpt.b1b) v(xpt.b2t) v(vtri) v(vout)
+tran 20p 130n
+let finished = vecmax(time)
+if finished < 130n - 1p
+  echo "empty start: transient stopped early"
+else
+  linearize
+  let window = (time ge 121.5n) * (time le 129n)
+  let vgs1 = v(xpt.gs1) - v(xpt.n1t)
+  let vgs2 = v(xpt.gs2) - v(xpt.n1b)
+  let low1 = vecmin(vgs1 * window + 10 * (1 - window))
+  let low2 = vecmin(vgs2 * window + 10 * (1 - window))
+  echo "vgs_first_s1_v = $&low1"
+  echo "vgs_first_s2_v = $&low2"
+  let lowest = low1
+  if low2 < lowest
+    let lowest = low2
+  end
+  echo "vgs_first_v = $&lowest"
 end
 .endc
 
