@@ -11,7 +11,7 @@ export PDK
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist rtl sim converter signoff test check clean
+.PHONY: all netlist rtl sim converter count signoff test check clean
 
 all: netlist rtl
 
@@ -70,14 +70,19 @@ sim: netlist rtl
 converter: netlist rtl
 	signoff sim $(CONFIG) converter --corner tt
 
+# MOS instances of one converter bench, kit-cell transistors included
+count: netlist
+	$(PYTHON) tools/count_mos.py etagear spice/etagear.spice spice/etagear_logic_cosim.spice \
+	  $(CELLS:%=$(BUILD)/netlist/%.spice) $(KIT_CELLS)
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: netlist rtl
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 check: netlist rtl
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -12,6 +12,7 @@
 vsrc vsrc 0 {vin}
 vrefsrc vref_s 0 1.000
 .param vinit={vin}
+.param vstart=1.0
 
 * ----------------------------------------------------------------------------
 * Load sequence
@@ -19,12 +20,16 @@ vrefsrc vref_s 0 1.000
 * 0.2 mA while the logic scans, 1 mA for the untrimmed error, 0.2 mA for
 * three pulse periods, then a 10 ns step to 2 mA.
 
-vprog iprog 0 pwl(0 0.2m 0.7u 0.2m 0.71u 1m 1.2u 1m 1.21u 0.2m 2.9u 0.2m 2.91u 2m 4.3u 2m)
+vprog iprog 0 pwl(0 0.2m 0.6u 0.2m 0.61u 1m 1.0u 1m 1.01u 0.2m 2.2u 0.2m 2.21u 2m 3.6u 2m)
+
+* Looser tolerances than the configuration's, because the converter runs set
+* CI's time. They took a quarter off a 0.8 us run of the walk at tt.
+.options reltol=2e-3 vntol=1e-4 abstol=1e-9
 
 .control
 set num_threads=1
 save v(vout) v(vin) v(vdd) i(vmvin) i(vmvdd) i(vmload) v(xdut.g1) v(xdut.xdrv.fire) v(ratio1) v(ratio0)
-tran 1n 4.3u
+tran 1n 3.6u
 set wr_singlescale
 set wr_vecnames
 wrdata converter.txt v(vout) v(vin) v(vdd) i(vmvin) i(vmvdd) i(vmload) v(xdut.g1) v(xdut.xdrv.fire) v(ratio1) v(ratio0)

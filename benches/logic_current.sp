@@ -17,7 +17,7 @@ vreq req 0 0
 
 xlogic clk en vinhi req ratio1 ratio0 half hold vclk
 + vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1
-+ p1_3 p2_3 p1_4 p2_4 p1_5 p2_5 p1_6 p2_6 p1_7 p2_7 p1_8 p2_8 p1_10 p2_10 p2_12
++ p1_3 p2_3 r12_23 p2_4 r13_25 p1_6 p2_6 p1_8 p2_8 p1_10 r23
 + vdd 0 etagear_logic
 
 .control

@@ -14,8 +14,13 @@
 
 vsrc vsrc 0 {vin}
 .param vinit={vin}
+.param vstart=1.004
 vprog iprog 0 0
 vrefsrc vref_s 0 pwl(0 1.000 1.8u 1.000 1.81u 1.008 2.4u 1.008)
+
+* Looser tolerances than the configuration's, because the converter runs set
+* CI's time. They took a quarter off a 0.8 us run of the walk at tt.
+.options reltol=2e-3 vntol=1e-4 abstol=1e-9
 
 .control
 set num_threads=1

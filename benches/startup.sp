@@ -14,6 +14,10 @@ vprog iprog 0 0.2m
 
 .include $ROOT/benches/include/empty_start.spice
 
+* Looser tolerances than the configuration's, because the converter runs set
+* CI's time. They took a quarter off a 0.8 us run of the walk at tt.
+.options reltol=2e-3 vntol=1e-4 abstol=1e-9
+
 .control
 set num_threads=1
 save v(vout) v(xdut.vdbl) v(vdd) v(xdut.xdrv.fire) v(en)

@@ -15,9 +15,14 @@
 * The walk replaces the corner's input, so the start state is that of 2.4 V.
 
 .param vinit=2.4
+.param vstart=1.0
 vrefsrc vref_s 0 1.000
 vsrc vsrc 0 pwl(0 2.4 1.3u 2.4 1.35u 3.0 2.5u 3.0 2.55u 3.4 3.6u 3.4 3.65u 2.0 4.8u 2.0)
 vprog iprog 0 pwl(0 0.2m 0.6u 0.2m 0.61u 2m 4.8u 2m)
+
+* Looser tolerances than the configuration's, because the converter runs set
+* CI's time. They took a quarter off a 0.8 us run of the walk at tt.
+.options reltol=2e-3 vntol=1e-4 abstol=1e-9
 
 .control
 set num_threads=1

@@ -157,8 +157,8 @@ review of all of them.
 
    * - Change
      - Reason
-   * - A third rail, vtri = vdbl + Vout, from a second doubler stage
-     - The bootstrap rail of S5, whose source is always Vout, needs a rail above Vout that does not depend on the ratio.
+   * - A third rail, vtri, from a second doubler stage (vdbl + vdd since the redraw)
+     - The bootstrap rail of S5, whose source is always Vout, needs a rail above Vout that does not depend on the ratio, and it roots the refills of the rails of n1b and n2t.
    * - Level shifters between the driver and the floating switches
      - A floating switch's gate must follow its source, which moves with the flying capacitors, so its drive is latched in the switch's own domain.
    * - Thick-oxide output decoupling
@@ -168,7 +168,11 @@ review of all of them.
    * - The clock divider by 16 is part of the ratio logic, as a ripple counter
      - It removes about 40 transistors from the driver and every converter bench.
    * - Pattern changes under hold
-     - The logic raises hold, changes the pattern eight clocks later on a clock that fires no pulse, and releases hold with the change. The driver starts with a phase-2 pulse after every hold, which puts the flying capacitors in parallel before any series phase.
+     - The logic raises hold, changes the pattern eight clocks later on a clock that fires no pulse, and releases hold with the change. The driver starts with a phase-2 pulse after every hold, which puts the flying capacitors in parallel before any series phase. A change of pulse width alone needs no hold.
+   * - Switches closed in both phases are gated by the pulses
+     - S4 and S8, S9 open between pulses, so their capacitively coupled level shifters get an edge on every pulse.
+   * - Ground switches open after the floating ones
+     - A ground switch that opens first leaves its bottom plate at minus the remaining excess.
    * - The doubler is pumped by the pulses, not the clock
      - Gate charge is drawn only when pulses fire, so the rails cost nothing at zero load.
    * - The logic reads the Vout comparator's latched decision for the starvation rule
@@ -239,3 +243,51 @@ that covers it.
      - medium
      - The light-load window spans 1.5 us, about three pulse periods, and a window with fewer than two pulses still fails.
      - converter bench; unit test of the pulse-period average
+
+5. Review of the changed architecture
+=====================================
+
+The changes of section 3 were read against the specification and the plan
+by a reviewer with no part in them, who worked concrete cases by hand and in
+short runs of its own. The table below lists each fault it could show, with
+the fix in this release or the reason for none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - From empty capacitors at tt and ss_cold the power switches never close: vdbl sags to 0.86 V while the rail refills draw on it, vtri sits below vdd, S4 gets its only edge while its rail is 0.45 V and stays open, and S1, refilled through S4, reaches 0.05 V of drive. Vout stays at 0 V.
+     - high
+     - S4 and S8, S9 are gated by the pulses and get an edge every pulse; the vtri stage runs from vdd; the doubler is larger. The vdbl hold still depends on vtri being low at power-up, and start-up is not met (README section 3.4).
+     - startup row at every corner
+   * - V2
+     - Each hold blanked eight clocks, also for a change of pulse width, and the half thresholds have no hysteresis, so near 2.50 and 3.125 V the width flips and each flip costs 32 mV of droop at 2 mA.
+     - high
+     - A change of pulse width no longer raises hold. A ratio change still blanks eight clocks; hysteresis on the half thresholds needs two more divider taps and is not built.
+     - ripple row; a run near 2.50 V is not built (signoff/pending)
+   * - V3
+     - After a fall from 3.4 to 2.0 V the ratio steps down one ratio every 160 ns, so 1/3 and 2/5 hold for about 320 ns after Vin has passed their thresholds, and a behavioural estimate puts Vout at about 0.75 V.
+     - medium
+     - None in this release: a step cannot come faster than the state machine's clk/16, and the starvation flag already makes the next comparison the falling one.
+     - function rows; vinstep prints the lowest Vout after the fall
+   * - V4
+     - While 1/2 waits to confirm a rising Vin, the falling tap puts 1.376 V on the thin-oxide input pair of the Vin comparator at 3.0 V, and 1.56 to 1.65 V after a step to 3.4 or 3.6 V.
+     - medium
+     - None in this release; the probe order or a thick-oxide input pair on the Vin comparator would fix it.
+     - vdiv_thin_oxide covers the settings held at 3.6 V only (signoff/pending)
+   * - V5
+     - The converter benches hold more than 400 MOS instances (415 counted), and the quiescent bench with the gate-level logic about 1760.
+     - medium
+     - Channel bits that are equal in every pattern share one logic output, and the ground channels of the driver lost their unused complement stage: 409. The quiescent figure now adds the gate-level logic's current from a separate run, so no converter deck carries it.
+     - make count; README section 3.3
+   * - V6
+     - At ff_hot, with C1 empty and n1b held at vss in reset, S1 sees 3.6 V from drain to source and drain to gate until C1 charges, over the 3.3 V of section 5.5 of the plan.
+     - medium
+     - None in this release.
+     - not covered (signoff/pending)

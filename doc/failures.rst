@@ -210,9 +210,8 @@ The quiescent bench found no pulse-free microsecond at zero load: Vout fell
 about 40 mV per microsecond, which is some 200 uA drawn from the output, and
 vdd supplied about 2.5 mA on average. The doubler drives its 340 pF of plates
 from vdd and Vout at the full 100 MHz whether or not the power train needs
-charge, and that also holds the efficiency at 2 mA to 50.6 % at tt. The fix,
-not made yet, is to pump only on pulses or at a divided clock, with plates
-sized for the gate charge actually drawn.
+charge, and that also holds the efficiency at 2 mA to 50.6 % at tt. The
+redrawn doubler is pumped once per pulse (section 7.7).
 
 6.2 Solver stops at ratio changes and first pulses
 --------------------------------------------------
@@ -223,6 +222,91 @@ the ratio walk at tt stopped the same way at 2.28 us, at the first pulse
 after the change from 1/2 to 2/5. A rerun of the tt walk with reltol=1e-4
 stopped at the same instant, so the solver tolerance is not the cause. The
 first series-phase pulse of 2/5 puts C2 and C3, still at 1 Vout each from
-1/2, in series between Vout and vss, which drives n3b far below vss. The fix,
-not made yet, is to rebalance the flying capacitors at a ratio change before
-the first full series-phase pulse.
+1/2, in series between Vout and vss, which drives n3b far below vss. Patterns
+now change under hold, the first pulse after a change is a phase-2 half
+pulse, and the vss switches are sized against their loops.
+
+7. Redrawn circuit
+==================
+
+7.1 Kit flip-flops at 100 MHz in the ratio logic
+------------------------------------------------
+
+With the divider by 16 moved into the logic as a synchronous counter, the
+gate-level logic drew 24 uA at tt (logic_current deck), against 4 uA in the
+plan, because every one of its 29 kit flip-flops was clocked at 100 MHz and a
+kit flip-flop costs about 2.5 uA there. The counter became a ripple counter,
+the state machine and the pattern registers moved to edges of count3, and
+the pattern became a decode of three registered bits. That gave 15.9 uA,
+still four times the plan. The rest is the first counter stage and the
+starvation flag at 100 MHz.
+
+7.2 Icarus rejects assignment patterns
+--------------------------------------
+
+Icarus 13 does not parse assignment patterns of packed structures, so the
+switch patterns are written as concatenations of named two-bit fields.
+
+7.3 Verilator stops on a counter written from several blocks
+------------------------------------------------------------
+
+A ripple counter written as one vector from four always blocks fails
+Verilator's MULTIDRIVEN check. Each stage is its own signal.
+
+7.4 First decision read before the comparator had decided
+---------------------------------------------------------
+
+In a logic testbench the scan ended at its first step with 1/3 at 2.4 V: the
+first state change read the Vin comparator's latch before its first clock.
+The comparator now decides when count3 rises and the state machine moves
+when it falls, eight clocks later, from a count that resets to zero.
+
+7.5 Ground switches opening first
+---------------------------------
+
+In the walk at tt the bottom plates sat at -0.22 V between pulses. The ground
+switches follow their driver at once and the floating ones 0.4 to 0.6 ns
+later through their level shifters, so a ground switch opened while its loop
+was still carrying current, and the bottom plate was left at minus the
+remaining excess. The ground channels of the driver now fall slowly, so
+their switches open after the floating ones, and S3 and S6 were made 600 um.
+
+7.6 Switches closed between pulses missed their only edge
+---------------------------------------------------------
+
+A switch that stays closed between pulses (S4 in 1/2 and 2/3, S8 and S9 in
+1/3 and 1/2) got one edge, when the pattern landed. From empty capacitors its
+bootstrap rail was then below what the capacitively coupled latch needs, so
+it stayed open, and S1, whose rail is refilled through S4, never closed. The
+channels of S4 and S8 now gate with the pulse windows only (kit AOI22), so
+every pulse gives a fresh edge. This costs about 14 pJ a pulse in the driver
+(nonoverlap bench at tt: 34 against 20 pJ).
+
+7.7 Gate-drive rail sagging under load
+--------------------------------------
+
+vdbl fell from 2.1 to 1.9 V within ten pulses in the walk at tt. The doubler
+had been sized for 5 pC a pulse, and the driver, the refills and the vtri
+stage draw about 20 pC. Its flying capacitors were raised to 150 pF and its
+reservoir to 105 pF. The vtri stage was also moved from Vout to vdd, so vtri
+is up before Vout is.
+
+7.8 Bootstrap rails decaying at 2 mA
+------------------------------------
+
+Runs from steady state at 3.4 V (1/3) and 2.0 V (2/3) at tt regulated for
+about 1 us and then lost Vout, because the rail of S1 decayed from 2.2 to
+0.7 V: it is refilled through two NMOS hops (vtri to b2t to b1t), each of which
+loses part of a threshold once vdbl sags. In 2/3 half pulses alone could not
+carry 2 mA. 2/3 now uses full pulses after its first ones, and the doubler
+was enlarged (7.7). Whether the rails now hold is shown by the converter and
+walk rows (section 3.4 of the README).
+
+7.9 Start-up from empty capacitors
+----------------------------------
+
+From empty capacitors at tt the pulses fired on every clock but Vout went to
+-0.1 V: phase-2 pulses charged the flying capacitors from Vout while S1 and
+S2 did not close, and vdbl sat at 1.08 V, below vdd, because its hold PMOS
+had its gate on vtri, which the bench started at vdd. The bench now starts
+vtri at 0 V, as it is after power-up, and the fixes of 7.6 and 7.7 apply.

@@ -78,11 +78,11 @@ def pulse_average(record, time, signal, start, stop, vdd):
 
 
 # load sequence of the converter bench
-UNTRIMMED_WINDOW = (0.9e-6, 1.2e-6)
-LIGHT_WINDOW = (1.4e-6, 2.9e-6)
-STEP_TIME = 2.9e-6
+UNTRIMMED_WINDOW = (0.75e-6, 1.0e-6)
+LIGHT_WINDOW = (1.15e-6, 2.2e-6)
+STEP_TIME = 2.2e-6
 UNDERSHOOT_SPAN = 0.3e-6
-FULL_WINDOW = (3.2e-6, 4.28e-6)
+FULL_WINDOW = (2.5e-6, 3.58e-6)
 EFFICIENCY_SPAN = 1.0e-6
 
 

@@ -14,7 +14,7 @@ module ratio_sel (
     output logic        hold,
     output logic        vclk,
     output logic [7:1]  vsel,
-    output logic [14:0] pattern
+    output logic [10:0] bits
 );
 
     // ------------------------------------------------------------------------
@@ -166,12 +166,12 @@ module ratio_sel (
     logic [1:0]  target;
     logic        target_half;
     logic [1:0]  applied;
-    logic        applied_half;
     logic        want;          // toggles to ask for a change
     logic        done;          // follows want once the change has landed
     probe_t      probe;
     logic        other_slot;    // alternates rising and half between falling probes
     logic        confirm;       // one rising sample has agreed
+    logic [14:0] pattern;
 
     function automatic probe_t next_probe(input logic [1:0] code, input probe_t last,
                                           input logic slot, input logic want_rising);
@@ -235,9 +235,10 @@ module ratio_sel (
             end
         endcase
 
-        if (decided == R23)
-            decided_half = 1'b1;
-        else if (decided == R13 && decided == target && probe != RISING)
+        // 1/3 and 2/3 have no half threshold: they start a stay with half
+        // pulses and go on with full ones. Half pulses alone cannot carry
+        // 2 mA in 2/3.
+        if (decided == target && (decided == R23 || (decided == R13 && probe != RISING)))
             decided_half = 1'b0;
 
         // A starved output asks for the falling comparison next, and the step
@@ -255,8 +256,10 @@ module ratio_sel (
     // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
-    // A change of pattern or pulse width raises hold when count3 falls and
-    // lands eight clocks later, when count3 rises, where hold falls again.
+    // A change of pattern raises hold when count3 falls and lands eight
+    // clocks later, when count3 rises, where hold falls again. A change of
+    // pulse width alone needs no hold, because the driver reads half only to
+    // end a pulse, and lands at once.
     // The driver samples hold before it falls, so no pulse is under way when
     // a switch changes, and the next pulse starts with phase 2. Every register
     // of the state machine and the pattern runs at clk/16.
@@ -288,7 +291,7 @@ module ratio_sel (
                 confirm     <= decided_confirm;
                 other_slot  <= decided_slot;
                 probe       <= decided_probe;
-                if (decided != applied || decided_half != applied_half)
+                if (decided != applied)
                     want <= ~want;
             end
         end
@@ -299,12 +302,10 @@ module ratio_sel (
             done         <= 1'b0;
             live         <= 1'b0;
             applied      <= R13;
-            applied_half <= 1'b1;
         end else if (want != done) begin
             done         <= want;
             live         <= 1'b1;
             applied      <= target;
-            applied_half <= target_half;
         end
     end
 
@@ -318,8 +319,12 @@ module ratio_sel (
 
     assign tap     = scanning ? falling_tap(target) : probe_tap(target, probe);
     assign ratio   = applied;
-    assign half    = applied_half;
+    assign half    = target_half;
     assign pattern = live ? ratio_pattern(applied) : RESET_PATTERN;
+
+    // Channel bits that are equal in every pattern leave on one output:
+    // p1_4 = p1_7 = p2_5, p1_5 = p2_7 and p2_10 = p2_12.
+    assign bits = {pattern[14:11], pattern[10], pattern[8:7], pattern[4:2], pattern[1]};
 
     always_comb begin
         vsel = '0;

@@ -8,7 +8,7 @@
 // through a kit inverter before it reaches an analog pin.
 module ratio_sel_cosim (
     input  logic [3:0]  inputs,
-    output logic [26:0] outputs
+    output logic [22:0] outputs
 );
 
     logic [1:0]  ratio;
@@ -16,7 +16,7 @@ module ratio_sel_cosim (
     logic        hold;
     logic        vclk;
     logic [7:1]  vsel;
-    logic [14:0] pattern;
+    logic [10:0] bits;
 
     ratio_sel logic_core (
         .clk     (inputs[3]),
@@ -28,9 +28,9 @@ module ratio_sel_cosim (
         .hold    (hold),
         .vclk    (vclk),
         .vsel    (vsel),
-        .pattern (pattern)
+        .bits    (bits)
     );
 
-    assign outputs = ~{ratio, half, hold, vclk, vsel, pattern};
+    assign outputs = ~{ratio, half, hold, vclk, vsel, bits};
 
 endmodule

@@ -23,8 +23,10 @@ xdec  vout vss etagear_dec
 
 xcmpo vref vout clkc trim3 trim2 trim1 trim0 req reqb dp dn vdd vss etagear_cmp
 
+* The logic's channel bits that are equal in every pattern share a net:
+* r12_23 (1/2 or 2/3), r13_25 (1/3 or 2/5) and r23 (2/3).
 xdrv  clk en dp hold half
-+ p1_3 p2_3 p1_4 p2_4 p1_5 p2_5 p1_6 p2_6 p1_7 p2_7 p1_8 p2_8 p1_10 p2_10 p2_12
++ p1_3 p2_3 r12_23 p2_4 r13_25 r12_23 p1_6 p2_6 r12_23 r13_25 p1_8 p2_8 p1_10 r23 r23
 + g1 g1n g3 g4 g4n g5 g5n g6 g7 g7n g8 g8n g10 g10n g12
 + pump clkc vdd vdbl vss etagear_drv
 
@@ -37,7 +39,7 @@ xcmpv sense vref vclk vtrim3 vtrim2 vtrim1 vtrim0 vinhi vinhib vdp vdn vdd vss e
 
 xlogic clk en vinhi req ratio1 ratio0 half hold vclk
 + vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1
-+ p1_3 p2_3 p1_4 p2_4 p1_5 p2_5 p1_6 p2_6 p1_7 p2_7 p1_8 p2_8 p1_10 p2_10 p2_12
++ p1_3 p2_3 r12_23 p2_4 r13_25 p1_6 p2_6 p1_8 p2_8 p1_10 r23
 + vdd vss etagear_logic
 
 .ends etagear

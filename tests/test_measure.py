@@ -273,3 +273,27 @@ def test_walk_without_flying_nodes_fails(tmp_path):
     write_record(tmp_path / "vinstep.txt", columns)
     with pytest.raises(measure.MeasureError):
         post.vinstep(post.read_record(tmp_path / "vinstep.txt"))
+
+
+# ----------------------------------------------------------------------------
+# Pulse-period average
+# ----------------------------------------------------------------------------
+
+def test_pulse_average_spans_whole_periods():
+    # a 20 mV sawtooth with one pulse every 300 ns: the average over whole
+    # periods is its midpoint, wherever the window starts
+    time = np.arange(0, 2e-6 + 1e-12, 1e-9)
+    phase = np.mod(time - 0.05e-6, 0.3e-6) / 0.3e-6
+    vout = 1.010 - 0.020 * phase
+    fire = np.where(phase < 0.01, 1.2, 0.0)
+    record = {"time": time, "v(xdut.xdrv.fire)": fire}
+    for start in (0.1e-6, 0.33e-6):
+        assert post.pulse_average(record, time, vout, start, start + 1.2e-6, 1.2) == pytest.approx(1.000, abs=2e-4)
+
+
+def test_pulse_average_needs_two_pulses():
+    time = np.arange(0, 2e-6 + 1e-12, 1e-9)
+    fire = np.where(np.abs(time - 1.0e-6) < 2e-9, 1.2, 0.0)
+    record = {"time": time, "v(xdut.xdrv.fire)": fire}
+    with pytest.raises(measure.MeasureError):
+        post.pulse_average(record, time, np.ones_like(time), 0.5e-6, 1.5e-6, 1.2)

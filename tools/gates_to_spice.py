@@ -16,12 +16,12 @@ import sys
 from pathlib import Path
 
 PORTS = ("clk en vinhi req ratio1 ratio0 half hold vclk vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 "
-         "p1_3 p2_3 p1_4 p2_4 p1_5 p2_5 p1_6 p2_6 p1_7 p2_7 p1_8 p2_8 p1_10 p2_10 p2_12 vdd vss").split()
+         "p1_3 p2_3 r12_23 p2_4 r13_25 p1_6 p2_6 p1_8 p2_8 p1_10 r23 vdd vss").split()
 
 RENAMED = {"rst_n": "en", "vin_hi": "vinhi"}
 
-# pattern bits, most significant first, as the driver's channel inputs
-PATTERN = ("p1_3 p2_3 p1_4 p2_4 p1_5 p2_5 p1_6 p2_6 p1_7 p2_7 p1_8 p2_8 p1_10 p2_10 p2_12").split()
+# channel bits, most significant first, as the top level names their nets
+CHANNEL_BITS = "p1_3 p2_3 r12_23 p2_4 r13_25 p1_6 p2_6 p1_8 p2_8 p1_10 r23".split()
 
 
 def kit_pins(path):
@@ -36,8 +36,8 @@ def port_bit_name(port, index, width, offset):
     if width == 1:
         return name
     bit = offset + index
-    if port == "pattern":
-        return PATTERN[width - 1 - bit]
+    if port == "bits":
+        return CHANNEL_BITS[width - 1 - bit]
     return f"{name}{bit}"
 
 

@@ -10,7 +10,7 @@ T {------------------------------------------------------------------------} -80
 T {plate drivers} 220 -10 0 0 0.3 0.3 {}
 T {doubler to vdbl (vout + vdd)} 640 -130 0 0 0.3 0.3 {}
 T {vdbl hold} 1330 -280 0 0 0.3 0.3 {}
-T {second stage to vtri (vdbl + vout)} 1840 -130 0 0 0.3 0.3 {}
+T {second stage to vtri (vdbl + vdd)} 1840 -130 0 0 0.3 0.3 {}
 
 C {ipin.sym} 0 160 0 0 {name=p5 lab=pump}
 C {ipin.sym} 0 560 0 0 {name=p6 lab=en}
@@ -26,10 +26,10 @@ C {lab_pin.sym} 60 480 0 1 {name=l2 lab=vss}
 N 0 560 60 560 {lab=en}
 T {en is not needed here: the driver holds pump still while en is low} 80 550 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=M1 w=40u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=M2 w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=M3 w=40u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 220 0 0 {name=M4 w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=M1 w=80u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=M2 w=40u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=M3 w=80u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 220 0 0 {name=M4 w=40u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 320 100 0 1 {name=l4 lab=vdd}
 C {lab_pin.sym} 320 220 0 1 {name=l5 lab=vss}
@@ -51,7 +51,7 @@ N 480 160 480 220 {lab=bottom_a}
 N 520 130 520 160 {lab=bottom_b}
 N 520 160 520 190 {lab=bottom_b}
 N 520 160 560 160 {lab=bottom_b}
-T {30 pF plate in about 2 ns} 200 280 0 0 0.2 0.2 {}
+T {150 pF plate in about 5 ns} 200 280 0 0 0.2 0.2 {}
 
 N 400 160 400 400 {lab=bottom_a}
 N 400 400 460 400 {lab=bottom_a}
@@ -61,16 +61,17 @@ N 560 160 560 440 {lab=bottom_b}
 N 560 440 940 440 {lab=bottom_b}
 N 940 440 1000 440 {lab=bottom_b}
 N 1000 440 1000 330 {lab=bottom_b}
-C {capa.sym} 460 430 0 0 {name=CPA value=150f}
-C {capa.sym} 940 470 0 0 {name=CPB value=150f}
+C {capa.sym} 460 430 0 0 {name=CPA value=750f}
+C {capa.sym} 940 470 0 0 {name=CPB value=750f}
 C {lab_pin.sym} 460 460 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 940 500 0 0 {name=l12 lab=vss}
 T {bottom plate, estimate} 470 470 0 0 0.2 0.2 {}
 T {bottom plate, estimate} 950 510 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=CA model=cap_cmim w=100u l=100u m=2 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=CB model=cap_cmim w=100u l=100u m=2 spiceprefix=X}
-T {30 pF, 5 pC a pulse at about 0.15 V} 720 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=CA model=cap_cmim w=100u l=100u m=10 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=CB model=cap_cmim w=100u l=100u m=10 spiceprefix=X}
+T {150 pF: the driver, the refills and the vtri stage
+draw about 20 pC a pulse from vdbl} 720 330 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 180 0 0 {name=M5 w=40u l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 60 0 0 {name=M6 w=80u l=0.4u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -118,10 +119,10 @@ C {lab_pin.sym} 850 420 0 1 {name=l14 lab=vdbl}
 C {lab_pin.sym} 850 480 0 0 {name=l15 lab=vss}
 T {isolated p-well of M5, M7} 870 380 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CRES model=cap_cmim w=100u l=100u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CRES model=cap_cmim w=100u l=100u m=7 spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 0 {name=l16 lab=vss}
 N 1300 -60 1300 -30 {lab=vdbl}
-T {reservoir 30 pF, bottom plate on vss} 1220 60 0 0 0.2 0.2 {}
+T {reservoir 105 pF, bottom plate on vss} 1220 60 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -120 0 0 {name=M9 w=10u l=0.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -150 0 1 {name=l17 lab=vdd}
@@ -143,15 +144,17 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=M10 w=16u l=0.13u ng=4 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 220 0 0 {name=M11 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=M12 w=16u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 220 0 0 {name=M13 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 70 0 1 {name=l18 lab=vout}
-C {lab_pin.sym} 1520 100 0 1 {name=l19 lab=vout}
+C {lab_pin.sym} 1520 70 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} 1520 100 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1520 220 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 1520 250 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} 1720 70 0 1 {name=l22 lab=vout}
-C {lab_pin.sym} 1720 100 0 1 {name=l23 lab=vout}
+C {lab_pin.sym} 1720 70 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 1720 100 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1720 220 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 1720 250 0 1 {name=l25 lab=vss}
-T {vout-level plate drive, 15 pF} 1400 280 0 0 0.2 0.2 {}
+T {vdd-level plate drive, 15 pF: vtri is up
+before vout, so S5 and the rails it feeds
+have drive from the first pulse} 1400 280 0 0 0.2 0.2 {}
 N 100 160 100 520 {lab=pump}
 N 100 520 1440 520 {lab=pump}
 N 1440 520 1440 160 {lab=pump}

@@ -214,10 +214,14 @@ N 1250 -940 1420 -940 {lab=p1_3}
 N 1250 -920 1420 -920 {lab=p2_3}
 N 1380 -900 1420 -900 {lab=f1}
 N 1380 -880 1420 -880 {lab=f2}
-N 1250 -690 1420 -690 {lab=p1_4}
-N 1250 -670 1420 -670 {lab=p2_4}
-N 1380 -650 1420 -650 {lab=f1}
-N 1380 -630 1420 -630 {lab=f2}
+N 1250 -690 1400 -690 {lab=p1_4}
+N 1400 -690 1400 -710 {lab=p1_4}
+N 1400 -710 1420 -710 {lab=p1_4}
+N 1250 -670 1340 -670 {lab=p2_4}
+N 1340 -670 1340 -630 {lab=p2_4}
+N 1340 -630 1420 -630 {lab=p2_4}
+N 1380 -670 1420 -670 {lab=f1}
+N 1380 -590 1420 -590 {lab=f2}
 N 1250 -440 1420 -440 {lab=p1_5}
 N 1250 -420 1420 -420 {lab=p2_5}
 N 1380 -400 1420 -400 {lab=f1}
@@ -230,10 +234,14 @@ N 1250 60 1420 60 {lab=p1_7}
 N 1250 80 1420 80 {lab=p2_7}
 N 1380 100 1420 100 {lab=f1}
 N 1380 120 1420 120 {lab=f2}
-N 1250 310 1420 310 {lab=p1_8}
-N 1250 330 1420 330 {lab=p2_8}
-N 1380 350 1420 350 {lab=f1}
-N 1380 370 1420 370 {lab=f2}
+N 1250 310 1400 310 {lab=p1_8}
+N 1400 310 1400 290 {lab=p1_8}
+N 1400 290 1420 290 {lab=p1_8}
+N 1250 330 1340 330 {lab=p2_8}
+N 1340 330 1340 370 {lab=p2_8}
+N 1340 370 1420 370 {lab=p2_8}
+N 1380 330 1420 330 {lab=f1}
+N 1380 410 1420 410 {lab=f2}
 N 1250 560 1420 560 {lab=p1_10}
 N 1250 580 1420 580 {lab=p2_10}
 N 1380 600 1420 600 {lab=f1}
@@ -629,21 +637,22 @@ C {lab_pin.sym} 720 -30 3 0 {name=l74 lab=phase}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 920 -30 0 0 {name=xpump VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1040 -30 2 0 {name=l75 lab=pump}
 C {xschem/etagear_drv_gate.sym} 1500 -900 0 0 {name=xg3}
-C {xschem/etagear_drv_gate.sym} 1500 -650 0 0 {name=xg4}
+C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 1500 -650 0 0 {name=xg4 VDD=vdd VSS=vss prefix=sg13g2_ }
+T {pulse windows only, so a switch closed in both phases
+still gets a level-shifter edge on every pulse} 1440 -560 0 0 0.2 0.2 {}
 C {xschem/etagear_drv_gate.sym} 1500 -400 0 0 {name=xg5}
 C {xschem/etagear_drv_gate.sym} 1500 -150 0 0 {name=xg6}
 C {xschem/etagear_drv_gate.sym} 1500 100 0 0 {name=xg7}
-C {xschem/etagear_drv_gate.sym} 1500 350 0 0 {name=xg8}
+C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 1500 350 0 0 {name=xg8 VDD=vdd VSS=vss prefix=sg13g2_ }
+T {pulse windows only, as ch4} 1440 440 0 0 0.2 0.2 {}
 C {xschem/etagear_drv_gate.sym} 1500 600 0 0 {name=xg10}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1500 850 0 0 {name=xg12 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1380 -900 0 0 {name=l76 lab=f1}
 C {lab_pin.sym} 1380 -880 0 0 {name=l77 lab=f2}
 C {lab_pin.sym} 1500 -980 3 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 1500 -820 1 0 {name=l79 lab=vss}
-C {lab_pin.sym} 1380 -650 0 0 {name=l80 lab=f1}
-C {lab_pin.sym} 1380 -630 0 0 {name=l81 lab=f2}
-C {lab_pin.sym} 1500 -730 3 0 {name=l82 lab=vdd}
-C {lab_pin.sym} 1500 -570 1 0 {name=l83 lab=vss}
+C {lab_pin.sym} 1380 -670 0 0 {name=l80 lab=f1}
+C {lab_pin.sym} 1380 -590 0 0 {name=l81 lab=f2}
 C {lab_pin.sym} 1380 -400 0 0 {name=l84 lab=f1}
 C {lab_pin.sym} 1380 -380 0 0 {name=l85 lab=f2}
 C {lab_pin.sym} 1500 -480 3 0 {name=l86 lab=vdd}
@@ -656,10 +665,8 @@ C {lab_pin.sym} 1380 100 0 0 {name=l92 lab=f1}
 C {lab_pin.sym} 1380 120 0 0 {name=l93 lab=f2}
 C {lab_pin.sym} 1500 20 3 0 {name=l94 lab=vdd}
 C {lab_pin.sym} 1500 180 1 0 {name=l95 lab=vss}
-C {lab_pin.sym} 1380 350 0 0 {name=l96 lab=f1}
-C {lab_pin.sym} 1380 370 0 0 {name=l97 lab=f2}
-C {lab_pin.sym} 1500 270 3 0 {name=l98 lab=vdd}
-C {lab_pin.sym} 1500 430 1 0 {name=l99 lab=vss}
+C {lab_pin.sym} 1380 330 0 0 {name=l96 lab=f1}
+C {lab_pin.sym} 1380 410 0 0 {name=l97 lab=f2}
 C {lab_pin.sym} 1380 600 0 0 {name=l100 lab=f1}
 C {lab_pin.sym} 1380 620 0 0 {name=l101 lab=f2}
 C {lab_pin.sym} 1500 520 3 0 {name=l102 lab=vdd}
@@ -667,14 +674,14 @@ C {lab_pin.sym} 1500 680 1 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1400 870 0 0 {name=l104 lab=f2}
 C {lab_pin.sym} 1760 -1150 0 0 {name=l105 lab=f1_n}
 C {xschem/etagear_drv_ch.sym} 1900 -1130 0 0 {name=xc1 wna=6u wnb=4u wpl=0.8u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10}
-C {xschem/etagear_drv_ch.sym} 1900 -880 0 0 {name=xc3 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=36u ngn=12 wp=120u ngp=30 wnc=0.3u ngnc=1 wpc=0.3u ngpc=1}
+C {xschem/etagear_drv_chg.sym} 1900 -880 0 0 {name=xc3 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=8u ngn=2 wp=120u ngp=30}
 C {xschem/etagear_drv_ch.sym} 1900 -630 0 0 {name=xc4 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10}
 C {xschem/etagear_drv_ch.sym} 1900 -380 0 0 {name=xc5 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10}
-C {xschem/etagear_drv_ch.sym} 1900 -130 0 0 {name=xc6 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=36u ngn=12 wp=120u ngp=30 wnc=0.3u ngnc=1 wpc=0.3u ngpc=1}
+C {xschem/etagear_drv_chg.sym} 1900 -130 0 0 {name=xc6 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=8u ngn=2 wp=120u ngp=30}
 C {xschem/etagear_drv_ch.sym} 1900 120 0 0 {name=xc7 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10}
 C {xschem/etagear_drv_ch.sym} 1900 370 0 0 {name=xc8 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10}
-C {xschem/etagear_drv_ch.sym} 1900 620 0 0 {name=xc10 wna=16u wnb=12u wpl=3u wnm=10u wpm=24u wn=48u ngn=16 wp=144u ngp=36 wnc=14u ngnc=4 wpc=40u ngpc=10}
-C {xschem/etagear_drv_ch.sym} 1900 870 0 0 {name=xc12 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=36u ngn=12 wp=120u ngp=30 wnc=0.3u ngnc=1 wpc=0.3u ngpc=1}
+C {xschem/etagear_drv_ch.sym} 1900 620 0 0 {name=xc10 wna=16u wnb=12u wpl=3u wnm=10u wpm=24u wn=10u ngn=2 wp=144u ngp=36 wnc=14u ngnc=4 wpc=40u ngpc=10}
+C {xschem/etagear_drv_chg.sym} 1900 870 0 0 {name=xc12 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=8u ngn=2 wp=120u ngp=30}
 C {lab_pin.sym} 1880 -1210 3 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 1920 -1210 3 0 {name=l107 lab=vdbl}
 C {lab_pin.sym} 1900 -1050 1 0 {name=l108 lab=vss}
@@ -703,13 +710,17 @@ C {lab_pin.sym} 1880 790 3 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 1920 790 3 0 {name=l131 lab=vdbl}
 C {lab_pin.sym} 1900 950 1 0 {name=l132 lab=vss}
 T {0.5 pF loads} 1990 -1200 0 0 0.22 0.22 {}
-T {1.5 pF, no complement} 1990 -950 0 0 0.22 0.22 {}
+T {1.5 pF, no complement, slow fall so the
+ground switch opens after the floating ones} 1990 -950 0 0 0.22 0.22 {}
 T {0.5 pF loads} 1990 -700 0 0 0.22 0.22 {}
 T {0.5 pF loads} 1990 -450 0 0 0.22 0.22 {}
-T {1.5 pF, no complement} 1990 -200 0 0 0.22 0.22 {}
+T {1.5 pF, no complement, slow fall so the
+ground switch opens after the floating ones} 1990 -200 0 0 0.22 0.22 {}
 T {0.5 pF loads} 1990 50 0 0 0.22 0.22 {}
 T {0.5 pF loads} 1990 300 0 0 0.22 0.22 {}
-T {2 pF on g10, 0.5 pF on g10n} 1990 550 0 0 0.22 0.22 {}
-T {1.5 pF, no complement} 1990 800 0 0 0.22 0.22 {}
+T {2 pF on g10, 0.5 pF on g10n, slow fall so S11
+opens after S5 and S10} 1990 550 0 0 0.22 0.22 {}
+T {1.5 pF, no complement, slow fall so the
+ground switch opens after the floating ones} 1990 800 0 0 0.22 0.22 {}
 T {pattern bits from the ratio logic,
 about 9 fF on each} 1100 -1040 0 0 0.22 0.22 {}

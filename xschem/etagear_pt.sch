@@ -21,10 +21,10 @@ switch  nodes      source   source level ph1 / ph2 (x vout)                     
                              1/3        1/2        2/5        2/3
 S1      vin-n1t    n1t      3 / -      2 / -      2.5 / -    1.5 / -           b1t     600u    3.0 / 3.6 ohm
 S2      n1b-vout   n1b      1 / -      1 / -      1 / -      1 / -             b1b     300u    6.0 / 7.2 ohm
-S3      n1b-vss    vss      - / 0      - / 0      - / 0      open              vdbl    300u    6.0 / 7.2 ohm
+S3      n1b-vss    vss      - / 0      - / 0      - / 0      open              vdbl    600u    3.0 / 3.6 ohm
 S4      n1t-n2t    n2t      - / 2      2 / 1      - / 1.5    1.5 / 1           b2t     600u    3.0 / 3.6 ohm
 S5      n2t-vout   vout     1 / -      - / 1      1 / -      - / 1             vtri    600u    3.0 / 3.6 ohm
-S6      n2b-vss    vss      0 / -      - / 0      open       open              vdbl    300u    6.0 / 7.2 ohm
+S6      n2b-vss    vss      0 / -      - / 0      open       open              vdbl    600u    3.0 / 3.6 ohm
 S7      n2b-vout   n2b      - / 1      1 / -      - / 1      1 / -             b2b     300u    6.0 / 7.2 ohm
 S8      n2t-n3t    n3t      1 / 2      2 / 1      - / 1.5    1.5 / -           b3t     200u    9.0 / 10.8 ohm
 S9      n2b-n3b    n3b      0 / 1      1 / 0      - / 1      1 / -             b3b     200u    9.0 / 10.8 ohm
@@ -198,13 +198,14 @@ estimate 0.5 %} -300 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} -160 80 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 90 0 0 {name=S3
 l=0.45u
-w=300u
-ng=20
+w=600u
+ng=40
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {6 ohm, faces S4 and S5 at 0.5 V excess} 40 140 0 0 0.2 0.2 {}
+T {3 ohm, half of S4 and S5 in its loop, so n1b stays
+within 0.15 V of vss during a phase-2 pulse} 40 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 90 0 0 {name=l11 lab=g3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 -60 0 0 {name=S2
 l=0.45u
@@ -277,13 +278,13 @@ estimate 0.5 %} 880 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 120 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 90 0 0 {name=S6
 l=0.45u
-w=300u
-ng=20
+w=600u
+ng=40
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {6 ohm} 1140 140 0 0 0.2 0.2 {}
+T {3 ohm, as S3} 1140 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 90 0 0 {name=l29 lab=g6}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1380 -110 0 0 {name=S7
 l=0.45u
@@ -451,18 +452,19 @@ C {lab_pin.sym} 2400 640 0 0 {name=l96 lab=b3t}
 C {lab_pin.sym} 2400 760 0 0 {name=l97 lab=b2b}
 C {lab_pin.sym} 2440 760 0 1 {name=l98 lab=vss}
 T {b2b to b3t} 2360 800 0 0 0.2 0.2 {}
-T {Bootstrap capacitors, 20 pF each: 0.06 V droop per 300u gate} -300 1060 0 0 0.3 0.3 {}
+T {Bootstrap capacitors, 40 pF each: a 600u gate takes about 3 pC,
+so a rail droops under 0.1 V a pulse between refills} -300 1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CB1T
 model=cap_cmim
 w=40.0e-6
 l=40.0e-6
-m=8
+m=16
 spiceprefix=X
 }
 C {lab_pin.sym} 0 1170 0 0 {name=l100 lab=b1t}
 C {lab_pin.sym} 0 1230 0 0 {name=l101 lab=n1t}
 C {capa.sym} 100 1260 0 0 {name=CPB1T
-value=96f
+value=192f
 m=1}
 C {lab_pin.sym} 100 1230 0 0 {name=l102 lab=n1t}
 C {lab_pin.sym} 100 1290 0 0 {name=l103 lab=vss}
@@ -470,13 +472,13 @@ C {sg13g2_pr/cap_cmim.sym} 300 1200 0 0 {name=CB1B
 model=cap_cmim
 w=40.0e-6
 l=40.0e-6
-m=8
+m=16
 spiceprefix=X
 }
 C {lab_pin.sym} 300 1170 0 0 {name=l104 lab=b1b}
 C {lab_pin.sym} 300 1230 0 0 {name=l105 lab=n1b}
 C {capa.sym} 400 1260 0 0 {name=CPB1B
-value=96f
+value=192f
 m=1}
 C {lab_pin.sym} 400 1230 0 0 {name=l106 lab=n1b}
 C {lab_pin.sym} 400 1290 0 0 {name=l107 lab=vss}
@@ -484,13 +486,13 @@ C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=CB2T
 model=cap_cmim
 w=40.0e-6
 l=40.0e-6
-m=8
+m=16
 spiceprefix=X
 }
 C {lab_pin.sym} 600 1170 0 0 {name=l108 lab=b2t}
 C {lab_pin.sym} 600 1230 0 0 {name=l109 lab=n2t}
 C {capa.sym} 700 1260 0 0 {name=CPB2T
-value=96f
+value=192f
 m=1}
 C {lab_pin.sym} 700 1230 0 0 {name=l110 lab=n2t}
 C {lab_pin.sym} 700 1290 0 0 {name=l111 lab=vss}
@@ -498,13 +500,13 @@ C {sg13g2_pr/cap_cmim.sym} 900 1200 0 0 {name=CB2B
 model=cap_cmim
 w=40.0e-6
 l=40.0e-6
-m=8
+m=16
 spiceprefix=X
 }
 C {lab_pin.sym} 900 1170 0 0 {name=l112 lab=b2b}
 C {lab_pin.sym} 900 1230 0 0 {name=l113 lab=n2b}
 C {capa.sym} 1000 1260 0 0 {name=CPB2B
-value=96f
+value=192f
 m=1}
 C {lab_pin.sym} 1000 1230 0 0 {name=l114 lab=n2b}
 C {lab_pin.sym} 1000 1290 0 0 {name=l115 lab=vss}
@@ -512,13 +514,13 @@ C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CB3T
 model=cap_cmim
 w=40.0e-6
 l=40.0e-6
-m=8
+m=16
 spiceprefix=X
 }
 C {lab_pin.sym} 1200 1170 0 0 {name=l116 lab=b3t}
 C {lab_pin.sym} 1200 1230 0 0 {name=l117 lab=n3t}
 C {capa.sym} 1300 1260 0 0 {name=CPB3T
-value=96f
+value=192f
 m=1}
 C {lab_pin.sym} 1300 1230 0 0 {name=l118 lab=n3t}
 C {lab_pin.sym} 1300 1290 0 0 {name=l119 lab=vss}
@@ -526,13 +528,13 @@ C {sg13g2_pr/cap_cmim.sym} 1500 1200 0 0 {name=CB3B
 model=cap_cmim
 w=40.0e-6
 l=40.0e-6
-m=8
+m=16
 spiceprefix=X
 }
 C {lab_pin.sym} 1500 1170 0 0 {name=l120 lab=b3b}
 C {lab_pin.sym} 1500 1230 0 0 {name=l121 lab=n3b}
 C {capa.sym} 1600 1260 0 0 {name=CPB3B
-value=96f
+value=192f
 m=1}
 C {lab_pin.sym} 1600 1230 0 0 {name=l122 lab=n3b}
 C {lab_pin.sym} 1600 1290 0 0 {name=l123 lab=vss}
