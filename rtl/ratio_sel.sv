@@ -241,6 +241,11 @@ module ratio_sel (
         if (decided == target && (decided == R23 || (decided == R13 && probe != RISING)))
             decided_half = 1'b0;
 
+        // A starved output needs the larger packet, and while it stays starved
+        // the half comparison never comes round again.
+        if (decided == target && !satisfied)
+            decided_half = 1'b0;
+
         // A starved output asks for the falling comparison next, and the step
         // waits for that comparison, so a cold start at high vin stays at 1/3.
         if (decided != target && has_falling(decided))
