@@ -310,3 +310,20 @@ From empty capacitors at tt the pulses fired on every clock but Vout went to
 S2 did not close, and vdbl sat at 1.08 V, below vdd, because its hold PMOS
 had its gate on vtri, which the bench started at vdd. The bench now starts
 vtri at 0 V, as it is after power-up, and the fixes of 7.6 and 7.7 apply.
+
+7.10 Solver stops at flying-capacitor nodes
+-------------------------------------------
+
+In CI's run of this release five of the fifteen converter runs, the start-up
+run at ff_hot and the power-train bench at ss_cold stopped with "timestep
+too small", at a bottom-plate node (n1b, n2b, n3b), at vdbl, or in the
+deep-n-well junction model of a level shifter's isolation box. Looser
+tolerances in the converter decks did not prevent it. The cause is not
+traced yet, and the runs stay void on the pending list.
+
+7.11 Doubler idle case past its time limit
+------------------------------------------
+
+The doubler bench's idle case (pump still, 2 us) ran for over 25 minutes at
+ff_hot after its loaded case had finished in a few, and the run was ended at
+its time limit, so that run gave no figure. The cause is not traced yet.

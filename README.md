@@ -56,20 +56,65 @@ Every figure below comes from the schematic netlists of the leaf cells (no layou
 
 ### 3.1 Converter
 
-The table below gives the converter bench at tt (1.20 V, 27 C), trim codes 8 (untrimmed), from `make converter` (signoff sim at tt) on the schematic. The converter regulates at 2.4 V in 1/2. At the other input voltages its bootstrap rails decay under the 2 mA load and Vout collapses (etagear design failures, section 7.8).
+The table below gives the converter bench at tt (1.20 V, 27 C), trim codes 8 (untrimmed), from CI's sign-off run of this release on a clean clone, on the schematic. At 2.8 V the converter stayed in 1/2 instead of 2/5 (the Vin comparator's kickback moves its trip point by about 130 mV, signoff/pending).
 
-| Figure | Limit | 2.0 V (2/3) | 2.4 V (1/2) | 3.4 V (1/3) |
-|---|---|---|---|---|
-| Efficiency at 2 mA, 1 us window | at least 55 % | -47.5 % | 58.4 % | -4.0 % |
-| Average Vout at 0.2 mA | 0.970 to 1.030 V | 0.887 V | 0.999 V | 0.997 V |
-| Average Vout at 2 mA | 0.970 to 1.030 V | 0.311 V | 0.998 V | 0.727 V |
-| Untrimmed error at 1 mA | reported | -33.1 mV | -22.0 mV | -2.7 mV |
-| Ripple at 2 mA | at most 50 mV | 657 mV | 27.2 mV | 457 mV |
-| Undershoot, 0.2 to 2 mA in 10 ns | at most 60 mV | 226 mV | 13.3 mV | 47.5 mV |
+| Figure | Limit | 2.0 V (2/3) | 2.4 V (1/2) | 2.8 V (1/2) | 3.4 V (1/3) |
+|---|---|---|---|---|---|
+| Efficiency at 2 mA, 1 us window | at least 55 % | 48.7 % | 57.5 % | 40.1 % | 37.0 % |
+| Average Vout at 0.2 mA | 0.970 to 1.030 V | 0.998 V | 1.001 V | 0.992 V | 1.000 V |
+| Average Vout at 2 mA | 0.970 to 1.030 V | 0.994 V | 0.997 V | 0.987 V | 0.950 V |
+| Untrimmed error at 1 mA | reported | -13.8 mV | -10.9 mV | -7.3 mV | -2.1 mV |
+| Ripple at 2 mA | at most 50 mV | 22.7 mV | 27.9 mV | 97.1 mV | 196 mV |
+| Undershoot, 0.2 to 2 mA in 10 ns | at most 60 mV | 12.6 mV | 15.3 mV | 104 mV | 17.3 mV |
 
-At 2.8 V (2/5) the run gave no efficiency figure, because no phase-1 pulse fired near the end of the window. The three mismatch samples at 2.4 V gave efficiencies of 59.0 % and 57.4 % and a collapse in the third (Vout 0.246 V at 2 mA).
+At ff_hot the converter regulates at 2.0 and 2.4 V (efficiency 48.3 and 57.0 %, Vout 0.993 and 0.996 V at 2 mA, ripple 22.9 and 30.6 mV), and the runs at 2.8 and 3.4 V stop in the solver. At ss_cold the bootstrap rails decay under the 2 mA load and Vout collapses (0.459 V at 2.4 V), and the runs at 2.0 and 3.4 V stop in the solver. The mismatch samples at tt and 2.4 V give 58.1 and 57.2 % and Vout 1.011 / 1.007 V and 1.007 / 1.002 V at 0.2 / 2 mA; the second sample stops in the solver at 1.88 us.
 
-SIGNOFF_RESULTS
+The quiescent current at tt and 2.4 V is 28.7 uA (limit 40 uA): 13.0 uA for the converter and 15.7 uA for the gate-level logic. Start-up from empty capacitors does not reach regulation at tt or ss_cold and stops in the solver at ff_hot. The ratio walk holds one of its four dwells at tt (1/2 at 2.4 V); it reaches 2/5 at 3.0 V, where Vout sags to 0.885 V, and loses Vout at 3.4 V. The lowest flying-capacitor node of the walk is -0.179 V at tt and -0.166 V at ss_cold (limit -0.3 V), and vin stays within 75.7 and 96.1 mV of its source (limit 100 mV).
+
+### 3.2 Blocks
+
+The table below gives the block benches on the schematic at the three corners (tt / ss_cold / ff_hot), from CI's sign-off run.
+
+| Bench | Figure | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| cmp | trim step, average over 16 codes | 3.5 to 8.5 mV | 5.93 | 4.30 | 7.43 |
+| cmp | smallest trim step | at least 3.0 mV | 5.18 | 3.91 | 6.05 |
+| cmp | offset at code 8 | within 3 mV | -0.93 | -1.42 | -0.54 |
+| cmp | decision at 5 mV overdrive | at most 1.5 ns | 0.56 | 0.82 | 0.47 |
+| vdiv | highest thin-oxide voltage at 3.6 V | at most 1.32 V | 1.194 | 1.183 | 1.202 |
+| vdiv | largest ratio error of the 8 settings | at most 0.3 % | 0.037 | 0.069 | 0.108 |
+| nonoverlap | smallest gap between phases | at least 0.3 ns | 0.38 | 1.71 | 0.48 |
+| nonoverlap | overlap with a pattern change under hold | 0 ns | 0 | 0 | 0 |
+| doubler | vdbl under load | 1.8 to 2.4 V | 2.13 | 2.00 | 2.25 (run void, below) |
+| pt | largest open-loop output resistance | at most 25 ohm | 19.8 | 19.3 (run void, below) | 20.7 |
+
+The power-train bench prints 10.3 pJ of gate-drive energy a pulse in 1/2 at tt and 17 mV of input spike at 3.4 V. Its ss_cold run printed its output resistance and then stopped in the solver in its 1/2 to 2/3 ratio-step case, so signoff counts no figure there. The doubler bench at ff_hot printed its loaded figures and then ran past the 30-minute limit in its idle case, so that run is void too. The driver's nonoverlap bench prints 34 pJ a pulse from vdd and vdbl at tt with the power train's loads, and 6.3 uA at 100 MHz without pulses.
+
+### 3.3 Simulation cost
+
+Each converter bench holds 409 MOS instances, counted by `make count` with the transistors inside kit cells: power train 78, driver 204, two comparators 56, doubler 17, divider 7, decoupling 1, and 46 in the 23 kit inverters behind the co-simulated logic. That is 9 over the budget of 400 (signoff/pending). The quiescent figure runs the 160 kit cells of the gate-level logic in a deck of their own (logic_current.sp), so no converter deck carries them.
+
+With eight runs side by side on this machine, the converter bench at tt took about 22 CPU-minutes for 3.6 simulated microseconds, about 6 CPU-minutes per microsecond, twice the budget of 3 (read from the process times of `make converter`). Looser tolerances (reltol 2e-3, vntol 0.1 mV) in the converter decks took a quarter off a 0.8 us trial. CI's wall time is in section 3.4.
+
+
+### 3.4 State of the rows
+
+The table below gives every locked row and the project's own rows with their state after CI's sign-off run of this release on a clean clone (the etagear configuration took about 92 minutes on 8 cores, most of it spent waiting for the walk at ff_hot, which ran to its 60-minute limit; that limit is now 45 minutes, and the etagear_pt configuration adds about 7 minutes; verdict SIGNOFF OPEN with every miss on the pending list). Rows marked pending are in signoff/pending with their figures and reasons.
+
+| Row | State | Figure or reason |
+|---|---|---|
+| efficiency | pending | met at 2.4 V at tt and ff_hot (57.5, 57.0 %); missed at 2.0, 2.8 and 3.4 V, and at ss_cold, where the rails decay |
+| vout_light, vout_full | pending | regulate at tt except 3.4 V at 2 mA (0.950 V); ss_cold collapses; no trim procedure yet (code 8) |
+| ripple, undershoot | pending | 23 to 31 mV and 13 to 19 mV where the converter regulates; missed at 2.8 and 3.4 V at tt and at ss_cold |
+| vout_light_mismatch, vout_full_mismatch | pending | samples 1 and 3 within 1.002 to 1.011 V; sample 2 stops in the solver |
+| untrimmed_error (reported) | printed | -13.8 to -2.1 mV at tt |
+| startup | pending | not regulated from empty capacitors |
+| quiescent | met | 28.7 uA at tt and 2.4 V |
+| function_tt, function | pending | one dwell of four at tt |
+| vinstep_flying_nodes, vinstep_input_spike | pending | met at tt and ss_cold (-0.179 / -0.166 V, 75.7 / 96.1 mV); the walk at ff_hot runs past its time limit |
+| model_agreement, logic_bench, logic_reset, flow rows | pending | model, logic bench and flow not built yet |
+| block rows (cmp, vdiv, nonoverlap, doubler) | met but doubler_output at ff_hot | section 3.2; the doubler's ff_hot run is void (pending) |
+| pt_output_resistance (etagear_pt) | pending | not laid out; schematic 19.8 / 20.7 ohm at tt / ff_hot, ss_cold run void |
 
 ## 4. Use
 
