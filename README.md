@@ -88,7 +88,7 @@ The table below gives the block benches on the schematic at the three corners (t
 | doubler | vdbl under load | 1.8 to 2.4 V | 2.13 | 2.00 | 2.25 (run void, below) |
 | pt | largest open-loop output resistance | at most 25 ohm | 19.8 | 19.3 (run void, below) | 20.7 |
 
-The power-train bench prints 10.3 pJ of gate-drive energy a pulse in 1/2 at tt and 17 mV of input spike at 3.4 V. Its ss_cold run printed its output resistance and then stopped in the solver in its 1/2 to 2/3 ratio-step case, so signoff counts no figure there. The doubler bench at ff_hot printed its loaded figures and then ran past the 30-minute limit in its idle case, so that run is void too. The driver's nonoverlap bench prints 34 pJ a pulse from vdd and vdbl at tt with the power train's loads, and 6.3 uA at 100 MHz without pulses.
+The power-train bench prints 10.3 pJ of gate-drive energy a pulse in 1/2 at tt and 17 mV of input spike at 3.4 V. Its ss_cold run printed its output resistance and then stopped in the solver in its 1/2 to 2/3 ratio-step case, so signoff counts no figure there. The doubler bench at ff_hot printed its loaded figures and then did not finish its idle case in 30 minutes, so that run is void too; the bench is now limited to 5 minutes a run (tt and ss_cold take under a minute). The driver's nonoverlap bench prints 34 pJ a pulse from vdd and vdbl at tt with the power train's loads, and 6.3 uA at 100 MHz without pulses.
 
 ### 3.3 Simulation cost
 
