@@ -83,6 +83,5 @@ signoff: netlist rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlist rtl
-	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# unit tests first, then the sign-off of every configuration
+check: test signoff

@@ -327,3 +327,23 @@ traced yet, and the runs stay void on the pending list.
 The doubler bench's idle case (pump still, 2 us) ran for over 25 minutes at
 ff_hot after its loaded case had finished in a few, and the run was ended at
 its time limit, so that run gave no figure. The cause is not traced yet.
+
+7.12 Vin comparator kickback on the sense node
+----------------------------------------------
+
+In a scratch run at tt the sense node of the Vin divider dipped by 60 to
+100 mV within 0.5 ns of the comparator's clock edge, and the Vin trip point
+through the divider was 2.845 V where the same comparator on an ideal source
+tripped at 2.717 V. The StrongARM's input pair couples its drain swing back
+into a node of about 250 kohm. A smaller input pair cut the kick by about
+three times, not enough: in CI's run the converter stayed in 1/2 at 2.8 V.
+The fix (a hold capacitor, which conflicts with settling, a buffer, or a
+comparator with less kickback) is not made yet.
+
+7.13 Sense node settling
+------------------------
+
+After a change of selection the sense node settles to 0.05 % in 87 ns at tt
+and 121 ns at ss_cold (vdiv bench, settle_ns), against the 80 ns the logic
+leaves before the next decision. The slow changes are those to no selection,
+where all seven switch junctions ride on the string. Not fixed yet.
