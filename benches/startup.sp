@@ -20,10 +20,12 @@ vprog iprog 0 0.2m
 
 .control
 set num_threads=1
-save v(vout) v(xdut.vdbl) v(vdd) v(xdut.xdrv.fire) v(en)
+save v(vout) v(xdut.vdbl) v(vdd) v(xdut.xdrv.fire) v(en) v(xdut.vtri) v(xdut.xpt.b1t) v(xdut.xpt.n1t)
++ v(xdut.xpt.b2t) v(xdut.xpt.n2t) v(xdut.xpt.b1b) v(xdut.xpt.n1b) v(ratio1) v(ratio0)
 tran 1n 4.5u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vout) v(xdut.vdbl) v(vdd) v(xdut.xdrv.fire) v(en)
+wrdata startup.txt v(vout) v(xdut.vdbl) v(vdd) v(xdut.xdrv.fire) v(en) v(xdut.vtri) v(xdut.xpt.b1t)
++ v(xdut.xpt.n1t) v(xdut.xpt.b2t) v(xdut.xpt.n2t) v(xdut.xpt.b1b) v(xdut.xpt.n1b) v(ratio1) v(ratio0)
 .endc
 .end

@@ -10,7 +10,7 @@ etagear_vdiv ratio, thin-oxide voltage and settling
 * ----------------------------------------------------------------------------
 vsup    vdd_src  0        {vdd}
 rsup    vdd_src  vdd      1
-vvin    vin_src  0        3.6
+vvin    vin_src  0        dc 3.6 pwl(0 3.6 1n 3.6)
 rvin    vin_src  vin      0.2
 vref    ref      0        1.000
 rref    ref      inn      1k
@@ -36,18 +36,27 @@ rsel1   sel1_src vsel1    1k
 * ----------------------------------------------------------------------------
 * Divider and the Vin comparator
 * ----------------------------------------------------------------------------
-xdut vin sense vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 0 etagear_vdiv
-xcmp sense inn clk 0 0 0 0 q qb dp dn vdd 0 etagear_cmp
+xdut vin sense inn vrefs vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 0 etagear_vdiv
+xcmp sense vrefs clk vdd 0 0 0 q qb dp dn vdd 0 etagear_cmp
+
+* the same comparator on ideal sources, for the trip point without kickback
+eideal ideal 0 vin 0 0.303030
+xcmpi ideal ref clk vdd 0 0 0 qi qbi dpi dni vdd 0 etagear_cmp
+cdpi dpi 0  20f
+cdni dni 0  20f
+cqi  qi  0  10f
+cqbi qbi 0  10f
+
 cdp  dp  0  20f
 cdn  dn  0  20f
 cq   q   0  10f
 cqb  qb  0  10f
-.ic v(q)=0 v(qb)={vdd}
+.ic v(q)=0 v(qb)={vdd} v(qi)=0 v(qbi)={vdd}
 
 .control
 set num_threads=1
 option noinit
-save v(sense) v(xdut.j1) v(xdut.j2) v(xdut.j3) v(xdut.j4) v(xdut.j5) v(xdut.j6) v(xdut.j7)
+save v(sense) v(q) v(qi) v(xdut.j1) v(xdut.j2) v(xdut.j3) v(xdut.j4) v(xdut.j5) v(xdut.j6) v(xdut.j7)
 
 * ----------------------------------------------------------------------------
 * Thin-oxide voltage at 3.6 V, vsel7 then vsel6
@@ -70,6 +79,7 @@ let kick_mv = (sense_kick - sense_before) * 1000
 echo "vmax_thin_v = $&vmax_thin_v"
 echo "kick_mv = $&kick_mv"
 
+
 * ----------------------------------------------------------------------------
 * Ratio at each threshold
 * ----------------------------------------------------------------------------
@@ -88,6 +98,7 @@ let setting = 0
 while setting lt 8
   let level = thresholds[setting]
   alter vvin dc = $&level
+  alter @vvin[pwl] = [ 0 $&level 1n $&level ]
   alter vsel1 dc = 0
   alter vsel2 dc = 0
   alter vsel3 dc = 0
@@ -152,6 +163,33 @@ echo "ratio_err_max_pct = $&ratio_err_max_pct"
 echo "ron_leg_max_pct = $&ron_leg_max_pct"
 
 * ----------------------------------------------------------------------------
+* Trip point through the divider
+* ----------------------------------------------------------------------------
+* Vin rises by 1 mV a decision through the 3.300 V threshold, with the
+* comparator clocked as the logic clocks it (two clocks in sixteen). The
+* shift is what the kickback leaves after the reference leg has taken the
+* same kick, against a second comparator on ideal sources.
+alter vsel1 dc = 0
+alter vsel2 dc = 0
+alter vsel3 dc = 0
+alter vsel4 dc = 0
+alter vsel5 dc = 0
+alter vsel6 dc = 0
+alter vsel7 dc = vddc
+alter @vsel7[pwl] = [ 0 $&vddc 1n $&vddc ]
+alter @vclk[pulse] = [ 0 $&vddc 20n 100p 100p 19.9n 160n ]
+alter @vvin[pwl] = [ 0 3.27 9.6u 3.33 ]
+tran 200p 9.6u
+let half = vddc / 2
+meas tran trip_time when v(q)=$&half rise=1 td=100n
+meas tran trip_time_ideal when v(qi)=$&half rise=1 td=100n
+let trip_err_mv = (3.27 + trip_time / 9.6u * 0.06 - 3.300) * 1000
+let kick_shift_mv = (trip_time - trip_time_ideal) / 9.6u * 0.06 * 1000
+echo "trip_err_mv = $&trip_err_mv"
+echo "kick_shift_mv = $&kick_shift_mv"
+destroy all
+
+* ----------------------------------------------------------------------------
 * Settling after a select change
 * ----------------------------------------------------------------------------
 * At 2.75 V through the changes the logic makes there: tracking in 1/2
@@ -161,6 +199,7 @@ echo "ron_leg_max_pct = $&ron_leg_max_pct"
 * 0.05 % of the final level, so the run takes a tighter reltol.
 option reltol=1e-5
 alter vvin dc = 2.75
+alter @vvin[pwl] = [ 0 2.75 1n 2.75 ]
 alter vsel1 dc = 0
 alter @vsel5[pwl] = [ 0 0 1270.5n 0 1270.6n $&vddc 1520.5n $&vddc 1520.6n 0 ]
 alter @vclk[pulse] = [ 0 $&vddc 15n 100p 100p 4.9n 250n ]
@@ -172,7 +211,7 @@ alter @vsel6[pwl] = [ 0 0 1770.5n 0 1770.6n $&vddc 2020.5n $&vddc 2020.6n 0 ]
 tran 100p 2520n
 compose changes values 20.5n 270.5n 520.5n 770.5n 1020.5n 1270.5n 1520.5n 1770.5n 2020.5n 2270.5n
 let settle_ns = 0
-let error_80ns_pct = 0
+let error_140ns_pct = 0
 let change = 0
 while change lt 10
   let start = changes[change]
@@ -181,12 +220,12 @@ while change lt 10
   let outside = (abs(v(sense) - final) gt tolerance) * (time gt start) * (time lt start + 240n)
   let last_out = vecmax(outside * time)
   let settle_ns = max(settle_ns, (last_out - start) * 1e9)
-  let at_80ns = abs(v(sense) - final) * (time gt start + 79.5n) * (time lt start + 80.5n)
-  let error_80ns_pct = max(error_80ns_pct, vecmax(at_80ns) / final * 100)
+  let at_140ns = abs(v(sense) - final) * (time gt start + 139.5n) * (time lt start + 140.5n)
+  let error_140ns_pct = max(error_140ns_pct, vecmax(at_140ns) / final * 100)
   let change = change + 1
 end
 echo "settle_ns = $&settle_ns"
-echo "error_80ns_pct = $&error_80ns_pct"
+echo "error_140ns_pct = $&error_140ns_pct"
 .endc
 
 .end

@@ -181,6 +181,8 @@ review of all of them.
      - Closing S10 and S11 as well would short C3 through S6.
    * - Input bypass capacitance inside etagear_pt
      - Without it every pulse rang vin by up to 280 mV through the source's 1 nH.
+   * - vref reaches the Vin comparator through a leg of the divider, and the comparator decides at count 14
+     - The leg matches the sense node's impedance, so the comparator's kickback moves both inputs alike, and the sense node gets 140 ns to settle after a change of selection.
 
 4. Review of the first circuit
 ==============================

@@ -335,15 +335,30 @@ In a scratch run at tt the sense node of the Vin divider dipped by 60 to
 100 mV within 0.5 ns of the comparator's clock edge, and the Vin trip point
 through the divider was 2.845 V where the same comparator on an ideal source
 tripped at 2.717 V. The StrongARM's input pair couples its drain swing back
-into a node of about 250 kohm. A smaller input pair cut the kick by about
-three times, not enough: in CI's run the converter stayed in 1/2 at 2.8 V.
-The fix (a hold capacitor, which conflicts with settling, a buffer, or a
-comparator with less kickback) is not made yet.
+into a node of about 250 kohm, while vref reached the other input through
+the bench's 1 kohm alone. A smaller input pair cut the kick by about three
+times, not enough: in CI's run the converter stayed in 1/2 at 2.8 V. A hold
+capacitor large enough to swallow the kick would have slowed the settling
+of section 7.13.
+
+The divider now brings vref to the comparator through a leg of its own
+(200 kohm of rhigh, its wire load and 7 fF of MIM), so both inputs take
+nearly the same kick and the difference between them hardly moves. The vdiv
+bench ramps Vin through the 3.300 V threshold with the comparator clocked as
+the logic clocks it and compares the trip point with that of the same
+comparator on ideal sources: the shift is -1.0, -3.0 and 0.0 mV at tt,
+ss_cold and ff_hot (row vdiv_kickback, at most 10 mV either way). With
+10 fF in the leg it was +10 and +14 mV at tt and ss_cold, and without the
+leg the comparator did not trip within 60 mV of the threshold.
 
 7.13 Sense node settling
 ------------------------
 
 After a change of selection the sense node settles to 0.05 % in 87 ns at tt
 and 121 ns at ss_cold (vdiv bench, settle_ns), against the 80 ns the logic
-leaves before the next decision. The slow changes are those to no selection,
-where all seven switch junctions ride on the string. Not fixed yet.
+left before the next decision. The slow changes are those to no selection,
+where all seven switch junctions ride on the string. The logic now clocks
+the Vin comparator at count 14 instead of count 8, which leaves 140 ns
+after the state machine changes the selection at count 0 and still two
+clocks for the decision to arrive. The row vdiv_settling holds the sense
+node to those 140 ns.

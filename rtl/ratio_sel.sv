@@ -108,9 +108,10 @@ module ratio_sel (
     // Clock division
     // ------------------------------------------------------------------------
     // A ripple counter, so only its first stage and the starvation flag run at
-    // 100 MHz. The Vin comparator decides when count3 rises (count 7 to 8) and
-    // the state machine moves when it falls (15 to 0), so a new tap has eight
-    // clocks to settle and the decision eight to arrive.
+    // 100 MHz. The Vin comparator decides at count 14 and the state machine
+    // moves when count3 falls (15 to 0), so a new tap has fourteen clocks to
+    // settle on the divider's high-impedance node and the decision two to
+    // arrive. The ripple order keeps vclk free of glitches.
 
     logic       count0;
     logic       count1;
@@ -136,7 +137,7 @@ module ratio_sel (
 
     assign count = {count3, count2, count1, count0};
 
-    assign vclk = count3;
+    assign vclk = count3 & count2 & count1;
 
     // ------------------------------------------------------------------------
     // Starved output

@@ -34,8 +34,8 @@ xdrv  clk en dp hold half
 * Input sensing and ratio logic
 * ----------------------------------------------------------------------------
 
-xdiv  vin sense vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vss etagear_vdiv
-xcmpv sense vref vclk vtrim3 vtrim2 vtrim1 vtrim0 vinhi vinhib vdp vdn vdd vss etagear_cmp
+xdiv  vin sense vref vrefs vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vss etagear_vdiv
+xcmpv sense vrefs vclk vtrim3 vtrim2 vtrim1 vtrim0 vinhi vinhib vdp vdn vdd vss etagear_cmp
 
 xlogic clk en vinhi req ratio1 ratio0 half hold vclk
 + vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1

@@ -15,6 +15,12 @@ T {vin} -95 4 0 0 0.2 0.2 {}
 B 5 117.5 7.5 122.5 12.5 {name=sense dir=out}
 L 4 100 10 120 10 {}
 T {sense} 95 4 0 1 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=vref dir=in}
+L 4 -120 30 -100 30 {}
+T {vref} -95 24 0 0 0.2 0.2 {}
+B 5 117.5 27.5 122.5 32.5 {name=vrefs dir=out}
+L 4 100 30 120 30 {}
+T {vrefs} 95 24 0 1 0.2 0.2 {}
 B 5 -122.5 47.5 -117.5 52.5 {name=vsel7 dir=in}
 L 4 -120 50 -100 50 {}
 T {vsel7} -95 44 0 0 0.2 0.2 {}
