@@ -124,7 +124,7 @@ C {lab_pin.sym} 1300 30 0 0 {name=l16 lab=vss}
 N 1300 -60 1300 -30 {lab=vdbl}
 T {reservoir 105 pF, bottom plate on vss} 1220 60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -120 0 0 {name=M9 w=10u l=0.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -120 0 0 {name=M9 w=60u l=0.4u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -150 0 1 {name=l17 lab=vdd}
 N 1420 -120 1420 -90 {lab=vdbl}
 N 1420 -90 1420 -60 {lab=vdbl}
@@ -133,12 +133,24 @@ N 1420 -60 1800 -60 {lab=vdbl}
 N 1800 -60 1800 -160 {lab=vdbl}
 N 1800 -160 2900 -160 {lab=vdbl}
 N 1800 -60 1800 20 {lab=vdbl}
-N 2500 -60 2500 -200 {lab=vtri}
-N 2500 -200 1360 -200 {lab=vtri}
-N 1360 -200 1360 -120 {lab=vtri}
-N 1360 -120 1380 -120 {lab=vtri}
-T {gate on vtri: conducts only while vtri is below vdbl,} 1440 -250 0 0 0.2 0.2 {}
-T {at start-up or with vout low, so vdbl never falls under vdd} 1440 -230 0 0 0.2 0.2 {}
+N 1170 -200 1360 -200 {lab=lifted}
+C {lab_wire.sym} 1260 -200 0 0 {name=l43 lab=lifted}
+N 1360 -200 1360 -120 {lab=lifted}
+N 1360 -120 1380 -120 {lab=lifted}
+T {60 um carries the first pulses' gate charge from vdd,} 1440 -250 0 0 0.2 0.2 {}
+T {so vdbl never falls under vdd while vout is low} 1440 -230 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -300 0 0 {name=MA w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1170 -330 0 1 {name=l40 lab=vdbl}
+C {lab_pin.sym} 1130 -300 0 0 {name=l41 lab=vdd}
+N 1170 -300 1170 -330 {lab=vdbl}
+N 1170 -270 1170 -200 {lab=lifted}
+T {turns M9 off once vdbl is a threshold above vdd} 900 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1170 -140 0 0 {name=RX model=rhigh w=0.5u l=600u b=0 m=1 body=vss spiceprefix=X}
+N 1170 -200 1170 -170 {lab=lifted}
+C {lab_pin.sym} 1170 -110 0 0 {name=l42 lab=vss}
+T {2 Mohm holds M9 on below that,} 930 -160 0 0 0.2 0.2 {}
+T {about 1 uA from vdbl above it} 930 -140 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=M10 w=16u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 220 0 0 {name=M11 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

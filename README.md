@@ -27,9 +27,10 @@ This release is the redrawn circuit: every leaf cell is a wired xschem drawing, 
    | etagear_cmp |<---------| etagear_cmp |------->| ratio_sel          |
    | vout loop   |   req -----------------------> | ripple clk/16,     |
    +------^------+          +------^------+  vclk  | hold sequence      |
-          vout                     | sense  <------+--------------------+
-                            +------+------+  vsel
-                            | etagear_vdiv|<--- vin
+          vout                     | sense, <------+--------------------+
+                                   | vrefs    vsel
+                            +------+------+
+                            | etagear_vdiv|<--- vin, vref
                             +-------------+
 ```
 
