@@ -15,21 +15,22 @@ while the switch between those nodes is closed, kicked by that switch's gate, so
 only when pulses fire. Roots are vdbl (rails of nodes that S3, S6, S11 hold at 0) and vtri (rails of
 nodes that a closed switch holds at vout). RF4 also takes the gate of S5, because S4 stays closed in
 1/2 and 2/3 and would otherwise never refill b1t.} -1000 -1300 0 0 0.3 0.3 {}
-T {Switch table. R is from hv NMOS runs at full vdbl drive (2.08 V ss_cold, 2.32 V ff_hot): 1790 and 2160 ohm um.
+T {Switch table. R of the hv NMOS is from runs at full vdbl drive (2.08 V ss_cold, 2.32 V ff_hot): 1790 and 2160 ohm um.
+The ground switches S3, S6 and S11 are lv NMOS on vdd drive (1.08 V ss_cold, 1.32 V ff_hot): 730 and 660 ohm um.
 Floating switches see 0.1 to 0.4 V less drive from their rails (pt bench, tt), about 15 % more resistance.
 switch  nodes      source   source level ph1 / ph2 (x vout)                     drive   width   R ss_cold / ff_hot
                              1/3        1/2        2/5        2/3
 S1      vin-n1t    n1t      3 / -      2 / -      2.5 / -    1.5 / -           b1t     600u    3.0 / 3.6 ohm
 S2      n1b-vout   n1b      1 / -      1 / -      1 / -      1 / -             b1b     300u    6.0 / 7.2 ohm
-S3      n1b-vss    vss      - / 0      - / 0      - / 0      open              vdbl    600u    3.0 / 3.6 ohm
+S3      n1b-vss    vss      - / 0      - / 0      - / 0      open              vdd     300u lv 2.4 / 2.2 ohm
 S4      n1t-n2t    n2t      - / 2      2 / 1      - / 1.5    1.5 / 1           b2t     600u    3.0 / 3.6 ohm
 S5      n2t-vout   vout     1 / -      - / 1      1 / -      - / 1             vtri    600u    3.0 / 3.6 ohm
-S6      n2b-vss    vss      0 / -      - / 0      open       open              vdbl    600u    3.0 / 3.6 ohm
+S6      n2b-vss    vss      0 / -      - / 0      open       open              vdd     300u lv 2.4 / 2.2 ohm
 S7      n2b-vout   n2b      - / 1      1 / -      - / 1      1 / -             b2b     300u    6.0 / 7.2 ohm
 S8      n2t-n3t    n3t      1 / 2      2 / 1      - / 1.5    1.5 / -           b3t     200u    9.0 / 10.8 ohm
 S9      n2b-n3b    n3b      0 / 1      1 / 0      - / 1      1 / -             b3b     200u    9.0 / 10.8 ohm
 S10     n3t-n2b    n2b      open       open       0.5 / -    - / 0.5           b2b     600u    3.0 / 3.6 ohm
-S11     n3b-vss    vss      open       open       0 / -      - / 0             vdbl    900u    2.0 / 2.4 ohm
+S11     n3b-vss    vss      open       open       0 / -      - / 0             vdd     400u lv 1.8 / 1.6 ohm
 S12     n1b-n2b    vss      open       open       open       - / 0.5           vdbl    300u    7.9 / 9.5 ohm (1.7 V)} -1000 1700 0 0 0.3 0.3 {}
 T {S11 is sized against S5 and S10: a ratio step that puts C2 and C3 in series across vout
 discharges their excess through S5, S10 and S11, and n3b sits at minus the excess times
@@ -120,7 +121,7 @@ N 2200 120 2200 300 {lab=vss}
 N 2200 90 2230 90 {lab=vss}
 N 2230 90 2230 120 {lab=vss}
 N 2230 120 2200 120 {lab=vss}
-N 2160 90 2120 90 {lab=g10}
+N 2160 90 2120 90 {lab=g11}
 N 0 300 2500 300 {lab=vss}
 N 2350 -170 2350 -150 {lab=vout}
 N 2350 -230 2350 -260 {lab=vtri}
@@ -149,7 +150,8 @@ C {ipin.sym} -1000 0 0 0 {name=p16 lab=g8}
 C {ipin.sym} -1000 40 0 0 {name=p17 lab=g8n}
 C {ipin.sym} -1000 80 0 0 {name=p18 lab=g10}
 C {ipin.sym} -1000 120 0 0 {name=p19 lab=g10n}
-C {ipin.sym} -1000 160 0 0 {name=p20 lab=g12}
+C {ipin.sym} -1000 160 0 0 {name=p20 lab=g11}
+C {ipin.sym} -1000 200 0 0 {name=p21 lab=g12}
 C {sg13g2_pr/cap_cmim.sym} -500 -650 0 0 {name=CIN
 model=cap_cmim
 w=70.0e-6
@@ -196,16 +198,16 @@ m=1}
 T {C1 bottom plate
 estimate 0.5 %} -300 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} -160 80 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 90 0 0 {name=S3
-l=0.45u
-w=600u
-ng=40
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 90 0 0 {name=S3
+l=0.13u
+w=300u
+ng=30
 m=1
-model=sg13_hv_nmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-T {3 ohm, half of S4 and S5 in its loop, so n1b stays
-within 0.15 V of vss during a phase-2 pulse} 40 140 0 0 0.2 0.2 {}
+T {2.4 ohm at ss_cold on a vdd gate, below half of S4 and S5,
+so n1b stays near vss in phase 2; 0.5 pC of gate} 40 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 90 0 0 {name=l11 lab=g3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 -60 0 0 {name=S2
 l=0.45u
@@ -276,15 +278,15 @@ m=1}
 T {C2 bottom plate
 estimate 0.5 %} 880 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 120 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 90 0 0 {name=S6
-l=0.45u
-w=600u
-ng=40
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 90 0 0 {name=S6
+l=0.13u
+w=300u
+ng=30
 m=1
-model=sg13_hv_nmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-T {3 ohm, as S3} 1140 140 0 0 0.2 0.2 {}
+T {as S3} 1140 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 90 0 0 {name=l29 lab=g6}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1380 -110 0 0 {name=S7
 l=0.45u
@@ -360,16 +362,17 @@ m=1}
 T {C3 bottom plate
 estimate 0.5 %} 1980 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2100 120 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2180 90 0 0 {name=S11
-l=0.45u
-w=900u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 90 0 0 {name=S11
+l=0.13u
+w=400u
 ng=40
 m=1
-model=sg13_hv_nmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-T {2 ohm, g10 load 1.95 pF} 2240 140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2120 90 0 0 {name=l51 lab=g10}
+T {1.8 ohm at ss_cold, below S3 for the
+ratio-step excess; 0.6 pF on g11} 2240 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 90 0 0 {name=l51 lab=g11}
 C {sg13g2_pr/cap_cmim.sym} 2350 -200 0 0 {name=CB0
 model=cap_cmim
 w=40.0e-6
@@ -397,7 +400,7 @@ C {lab_pin.sym} 300 760 0 0 {name=l66 lab=vdbl}
 C {lab_pin.sym} 340 760 0 1 {name=l67 lab=vss}
 T {vdbl to b2b} 260 800 0 0 0.2 0.2 {}
 C {xschem/etagear_pt_rf.sym} 600 700 0 0 {name=XRF11}
-C {lab_pin.sym} 530 700 0 0 {name=l68 lab=g10}
+C {lab_pin.sym} 530 700 0 0 {name=l68 lab=g11}
 C {lab_pin.sym} 600 640 0 0 {name=l69 lab=b3b}
 C {lab_pin.sym} 600 760 0 0 {name=l70 lab=vdbl}
 C {lab_pin.sym} 640 760 0 1 {name=l71 lab=vss}
@@ -692,6 +695,23 @@ value=20f
 m=1}
 C {lab_pin.sym} 1800 1470 0 0 {name=l190 lab=gs10}
 C {lab_pin.sym} 1800 1530 0 0 {name=l191 lab=vss}
+C {capa.sym} 0 1650 0 0 {name=CWG3
+value=40f
+m=1}
+C {lab_pin.sym} 0 1620 0 0 {name=l192 lab=g3}
+C {lab_pin.sym} 0 1680 0 0 {name=l193 lab=vss}
+C {capa.sym} 120 1650 0 0 {name=CWG6
+value=40f
+m=1}
+C {lab_pin.sym} 120 1620 0 0 {name=l194 lab=g6}
+C {lab_pin.sym} 120 1680 0 0 {name=l195 lab=vss}
+C {capa.sym} 240 1650 0 0 {name=CWG11
+value=40f
+m=1}
+C {lab_pin.sym} 240 1620 0 0 {name=l196 lab=g11}
+C {lab_pin.sym} 240 1680 0 0 {name=l197 lab=vss}
+T {ground gates run the
+length of their switch} 300 1630 0 0 0.2 0.2 {}
 C {lab_wire.sym} -80 -490 0 0 {name=l200 sig_type=std_logic lab=gs1}
 C {lab_wire.sym} 250 -70 0 0 {name=l201 sig_type=std_logic lab=gs2}
 C {lab_wire.sym} 600 -300 0 0 {name=l202 sig_type=std_logic lab=gs4}

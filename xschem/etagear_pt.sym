@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -10 100 330 {}
-T {@symname} -90 335 0 0 0.3 0.3 {}
+B 4 -100 -10 100 350 {}
+T {@symname} -90 355 0 0 0.3 0.3 {}
 T {@name} -90 -30 0 0 0.3 0.3 {}
 B 5 117.5 7.5 122.5 12.5 {name=vin dir=inout}
 L 4 100 10 120 10 {}
@@ -67,6 +67,9 @@ T {g10} -95 244 0 0 0.2 0.2 {}
 B 5 -122.5 267.5 -117.5 272.5 {name=g10n dir=in}
 L 4 -120 270 -100 270 {}
 T {g10n} -95 264 0 0 0.2 0.2 {}
-B 5 -122.5 287.5 -117.5 292.5 {name=g12 dir=in}
+B 5 -122.5 287.5 -117.5 292.5 {name=g11 dir=in}
 L 4 -120 290 -100 290 {}
-T {g12} -95 284 0 0 0.2 0.2 {}
+T {g11} -95 284 0 0 0.2 0.2 {}
+B 5 -122.5 307.5 -117.5 312.5 {name=g12 dir=in}
+L 4 -120 310 -100 310 {}
+T {g12} -95 304 0 0 0.2 0.2 {}
