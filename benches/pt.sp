@@ -10,8 +10,10 @@ etagear_pt power train testbench
 .param iload  = 2m
 .param lvl    = {vdd + 1.0}
 .param rail   = {vdd + 1.0}
+.param fall   = 1.5n
 .csparam drive_rail = {vdd + 1.0}
 .csparam drive_start = {vdd}
+.csparam ground_rail = {vdd}
 
 * channel codes: 0 open, 1 phase 1, 2 phase 2, 3 closed between pulses too
 .param c1  = 1
@@ -62,37 +64,43 @@ iout   vouti 0     {iload}
 * ----------------------------------------------------------------------------
 * Driver channels: gate and complement through 20 ohm, 0.3 ns edges
 * ----------------------------------------------------------------------------
-.subckt channel dg dgn g gn code=0 rs=0
-vp1   a  0  pulse(0 {code == 1 ? lvl : 0} {d1} 0.3n 0.3n {w1} {per})
-vp2   b  a  pulse(0 {code == 2 ? lvl : 0} {d2} 0.3n 0.3n {w2} {per})
-vst0  c  b  dc {code == 3 && ts < 0 ? lvl : 0}
-vst1  d  c  pulse(0 {code == 3 && ts >= 0 ? lvl : 0} {max(ts, 0)} 0.3n 0.3n 1 2)
-vrs   dg d  pulse({rs * lvl} 0 {treset} 0.3n 0.3n 1 2)
+.subckt channel dg dgn g gn code=0 rs=0 high=1.2 tf=0.3n
+vp1   a  0  pulse(0 {code == 1 ? high : 0} {d1} 0.3n {tf} {w1} {per})
+vp2   b  a  pulse(0 {code == 2 ? high : 0} {d2} 0.3n {tf} {w2} {per})
+vst0  c  b  dc {code == 3 && ts < 0 ? high : 0}
+vst1  d  c  pulse(0 {code == 3 && ts >= 0 ? high : 0} {max(ts, 0)} 0.3n 0.3n 1 2)
+vrs   dg d  pulse({rs * high} 0 {treset} 0.3n {tf} 1 2)
 rg    dg g  20
-bgn   dgn 0 v = {lvl} - v(dg)
+bgn   dgn 0 v = {high} - v(dg)
 rgn   dgn gn 20
 .ends
 
-xch1  d_g1  d_g1n  g1  g1n  channel code={c1}
-xch3  d_g3  d_g3n  g3  g3n  channel code={c3}  rs={reset}
-xch4  d_g4  d_g4n  g4  g4n  channel code={c4}
-xch5  d_g5  d_g5n  g5  g5n  channel code={c5}
-xch6  d_g6  d_g6n  g6  g6n  channel code={c6}  rs={reset}
-xch7  d_g7  d_g7n  g7  g7n  channel code={c7}
-xch8  d_g8  d_g8n  g8  g8n  channel code={c8}
-xch10 d_g10 d_g10n g10 g10n channel code={c10} rs={reset}
-xch12 d_g12 d_g12n g12 g12n channel code={c12}
+* floating switches and S12 at vdbl levels
+xch1  d_g1  d_g1n  g1  g1n  channel code={c1}  high={lvl}
+xch4  d_g4  d_g4n  g4  g4n  channel code={c4}  high={lvl}
+xch5  d_g5  d_g5n  g5  g5n  channel code={c5}  high={lvl}
+xch7  d_g7  d_g7n  g7  g7n  channel code={c7}  high={lvl}
+xch8  d_g8  d_g8n  g8  g8n  channel code={c8}  high={lvl}
+xch10 d_g10 d_g10n g10 g10n channel code={c10} high={lvl}  rs={reset}
+xch12 d_g12 d_g12n g12 g12n channel code={c12} high={lvl}
+
+* Ground switches at vdd levels. Their slow fall opens them after the
+* floating switches of the same phase, as the driver does.
+xch3  d_g3  d_g3n  g3  g3n  channel code={c3}  high={vdd}  tf={fall} rs={reset}
+xch6  d_g6  d_g6n  g6  g6n  channel code={c6}  high={vdd}  tf={fall} rs={reset}
+xch11 d_g11 d_g11n g11 g11n channel code={c10} high={vdd}  tf={fall} rs={reset}
 
 * unused complements of the ground channels
 rg3n  g3n  0 1meg
 rg6n  g6n  0 1meg
+rg11n g11n 0 1meg
 rg12n g12n 0 1meg
 
 * ----------------------------------------------------------------------------
 * Power train
 * ----------------------------------------------------------------------------
-xpt vin vout vdbl vtri 0 g1 g1n g3 g4 g4n g5 g5n g6 g7 g7n g8 g8n g10 g10n g12
-+   etagear_pt
+xpt vin vout vdbl vtri 0 g1 g1n g3 g4 g4n g5 g5n g6 g7 g7n g8 g8n g10 g10n g11
++   g12 etagear_pt
 
 * ----------------------------------------------------------------------------
 * Start state: rails one drive step above their node, open shifters off
@@ -123,6 +131,13 @@ set num_threads=1
 set failed = 0
 let drive = drive_rail
 set drive = $&drive
+let supply = ground_rail
+set supply = $&supply
+
+* highest bottom-plate voltage, the drain of a thin-oxide ground switch
+set vground = -10
+set vground_at = none
+set vground_void = 0
 
 * ratio table, in the order 2/3, 1/2, 2/5, 1/3
 set names = ( 23 12 25 13 )
@@ -174,16 +189,29 @@ foreach index 1 2 3 4
   end
   reset
   save v(vout) v(vin) i(vvout) i(vvdbl) i(vvtri) v(xpt.n1t) v(xpt.n1b)
-  + v(xpt.gs1) v(xpt.gs2) v(d_g1) v(g1) v(d_g1n) v(g1n) v(d_g3) v(g3)
+  + v(xpt.n2b) v(xpt.n3b) v(xpt.gs1) v(xpt.gs2) v(d_g1) v(g1) v(d_g1n) v(g1n) v(d_g3) v(g3)
   + v(d_g4) v(g4) v(d_g4n) v(g4n) v(d_g5) v(g5) v(d_g5n) v(g5n) v(d_g6) v(g6)
   + v(d_g7) v(g7) v(d_g7n) v(g7n) v(d_g8) v(g8) v(d_g8n) v(g8n)
-  + v(d_g10) v(g10) v(d_g10n) v(g10n) v(d_g12) v(g12)
+  + v(d_g10) v(g10) v(d_g10n) v(g10n) v(d_g11) v(g11) v(d_g12) v(g12)
   tran 20p $tstop
   let finished = vecmax(time)
   if finished < $tstop - 1p
     echo "ratio $name: transient stopped early"
     set failed = 1
+    set vground_void = 1
   else
+    let case_high = -10
+    foreach node n1b n2b n3b
+      let highest = vecmax(v(xpt.$node))
+      if highest > case_high
+        let case_high = highest
+      end
+      if highest > $vground
+        set vground = $&highest
+        set vground_at = "$node in $name"
+      end
+    end
+    echo "ground-switch drain in $name: $&case_high V"
     linearize
     let late = time ge $settle
     let vout_avg = mean(v(vout) * late) / mean(late)
@@ -194,20 +222,28 @@ foreach index 1 2 3 4
     set routs = ( $routs $&rout )
 
     * rail charge plus the charge that each driver output sources
+    * A mean over the whole run times tstop is the integral over the window.
     if $index = 2
       let span = mean(late) * $tstop
-      let e_rail = mean(-i(vvdbl) * late) * span * $drive
-      let e_rail = e_rail + mean(-i(vvtri) * late) * span * ($drive + vout_avg)
+      let e_rail = mean(-i(vvdbl) * late) * $tstop * $drive
+      let e_rail = e_rail + mean(-i(vvtri) * late) * $tstop * ($drive + vout_avg)
       let e_gate = 0
-      foreach pin g1 g1n g3 g4 g4n g5 g5n g6 g7 g7n g8 g8n g10 g10n g12
+      foreach pin g1 g1n g4 g4n g5 g5n g7 g7n g8 g8n g10 g10n g12
         let drawn = (v(d_$pin) - v($pin)) / 20
-        let e_gate = e_gate + mean((drawn gt 0) * drawn * late) * span * $drive
+        let e_gate = e_gate + mean((drawn gt 0) * drawn * late) * $tstop * $drive
+      end
+      let e_ground = 0
+      foreach pin g3 g6 g11
+        let drawn = (v(d_$pin) - v($pin)) / 20
+        let e_ground = e_ground + mean((drawn gt 0) * drawn * late) * $tstop * $supply
       end
       let pulses = span / 10n
       let e_rail_pj = e_rail / pulses * 1e12
-      let e_pulse = (e_rail + e_gate) / pulses * 1e12
-      let q_tri = mean(-i(vvtri) * late) * span / pulses * 1e12
+      let e_ground_pj = e_ground / pulses * 1e12
+      let e_pulse = (e_rail + e_gate + e_ground) / pulses * 1e12
+      let q_tri = mean(-i(vvtri) * late) * $tstop / pulses * 1e12
       echo "e_rail_pj = $&e_rail_pj"
+      echo "e_ground_pj = $&e_ground_pj"
       echo "q_vtri_pc = $&q_tri"
       echo "e_pulse_pj = $&e_pulse"
     end
@@ -245,7 +281,20 @@ tran 20p 100n
 let finished = vecmax(time)
 if finished < 100n - 1p
   echo "device voltages: transient stopped early"
+  set vground_void = 1
 else
+  let case_high = -10
+  foreach node n1b n2b n3b
+    let highest = vecmax(v(xpt.$node))
+    if highest > case_high
+      let case_high = highest
+    end
+    if highest > $vground
+      set vground = $&highest
+      set vground_at = "$node at 3.6 V"
+    end
+  end
+  echo "ground-switch drain at 3.6 V: $&case_high V"
   linearize
   let late = time ge 40n
   set high = ( xpt.gs1 vin xpt.gs2 vout xpt.gs4 xpt.n1t xpt.gs5 xpt.n2t xpt.gs7 vout xpt.gs8 xpt.n2t xpt.gs9 xpt.n2b xpt.gs10 xpt.n3t xpt.b1t xpt.b1b vtri xpt.b2t xpt.b2b xpt.b3t xpt.b3b xpt.k3 xpt.b1b xpt.b1b xpt.k6 xpt.b2b xpt.b2b xpt.k11 xpt.b3b xpt.b3b xpt.k2 vtri vtri xpt.k5 xpt.b2t xpt.b2t xpt.k4 xpt.b1t xpt.b1t xpt.k8 xpt.b2t xpt.b2t xpt.k9 xpt.b2b xpt.b2b xpt.k10 xpt.b3t xpt.b3t xpt.n1b )
@@ -261,7 +310,7 @@ else
       set where = ( $top $bottom )
     end
   end
-  foreach top g3 g6 g10 g12 xpt.n1b xpt.n2b xpt.n3b
+  foreach top g10 g12 xpt.n1b xpt.n2b xpt.n3b
     let stress = vecmax(abs(v($top)) * late)
     if stress > worst
       let worst = stress
@@ -270,6 +319,60 @@ else
   end
   echo "largest device voltage across $where"
   echo "vmax_hv_v = $&worst"
+end
+
+* ----------------------------------------------------------------------------
+* Bootstrap rails under 60 full pulses at 1/3 and 3.4 V
+* ----------------------------------------------------------------------------
+* codes are still those of 1/3
+let vnom = 3.4 / 3 - 0.04
+alterparam vinr = 3.4
+alterparam po = $&vnom
+foreach k 1 2 3 4 5 6
+  let position = 18 + $k
+  let volts = $levels[$&position] * vnom
+  set node = $nodes[$k]
+  alterparam $node = $&volts
+end
+reset
+save v(vout) v(vtri) v(xpt.n1t) v(xpt.n1b) v(xpt.n2t) v(xpt.n2b) v(xpt.n3t) v(xpt.n3b)
++ v(xpt.b1t) v(xpt.b1b) v(xpt.b2t) v(xpt.b2b) v(xpt.b3t) v(xpt.b3b)
+tran 20p 600n
+let finished = vecmax(time)
+if finished < 600n - 1p
+  echo "rails: transient stopped early"
+  set vground_void = 1
+else
+  let case_high = -10
+  foreach node n1b n2b n3b
+    let highest = vecmax(v(xpt.$node))
+    if highest > case_high
+      let case_high = highest
+    end
+    if highest > $vground
+      set vground = $&highest
+      set vground_at = "$node in the rail run"
+    end
+  end
+  echo "ground-switch drain in the rail run: $&case_high V"
+
+  * lowest rail over the last 100 ns, against its node
+  linearize
+  let tail = time ge 500n
+  let rail_min = 10
+  foreach pair 1t 1b 2t 2b 3t 3b
+    let headroom = vecmin((v(xpt.b$pair) - v(xpt.n$pair)) * tail + 10 * (1 - tail))
+    echo "rail b$pair above n$pair: $&headroom V"
+    if headroom < rail_min
+      let rail_min = headroom
+    end
+  end
+  let headroom = vecmin((v(vtri) - v(vout)) * tail + 10 * (1 - tail))
+  echo "rail vtri above vout: $&headroom V"
+  if headroom < rail_min
+    let rail_min = headroom
+  end
+  echo "rail_min_v = $&rail_min"
 end
 
 * ----------------------------------------------------------------------------
@@ -327,7 +430,20 @@ foreach case 1 2 3
   set name = $step_names[$case]
   if finished < 22n - 1p
     echo "step $name: transient stopped early"
+    set vground_void = 1
   else
+    let case_high = -10
+    foreach node n1b n2b n3b
+      let highest = vecmax(v(xpt.$node))
+      if highest > case_high
+        let case_high = highest
+      end
+      if highest > $vground
+        set vground = $&highest
+        set vground_at = "$node in $name"
+      end
+    end
+    echo "ground-switch drain in $name: $&case_high V"
     let lowest = 10
     foreach node n1t n1b n2t n2b n3t n3b
       let value = vecmin(v(xpt.$node))
@@ -372,12 +488,26 @@ alterparam ts = 100n
 alterparam d2 = 110.5n
 alterparam d1 = 120.5n
 reset
-save v(xpt.gs1) v(xpt.gs2) v(xpt.n1t) v(xpt.n1b) v(xpt.b1t) v(xpt.b1b) v(xpt.b2t) v(vtri) v(vout)
+save v(xpt.gs1) v(xpt.gs2) v(xpt.n1t) v(xpt.n1b) v(xpt.n2b) v(xpt.n3b) v(xpt.b1t) v(xpt.b1b)
++ v(xpt.b2t) v(vtri) v(vout)
 tran 20p 130n
 let finished = vecmax(time)
 if finished < 130n - 1p
   echo "empty start: transient stopped early"
+  set vground_void = 1
 else
+  let case_high = -10
+  foreach node n1b n2b n3b
+    let highest = vecmax(v(xpt.$node))
+    if highest > case_high
+      let case_high = highest
+    end
+    if highest > $vground
+      set vground = $&highest
+      set vground_at = "$node in the empty start"
+    end
+  end
+  echo "ground-switch drain in the empty start: $&case_high V"
   linearize
   let window = (time ge 121.5n) * (time le 129n)
   let vgs1 = v(xpt.gs1) - v(xpt.n1t)
@@ -391,6 +521,16 @@ else
     let lowest = low2
   end
   echo "vgs_first_v = $&lowest"
+end
+
+* ----------------------------------------------------------------------------
+* Thin-oxide ground switches over every case
+* ----------------------------------------------------------------------------
+if $vground_void = 0
+  echo "highest ground-switch drain: $vground_at"
+  echo "vmax_ground_v = $vground"
+else
+  echo "vmax_ground_v: a case stopped early, no figure"
 end
 .endc
 
