@@ -13,8 +13,10 @@ from the bootstrap rail of that source. Rails: b1t (n1t), b1b (n1b), b2t (n2t), 
 b3b (n3b), and vtri for vout. Bootstrap chain: each etagear_pt_rf cell joins the rails of two nodes
 while the switch between those nodes is closed, kicked by that switch's gate, so rails are refilled
 only when pulses fire. Roots are vdbl (rails of nodes that S3, S6, S11 hold at 0) and vtri (rails of
-nodes that a closed switch holds at vout). RF4 also takes the gate of S5, because S4 stays closed in
-1/2 and 2/3 and would otherwise never refill b1t.} -1000 -1300 0 0 0.3 0.3 {}
+nodes that a closed switch holds at vout). RF4B refills b1t on the edge of S5, because S4, closed
+in both phases of 1/2 and 2/3, opens only for the short gap between pulses and its own edge is too
+small there. RF3, RF6 and RF11 are kicked by the vdd-level ground gates, which lift their refill
+gates about 1 V above vdbl.} -1000 -1300 0 0 0.3 0.3 {}
 T {Switch table. R of the hv NMOS is from runs at full vdbl drive (2.08 V ss_cold, 2.32 V ff_hot): 1790 and 2160 ohm um.
 The ground switches S3, S6 and S11 are lv NMOS on vdd drive (1.08 V ss_cold, 1.32 V ff_hot): 730 and 660 ohm um.
 Floating switches see 0.1 to 0.4 V less drive from their rails (pt bench, tt), about 15 % more resistance.
@@ -127,10 +129,6 @@ N 2350 -170 2350 -150 {lab=vout}
 N 2350 -230 2350 -260 {lab=vtri}
 N 2450 -150 2450 -120 {lab=vout}
 N 2450 -60 2450 -40 {lab=vss}
-N 1460 760 1460 800 {lab=k4}
-N 1460 860 1540 860 {lab=gs5}
-N 1460 860 1460 890 {lab=gs5}
-N 1540 920 1540 940 {lab=vss}
 C {iopin.sym} -700 -560 0 1 {name=p1 lab=vin}
 C {iopin.sym} 2500 -150 0 0 {name=p2 lab=vout}
 C {iopin.sym} 2500 -560 0 0 {name=p3 lab=vdbl}
@@ -423,38 +421,35 @@ C {lab_pin.sym} 1500 640 0 0 {name=l81 lab=b1t}
 C {lab_pin.sym} 1500 760 0 0 {name=l82 lab=b2t}
 C {lab_pin.sym} 1540 760 0 1 {name=l83 lab=vss}
 T {b2t to b1t} 1540 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 830 0 0 {name=CK4
-model=cap_cmim
-w=14.0e-6
-l=14.0e-6
-m=2
-spiceprefix=X
-}
-T {second kick from the gate of S5} 1300 960 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1460 890 0 0 {name=l84 lab=gs5}
-C {capa.sym} 1540 890 0 0 {name=CPK4
-value=3f
-m=1}
-C {lab_pin.sym} 1540 940 0 0 {name=l85 lab=vss}
-C {lab_wire.sym} 1460 780 0 0 {name=l86 sig_type=std_logic lab=k4}
+C {lab_pin.sym} 1460 760 0 0 {name=l86 lab=k4}
 C {xschem/etagear_pt_rf.sym} 1800 700 0 0 {name=XRF8}
 C {lab_pin.sym} 1730 700 0 0 {name=l87 lab=gs8}
-C {lab_pin.sym} 1800 640 0 0 {name=l88 lab=b2t}
-C {lab_pin.sym} 1800 760 0 0 {name=l89 lab=b3t}
+C {lab_pin.sym} 1800 640 0 0 {name=l88 lab=b3t}
+C {lab_pin.sym} 1800 760 0 0 {name=l89 lab=b2t}
 C {lab_pin.sym} 1840 760 0 1 {name=l90 lab=vss}
-T {b3t with b2t} 1760 800 0 0 0.2 0.2 {}
+T {b2t to b3t} 1760 800 0 0 0.2 0.2 {}
 C {xschem/etagear_pt_rf.sym} 2100 700 0 0 {name=XRF9}
 C {lab_pin.sym} 2030 700 0 0 {name=l91 lab=gs9}
-C {lab_pin.sym} 2100 640 0 0 {name=l92 lab=b2b}
-C {lab_pin.sym} 2100 760 0 0 {name=l93 lab=b3b}
+C {lab_pin.sym} 2100 640 0 0 {name=l92 lab=b3b}
+C {lab_pin.sym} 2100 760 0 0 {name=l93 lab=b2b}
 C {lab_pin.sym} 2140 760 0 1 {name=l94 lab=vss}
-T {b3b with b2b} 2060 800 0 0 0.2 0.2 {}
+T {b2b to b3b} 2060 800 0 0 0.2 0.2 {}
 C {xschem/etagear_pt_rf.sym} 2400 700 0 0 {name=XRF10}
 C {lab_pin.sym} 2330 700 0 0 {name=l95 lab=gs10}
 C {lab_pin.sym} 2400 640 0 0 {name=l96 lab=b3t}
 C {lab_pin.sym} 2400 760 0 0 {name=l97 lab=b2b}
 C {lab_pin.sym} 2440 760 0 1 {name=l98 lab=vss}
 T {b2b to b3t} 2360 800 0 0 0.2 0.2 {}
+C {xschem/etagear_pt_rf.sym} 2700 700 0 0 {name=XRF4B wk=10u}
+C {lab_pin.sym} 2630 700 0 0 {name=l99 lab=gs5}
+C {lab_pin.sym} 2700 640 0 0 {name=l308 lab=b1t}
+C {lab_pin.sym} 2700 760 0 0 {name=l309 lab=b2t}
+C {lab_pin.sym} 2740 760 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 2660 760 0 0 {name=l311 lab=k4b}
+T {b2t to b1t in 1/2 and 2/3, where the
+edges of S4 are too short; the wide
+keeper holds it off in 1/3 and 2/5,
+where S5 closes while n1t is above n2t} 2620 800 0 0 0.2 0.2 {}
 T {Bootstrap capacitors, 40 pF each: a 600u gate takes about 3 pC,
 so a rail droops under 0.1 V a pulse between refills} -300 1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CB1T

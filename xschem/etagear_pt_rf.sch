@@ -66,13 +66,14 @@ spiceprefix=X
 T {2 ns into 20 pF at 1 V overdrive} 160 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -60 40 0 0 {name=MK
 l=0.45u
-w=1u
+w=\{wk\}
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {small keeper} -40 130 0 0 0.2 0.2 {}
+T {keeper, 1 um unless the kick
+may come while the nodes differ} -40 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 220 160 0 0 {name=D1
 model=isolbox
 l=8u
