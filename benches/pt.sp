@@ -15,7 +15,8 @@ etagear_pt power train testbench
 .csparam drive_start = {vdd}
 .csparam ground_rail = {vdd}
 
-* channel codes: 0 open, 1 phase 1, 2 phase 2, 3 closed between pulses too
+* Channel codes: 0 open, 1 phase 1, 2 phase 2, 3 both phases. Code 3 closes in
+* the pulse windows only and opens between pulses, as the driver gates it.
 .param c1  = 1
 .param c3  = 2
 .param c4  = 3
@@ -32,7 +33,6 @@ etagear_pt power train testbench
 .param d2     = 10.5n
 .param w2     = 8.7n
 .param per    = 20n
-.param ts     = -1
 .param treset = 0
 .param reset  = 0
 
@@ -44,8 +44,6 @@ etagear_pt power train testbench
 .param p2b = 1.0
 .param p3t = 2.0
 .param p3b = 1.0
-.param on4 = 1
-.param on8 = 1
 
 * ----------------------------------------------------------------------------
 * Supplies and load
@@ -65,11 +63,9 @@ iout   vouti 0     {iload}
 * Driver channels: gate and complement through 20 ohm, 0.3 ns edges
 * ----------------------------------------------------------------------------
 .subckt channel dg dgn g gn code=0 rs=0 high=1.2 tf=0.3n
-vp1   a  0  pulse(0 {code == 1 ? high : 0} {d1} 0.3n {tf} {w1} {per})
-vp2   b  a  pulse(0 {code == 2 ? high : 0} {d2} 0.3n {tf} {w2} {per})
-vst0  c  b  dc {code == 3 && ts < 0 ? high : 0}
-vst1  d  c  pulse(0 {code == 3 && ts >= 0 ? high : 0} {max(ts, 0)} 0.3n 0.3n 1 2)
-vrs   dg d  pulse({rs * high} 0 {treset} 0.3n {tf} 1 2)
+vp1   a  0  pulse(0 {(code == 1 || code == 3) ? high : 0} {d1} 0.3n {tf} {w1} {per})
+vp2   b  a  pulse(0 {(code == 2 || code == 3) ? high : 0} {d2} 0.3n {tf} {w2} {per})
+vrs   dg b  pulse({rs * high} 0 {treset} 0.3n {tf} 1 2)
 rg    dg g  20
 bgn   dgn 0 v = {high} - v(dg)
 rgn   dgn gn 20
@@ -112,16 +108,16 @@ xpt vin vout vdbl vtri 0 g1 g1n g3 g4 g4n g5 g5n g6 g7 g7n g8 g8n g10 g10n g11
 +   v(xpt.b3b)={p3b + rail}
 +   v(xpt.xls1.a)={p1t} v(xpt.xls1.ab)={p1t + rail}
 +   v(xpt.xls2.a)={p1b} v(xpt.xls2.ab)={p1b + rail}
-+   v(xpt.xls4.a)={p2t + on4 * rail} v(xpt.xls4.ab)={p2t + (1 - on4) * rail}
++   v(xpt.xls4.a)={p2t} v(xpt.xls4.ab)={p2t + rail}
 +   v(xpt.xls5.a)={po} v(xpt.xls5.ab)={po + rail}
 +   v(xpt.xls7.a)={p2b} v(xpt.xls7.ab)={p2b + rail}
-+   v(xpt.xls8.a)={p3t + on8 * rail} v(xpt.xls8.ab)={p3t + (1 - on8) * rail}
-+   v(xpt.xls9.a)={p3b + on8 * rail} v(xpt.xls9.ab)={p3b + (1 - on8) * rail}
++   v(xpt.xls8.a)={p3t} v(xpt.xls8.ab)={p3t + rail}
++   v(xpt.xls9.a)={p3b} v(xpt.xls9.ab)={p3b + rail}
 +   v(xpt.xls10.a)={p2b} v(xpt.xls10.ab)={p2b + rail}
 +   v(xpt.k3)={rail} v(xpt.k6)={rail} v(xpt.k11)={rail}
 +   v(xpt.k2)={p1b + rail} v(xpt.k5)={po + lvl}
-+   v(xpt.k4)={p2t + rail} v(xpt.k8)={p3t + rail} v(xpt.k9)={p3b + rail}
-+   v(xpt.k10)={p2b + rail}
++   v(xpt.k4)={p2t + rail} v(xpt.k4b)={p2t + rail} v(xpt.k8)={p2t + rail}
++   v(xpt.k9)={p2b + rail} v(xpt.k10)={p2b + rail}
 
 * ----------------------------------------------------------------------------
 * Runs
@@ -171,14 +167,6 @@ foreach index 1 2 3 4
     set value = $codes[$&position]
     set channel = $channels[$k]
     alterparam $channel = $value
-    if $k = 3
-      let static = $value eq 3
-      alterparam on4 = $&static
-    end
-    if $k = 7
-      let static = $value eq 3
-      alterparam on8 = $&static
-    end
   end
   set nodes = ( p1t p1b p2t p2b p3t p3b )
   foreach k 1 2 3 4 5 6
@@ -264,7 +252,7 @@ end
 * ----------------------------------------------------------------------------
 * Device voltages at 1/3 and 3.6 V
 * ----------------------------------------------------------------------------
-* codes and static states are still those of 1/3 from the last loop pass
+* codes are still those of 1/3 from the last loop pass
 let vnom = 3.6 / 3 - 0.04
 alterparam vinr = 3.6
 alterparam po = $&vnom
@@ -402,14 +390,6 @@ foreach case 1 2 3
     set value = $step_codes[$&position]
     set channel = $channels[$k]
     alterparam $channel = $value
-    if $k = 3
-      let static = $value eq 3
-      alterparam on4 = $&static
-    end
-    if $k = 7
-      let static = $value eq 3
-      alterparam on8 = $&static
-    end
   end
   foreach k 1 2 3 4 5 6
     let position = ($case - 1) * 6 + $k
@@ -472,7 +452,7 @@ let start_level = drive_start
 alterparam lvl = $&start_level
 alterparam rail = 0
 alterparam po = 0
-foreach node p1t p1b p2t p2b p3t p3b on4 on8
+foreach node p1t p1b p2t p2b p3t p3b
   alterparam $node = 0
 end
 set channels = ( c1 c3 c4 c5 c6 c7 c8 c10 c12 )
@@ -484,7 +464,6 @@ foreach k 1 2 3 4 5 6 7 8 9
 end
 alterparam reset = 1
 alterparam treset = 100n
-alterparam ts = 100n
 alterparam d2 = 110.5n
 alterparam d1 = 120.5n
 reset
