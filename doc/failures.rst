@@ -347,3 +347,23 @@ After a change of selection the sense node settles to 0.05 % in 87 ns at tt
 and 121 ns at ss_cold (vdiv bench, settle_ns), against the 80 ns the logic
 leaves before the next decision. The slow changes are those to no selection,
 where all seven switch junctions ride on the string. Not fixed yet.
+
+7.14 Ground-switch gate charge over the overhead budget
+-------------------------------------------------------
+
+At tt, 2.4 V and 2 mA the converter lost about 1.1 mW beyond load power and
+headroom, against the 0.4 mW budget, and the largest single item was the gate
+charge of S3, S6 and S11. They were sg13_hv NMOS of 600, 600 and 900 um driven
+from vdbl, whose charge costs twice vdd per coulomb through the doubler. Their
+drains, the bottom plates, stay between vss and Vout, so they are now sg13_lv
+NMOS of 300, 300 and 400 um with gates at vdd levels. S11 has its own gate
+port (g11), and g10 drives only the level shifter of S10.
+
+7.15 Drive energy of the power-train bench read low
+---------------------------------------------------
+
+The pt bench took the mean of each rail and driver current over the whole run,
+masked to its 80 ns window, and multiplied it by the window length instead of
+the run length. Its drive energy was therefore 0.4 times the true value: it
+printed 10.3 pJ a pulse in 1/2 at tt where the rails and gates drew 25.7 pJ.
+The integrals now use the run length.
