@@ -117,7 +117,8 @@ xpt vin vout vdbl vtri 0 g1 g1n g3 g4 g4n g5 g5n g6 g7 g7n g8 g8n g10 g10n g11
 +   v(xpt.k3)={rail} v(xpt.k6)={rail} v(xpt.k11)={rail}
 +   v(xpt.k2)={p1b + rail} v(xpt.k5)={po + lvl}
 +   v(xpt.k4)={p2t + rail} v(xpt.k4b)={p2t + rail} v(xpt.k8)={p2t + rail}
-+   v(xpt.k9)={p2b + rail} v(xpt.k10)={p2b + rail}
++   v(xpt.k9)={p2b + rail} v(xpt.k10)={p2b + rail} v(xpt.k8b)={p2t + rail}
++   v(xpt.k9b)={p2b + rail}
 
 * ----------------------------------------------------------------------------
 * Runs

@@ -15,8 +15,8 @@ while the switch between those nodes is closed, kicked by that switch's gate, so
 only when pulses fire. Roots are vdbl (rails of nodes that S3, S6, S11 hold at 0) and vtri (rails of
 nodes that a closed switch holds at vout). RF4B refills b1t on the edge of S5, because S4, closed
 in both phases of 1/2 and 2/3, opens only for the short gap between pulses and its own edge is too
-small there. RF3, RF6 and RF11 are kicked by the vdd-level ground gates, which lift their refill
-gates about 1 V above vdbl.} -1000 -1300 0 0 0.3 0.3 {}
+small there. RF8B and RF9B do the same for b3t and b3b on the edge of S3. RF3, RF6, RF11, RF8B
+and RF9B are kicked by vdd-level ground gates, which lift their refill gates about 1 V.} -1000 -1300 0 0 0.3 0.3 {}
 T {Switch table. R of the hv NMOS is from runs at full vdbl drive (2.08 V ss_cold, 2.32 V ff_hot): 1790 and 2160 ohm um.
 The ground switches S3, S6 and S11 are lv NMOS on vdd drive (1.08 V ss_cold, 1.32 V ff_hot): 730 and 660 ohm um.
 Floating switches see 0.1 to 0.4 V less drive from their rails (pt bench, tt), about 15 % more resistance.
@@ -450,6 +450,21 @@ T {b2t to b1t in 1/2 and 2/3, where the
 edges of S4 are too short; the wide
 keeper holds it off in 1/3 and 2/5,
 where S5 closes while n1t is above n2t} 2620 800 0 0 0.2 0.2 {}
+C {xschem/etagear_pt_rf.sym} 3000 700 0 0 {name=XRF8B wk=1u}
+C {lab_pin.sym} 2930 700 0 0 {name=l312 lab=g3}
+C {lab_pin.sym} 3000 640 0 0 {name=l313 lab=b3t}
+C {lab_pin.sym} 3000 760 0 0 {name=l314 lab=b2t}
+C {lab_pin.sym} 3040 760 0 1 {name=l315 lab=vss}
+C {lab_pin.sym} 2960 760 0 0 {name=l316 lab=k8b}
+C {xschem/etagear_pt_rf.sym} 3300 700 0 0 {name=XRF9B wk=1u}
+C {lab_pin.sym} 3230 700 0 0 {name=l317 lab=g3}
+C {lab_pin.sym} 3300 640 0 0 {name=l318 lab=b3b}
+C {lab_pin.sym} 3300 760 0 0 {name=l319 lab=b2b}
+C {lab_pin.sym} 3340 760 0 1 {name=l320 lab=vss}
+C {lab_pin.sym} 3260 760 0 0 {name=l321 lab=k9b}
+T {b2t to b3t and b2b to b3b on the edge of S3,
+which closes only in phases where S8 and S9
+are closed too; same reason as RF4B} 2920 800 0 0 0.2 0.2 {}
 T {Bootstrap capacitors, 40 pF each: a 600u gate takes about 3 pC,
 so a rail droops under 0.1 V a pulse between refills} -300 1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CB1T
