@@ -367,3 +367,42 @@ masked to its 80 ns window, and multiplied it by the window length instead of
 the run length. Its drive energy was therefore 0.4 times the true value: it
 printed 10.3 pJ a pulse in 1/2 at tt where the rails and gates drew 25.7 pJ.
 The integrals now use the run length.
+
+7.16 Rail of S1 without refill in 1/3 and 2/5
+---------------------------------------------
+
+In a pt bench run of 60 full pulses at 2 mA in 1/3 and 3.4 V at tt, b1t fell
+from 2.2 to 1.10 V above n1t, about 60 mV a period, which is the gate charge of
+S1 with no refill at all. RF4 took a second kick from the gate of S5 through
+0.6 pF. In 1/3 and 2/5 S5 closes in phase 1, while n1t lies above n2t, so that
+kick joined b1t to b2t the wrong way, and its falling edge at the start of
+phase 2 cancelled the kick from the gate of S4 just as b2t rose with n2t. The
+kick from S5 now drives a refill cell of its own (RF4B) with a 10 um keeper,
+which holds it off while b1t stands above b2t. After 400 ns of full pulses at
+tt, b1t now stays 1.79 V or more above n1t in every ratio (1.19 V before, in
+1/3 and 2/5).
+
+7.17 Channels closed in both phases held static in the pt bench
+---------------------------------------------------------------
+
+The pt bench held a channel that is closed in both phases at a constant level,
+while the driver gates it with the pulse windows (7.6). With the windows, the
+level shifters of S4, S8 and S9 see only the short gap between pulses, their
+edges are small, and the rails behind them are refilled poorly (b3t and b3b
+settled 1.42 and 1.56 V above their nodes in 1/2 at tt, against 2.2 V). The
+bench now follows the windows. RF8 and RF9 now take b2t and b2b as their
+source rails, so a deficit adds to their gate drive, and two more refill cells
+(RF8B, RF9B) are kicked by the gate of S3, which closes only in phases where S8
+and S9 are closed too. After 400 ns of full pulses at tt, b3t and b3b stay
+1.90 V above their nodes in 1/2 and about 1.67 V in 1/3, where S3 gives one
+kick a period.
+
+7.18 Thin-oxide ground switches above 1.32 V in the pt bench
+------------------------------------------------------------
+
+The pt bench runs each ratio open loop at Vin times the ratio less 40 mV, so
+in 2/3 at 2.0 V Vout sits at 1.30 V, and n3b reaches 1.41 V at tt, above the
+1.32 V that thin oxide may see. In that case n3b is joined to Vout through S9
+and S7 in phase 1 and overshoots Vout by 0.11 V. With the same overshoot at the
+regulated 1.0 V it would stay near 1.1 V, which no run has checked yet. The
+highest drain in the bench's other cases is 1.29 V (1/2 at 1.18 V).
