@@ -394,8 +394,9 @@ bench now follows the windows. RF8 and RF9 now take b2t and b2b as their
 source rails, so a deficit adds to their gate drive, and two more refill cells
 (RF8B, RF9B) are kicked by the gate of S3, which closes only in phases where S8
 and S9 are closed too. After 400 ns of full pulses at tt, b3t and b3b stay
-1.90 V above their nodes in 1/2 and about 1.67 V in 1/3, where S3 gives one
-kick a period.
+1.90 V above their nodes in 1/2. In 1/3, where S3 gives one kick a period,
+they stay 1.64 and 1.68 V above them at tt and 1.53 and 1.52 V at ss_cold
+after 600 ns, still falling by a few tens of millivolts a microsecond.
 
 7.18 Thin-oxide ground switches above 1.32 V in the pt bench
 ------------------------------------------------------------
