@@ -396,7 +396,7 @@ source rails, so a deficit adds to their gate drive, and two more refill cells
 and S9 are closed too. After 400 ns of full pulses at tt, b3t and b3b stay
 1.90 V above their nodes in 1/2. In 1/3, where S3 gives one kick a period,
 they stay 1.64 and 1.68 V above them at tt and 1.53 and 1.52 V at ss_cold
-after 600 ns, still falling by a few tens of millivolts a microsecond.
+after 600 ns, and they are still falling slowly at the end of the run.
 
 7.18 Thin-oxide ground switches above 1.32 V in the pt bench
 ------------------------------------------------------------
