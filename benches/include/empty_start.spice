@@ -16,4 +16,5 @@
 +   v(xdut.xpt.xls9.a)=0 v(xdut.xpt.xls9.ab)=0 v(xdut.xpt.xls10.a)=0 v(xdut.xpt.xls10.ab)=0
 .ic v(xdut.xpt.k3)=0 v(xdut.xpt.k6)=0 v(xdut.xpt.k11)=0 v(xdut.xpt.k2)=0 v(xdut.xpt.k5)=0
 +   v(xdut.xpt.k4)=0 v(xdut.xpt.k8)=0 v(xdut.xpt.k9)=0 v(xdut.xpt.k10)=0
++   v(xdut.xpt.k4b)=0 v(xdut.xpt.k8b)=0 v(xdut.xpt.k9b)=0
 .ic v(xdut.xdbl.top_a)=0 v(xdut.xdbl.top_b)=0 v(xdut.xdbl.top_c)=0 v(xdut.xdbl.top_d)=0

@@ -36,6 +36,7 @@
 +   v(xdut.xpt.xls10.a)={h2b} v(xdut.xpt.xls10.ab)={h2b+step}
 .ic v(xdut.xpt.k3)={1.0+vdd} v(xdut.xpt.k6)={1.0+vdd} v(xdut.xpt.k11)={1.0+vdd}
 +   v(xdut.xpt.k2)={h1b+step} v(xdut.xpt.k5)={1.0+step} v(xdut.xpt.k4)={h2t+step}
-+   v(xdut.xpt.k8)={h3t+step} v(xdut.xpt.k9)={h3b+step} v(xdut.xpt.k10)={h2b+step}
++   v(xdut.xpt.k8)={h2t+step} v(xdut.xpt.k9)={h2b+step} v(xdut.xpt.k10)={h2b+step}
++   v(xdut.xpt.k4b)={h2t+step} v(xdut.xpt.k8b)={h2t+step} v(xdut.xpt.k9b)={h2b+step}
 .ic v(xdut.xdbl.top_a)=1.0 v(xdut.xdbl.top_b)={1.0+vdd}
 +   v(xdut.xdbl.top_c)={1.0+vdd} v(xdut.xdbl.top_d)={2.0+vdd}
