@@ -181,6 +181,12 @@ review of all of them.
      - Closing S10 and S11 as well would short C3 through S6.
    * - Input bypass capacitance inside etagear_pt
      - Without it every pulse rang vin by up to 280 mV through the source's 1 nH.
+   * - The ground switches S3, S6 and S11 are thin-oxide NMOS with gates at vdd levels, and S11 has its own gate output (g11)
+     - Their drains are bottom plates, which stay between vss and Vout, and their gate charge from vdbl was the largest overhead at 2 mA (failure note 7.14).
+   * - More refill cells in the bootstrap chain (RF4B, RF8B, RF9B), with RF8 and RF9 fed from b2t and b2b
+     - In 1/3 and 2/5 the rail of S1 had no working refill, and the rails of S8 and S9 decayed once their switches were gated by the pulses (failure notes 7.16 and 7.17).
+   * - The PMOS that holds vdbl at vdd is switched off by vdbl itself, not by vtri
+     - vtri rises with the first pump while vout is still at 0 V, which switched the hold off and let the doubler pull vout below vss.
    * - vref reaches the Vin comparator through a leg of the divider, and the comparator decides at count 14
      - The leg matches the sense node's impedance, so the comparator's kickback moves both inputs alike, and the sense node gets 140 ns to settle after a change of selection.
 
