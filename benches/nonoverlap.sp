@@ -81,45 +81,52 @@ xp2_12   p2_12 vlogic bit r=0 a=0 b=0
 * ----------------------------------------------------------------------------
 xdrv clk en dp hold half p1_3 p2_3 p1_4 p2_4 p1_5 p2_5 p1_6 p2_6 p1_7 p2_7
 +    p1_8 p2_8 p1_10 p2_10 p2_12 g1 g1n g3 g4 g4n g5 g5n g6 g7 g7n g8 g8n
-+    g10 g10n g12 pump clkc vdd vdbl 0 etagear_drv
++    g10 g10n g11 g12 pump clkc vdd vdbl 0 etagear_drv
 
+* level-shifter coupling caps at vdbl levels, thin-oxide S3, S6 and S11 at
+* vdd levels, thick-oxide S12 at vdbl levels
 cg1    g1    0  0.5p
 cg1n   g1n   0  0.5p
-cg3    g3    0  1.5p
+cg3    g3    0  0.4p
 cg4    g4    0  0.5p
 cg4n   g4n   0  0.5p
 cg5    g5    0  0.5p
 cg5n   g5n   0  0.5p
-cg6    g6    0  1.5p
+cg6    g6    0  0.4p
 cg7    g7    0  0.5p
 cg7n   g7n   0  0.5p
 cg8    g8    0  0.5p
 cg8n   g8n   0  0.5p
-cg10   g10   0  2p
+cg10   g10   0  0.5p
 cg10n  g10n  0  0.5p
+cg11   g11   0  0.6p
 cg12   g12   0  1.5p
 cpump  pump  0  50f
 cclkc  clkc  0  20f
 
 .control
 set num_threads=1
-save v(g1) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g10) v(g12) v(dp) v(vdbl)
+save v(g1) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g10) v(g11) v(g12) v(dp) v(vdbl)
 save i(vsup) i(vdblp) v(xdrv.fire)
 tran 100p 810n
 let vh = 1.1
+let vl = vddc / 2
 let tpat = 491.2e-9
 
 * ----------------------------------------------------------------------------
 * Channel states
 * ----------------------------------------------------------------------------
+* Gates at vdbl levels count as closed above 1.1 V, and the thin-oxide
+* ground switches (S3, S6, S11) above half of vdd.
 let on1 = v(g1) gt vh
-let on3 = v(g3) gt vh
+let on3 = v(g3) gt vl
 let on4 = v(g4) gt vh
 let on5 = v(g5) gt vh
-let on6 = v(g6) gt vh
+let on6 = v(g6) gt vl
 let on7 = v(g7) gt vh
 let on8 = v(g8) gt vh
 let on10 = v(g10) gt vh
+let on11 = v(g11) gt vl
 let on12 = v(g12) gt vh
 
 * pulsed channels of each phase, 1/2 before the change and 2/5 after it
@@ -127,7 +134,7 @@ let before = time lt tpat
 let after = 1 - before
 let ph1a = on1 or on7
 let ph2a = on3 or on5 or on6
-let ph1b = on1 or on5 or on10
+let ph1b = on1 or on5 or on10 or on11
 let ph2b = on3 or on4 or on7 or on8
 let ph1 = before * ph1a + after * ph1b
 let ph2 = before * ph2a + after * ph2b
@@ -230,6 +237,7 @@ let cross = cross + on7 * on8 * bad_ab
 let cross = cross + on7 * on10 * bad_none
 let cross = cross + on7 * on12 * bad_none
 let cross = cross + on8 * on10 * bad_none
+let cross = cross + on8 * on11 * bad_none
 let cross = cross + on8 * on12 * bad_none
 let cross = cross + on10 * on12 * bad_none
 let conflict = cross gt 0.5
@@ -262,6 +270,45 @@ foreach tfree 61.2e-9 501.2e-9 681.2e-9
 end
 if fails = 0
   echo "first_phase_after_hold = $&first"
+end
+
+* ----------------------------------------------------------------------------
+* Ground switches open last
+* ----------------------------------------------------------------------------
+* The power train's level shifters delay the floating switches by 0.4 to
+* 0.6 ns, so a ground gate must fall at least 0.6 ns after the last floating
+* gate of its phase. Three pulses of each case: 1/2 phase 2, 2/5 phase 1 and
+* 2/5 phase 2.
+let float2a = on4 or on5 or on8
+let ground2a = on3 and on6
+let float1b = on1 or on5 or on10
+let ground1b = on11
+let float2b = on4 or on7 or on8
+let ground2b = on3
+let lag = 1
+let lags = 0
+foreach case 2a 2a 2a 1b 1b 1b 2b 2b 2b
+  let tstart = 181.05e-9 + 40e-9 * (lags % 3)
+  if lags ge 3
+    let tstart = tstart + 340e-9
+  end
+  let tground = -1
+  let tfloat = -1
+  meas tran tground when ground$case=0.5 fall=1 td=$&tstart
+  if tground > 0
+    let tback = tground - 4e-9
+    meas tran tfloat when float$case=0.5 fall=1 td=$&tback
+    if tfloat > 0
+      if tground - tfloat < lag
+        let lag = tground - tfloat
+      end
+      let lags = lags + 1
+    end
+  end
+end
+if lags = 9
+  let lag_ns = lag * 1e9
+  echo "ground_lag_ns = $&lag_ns"
 end
 
 * ----------------------------------------------------------------------------
@@ -316,12 +363,21 @@ if idle < 0
 end
 
 * cycles 18 to 37: twenty pulses, ten of each phase
-let power = -vddc * i(vsup) + v(vdbl) * i(vdblp)
-let energy = -1
-meas tran energy integ power from=181.05n to=381.05n
-if energy > 0
-  let e_pulse_pj = energy / 20 * 1e12
-  echo "e_pulse_pj = $&e_pulse_pj"
+let power_vdd = -vddc * i(vsup)
+let power_vdbl = v(vdbl) * i(vdblp)
+let energy_vdd = -1
+let energy_vdbl = -1
+meas tran energy_vdd integ power_vdd from=181.05n to=381.05n
+meas tran energy_vdbl integ power_vdbl from=181.05n to=381.05n
+if energy_vdd > 0
+  if energy_vdbl > 0
+    let e_vdd_pj = energy_vdd / 20 * 1e12
+    let e_vdbl_pj = energy_vdbl / 20 * 1e12
+    let e_pulse_pj = e_vdd_pj + e_vdbl_pj
+    echo "e_vdd_pj = $&e_vdd_pj"
+    echo "e_vdbl_pj = $&e_vdbl_pj"
+    echo "e_pulse_pj = $&e_pulse_pj"
+  end
 end
 .endc
 .end

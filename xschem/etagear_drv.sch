@@ -23,8 +23,8 @@ after clk at tt, unless hold is high. In half mode fire_n is also reset
 while clk is low. A late dp therefore starts nothing.} -1600 -120 0 0 0.3 0.3 {}
 T {fire_n clears the windows f1 and f2 at once. Their start waits for
 late_fire_n, a few hundred ps, which with the slower turn-on of the
-channels gives the gap between phases. f1 and f2 are buffered because
-they drive seven gating cells each.} 200 200 0 0 0.3 0.3 {}
+channels gives the gap between phases. Each NOR3 drives the seven
+gating cells of its window directly, and f1_n for channel 1 follows f1.} 200 200 0 0 0.3 0.3 {}
 T {m takes the next phase during each window (f1 clears it, f2 sets
 it, hold clears it). The transmission gate copies m into phase only
 while fire is low, so phase never moves inside a pulse. After hold
@@ -147,15 +147,13 @@ N 600 -740 640 -740 {lab=fire_n}
 N 600 -440 640 -440 {lab=fire_n}
 N 600 -660 640 -660 {lab=pump}
 N 600 -360 640 -360 {lab=phase}
-N 760 -700 800 -700 {lab=w1}
-N 880 -700 900 -700 {lab=f1_n}
-N 900 -700 920 -700 {lab=f1_n}
-N 1000 -700 1040 -700 {lab=f1}
+N 760 -700 900 -700 {lab=f1}
+N 900 -700 1040 -700 {lab=f1}
 N 1040 -700 1080 -700 {lab=f1}
-N 760 -400 800 -400 {lab=w2}
-N 880 -400 900 -400 {lab=f2_n}
-N 900 -400 920 -400 {lab=f2_n}
-N 1000 -400 1040 -400 {lab=f2}
+N 900 -700 900 -780 {lab=f1}
+N 900 -780 920 -780 {lab=f1}
+N 1000 -780 1040 -780 {lab=f1_n}
+N 760 -400 1040 -400 {lab=f2}
 N 1040 -400 1080 -400 {lab=f2}
 N 1040 -700 1040 -670 {lab=f1}
 N 1040 -400 1040 -370 {lab=f2}
@@ -255,7 +253,8 @@ N 1580 -400 1820 -400 {lab=x5}
 N 1580 -150 1820 -150 {lab=x6}
 N 1580 100 1820 100 {lab=x7}
 N 1580 350 1820 350 {lab=x8}
-N 1580 600 1820 600 {lab=x10}
+N 1580 600 1700 600 {lab=x10}
+N 1700 600 1820 600 {lab=x10}
 N 1560 850 1820 850 {lab=x12}
 N 1980 -1150 2200 -1150 {lab=g1}
 N 1980 -1110 2200 -1110 {lab=g1n}
@@ -272,6 +271,8 @@ N 1980 390 2200 390 {lab=g8n}
 N 1980 600 2200 600 {lab=g10}
 N 1980 640 2200 640 {lab=g10n}
 N 1980 850 2200 850 {lab=g12}
+N 1760 1100 1820 1100 {lab=x10}
+N 1980 1100 2200 1100 {lab=g11}
 N 2120 -1300 2200 -1300 {lab=clkc}
 N 2120 -1260 2200 -1260 {lab=pump}
 C {ipin.sym} -1600 -900 0 0 {name=p1 lab=en}
@@ -511,12 +512,8 @@ C {capa.sym} 1040 -640 0 0 {name=C1 m=1 value=15f}
 C {capa.sym} 1040 -340 0 0 {name=C2 m=1 value=15f}
 C {lab_pin.sym} 1040 -610 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1040 -310 0 0 {name=l44 lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 840 -700 0 0 {name=xf1n VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 960 -700 0 0 {name=xf1b VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 840 -400 0 0 {name=xf2n VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 960 -400 0 0 {name=xf2b VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 900 -700 3 0 {name=l45 lab=f1_n}
-C {lab_pin.sym} 900 -400 3 0 {name=l141 lab=f2_n}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 960 -780 0 0 {name=xf1n VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1040 -780 2 0 {name=l45 lab=f1_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MPM1
 l=0.13u
 w=1u
@@ -673,20 +670,20 @@ C {lab_pin.sym} 1500 520 3 0 {name=l102 lab=vdd}
 C {lab_pin.sym} 1500 680 1 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1400 870 0 0 {name=l104 lab=f2}
 C {lab_pin.sym} 1760 -1150 0 0 {name=l105 lab=f1_n}
-C {xschem/etagear_drv_ch.sym} 1900 -1130 0 0 {name=xc1 wna=6u wnb=4u wpl=0.8u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10}
-C {xschem/etagear_drv_chg.sym} 1900 -880 0 0 {name=xc3 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=8u ngn=2 wp=120u ngp=30}
-C {xschem/etagear_drv_ch.sym} 1900 -630 0 0 {name=xc4 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10}
-C {xschem/etagear_drv_ch.sym} 1900 -380 0 0 {name=xc5 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10}
-C {xschem/etagear_drv_chg.sym} 1900 -130 0 0 {name=xc6 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=8u ngn=2 wp=120u ngp=30}
-C {xschem/etagear_drv_ch.sym} 1900 120 0 0 {name=xc7 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10}
-C {xschem/etagear_drv_ch.sym} 1900 370 0 0 {name=xc8 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=40u ngp=10 wnc=14u ngnc=4 wpc=40u ngpc=10}
-C {xschem/etagear_drv_ch.sym} 1900 620 0 0 {name=xc10 wna=16u wnb=12u wpl=3u wnm=10u wpm=24u wn=10u ngn=2 wp=144u ngp=36 wnc=14u ngnc=4 wpc=40u ngpc=10}
+C {xschem/etagear_drv_ch.sym} 1900 -1130 0 0 {name=xc1 wna=6u wnb=4u wpl=0.8u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
+C {xschem/etagear_drv_gnd.sym} 1900 -880 0 0 {name=xc3 wn=1u lno=0.7u wp=2u ngp=1}
+C {xschem/etagear_drv_ch.sym} 1900 -630 0 0 {name=xc4 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
+C {xschem/etagear_drv_ch.sym} 1900 -380 0 0 {name=xc5 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
+C {xschem/etagear_drv_gnd.sym} 1900 -130 0 0 {name=xc6 wn=1u lno=0.7u wp=2u ngp=1}
+C {xschem/etagear_drv_ch.sym} 1900 120 0 0 {name=xc7 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
+C {xschem/etagear_drv_ch.sym} 1900 370 0 0 {name=xc8 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
+C {xschem/etagear_drv_ch.sym} 1900 620 0 0 {name=xc10 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_chg.sym} 1900 870 0 0 {name=xc12 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=8u ngn=2 wp=120u ngp=30}
+C {xschem/etagear_drv_gnd.sym} 1900 1120 0 0 {name=xc11 wn=1.5u lno=0.7u wp=3u ngp=1}
 C {lab_pin.sym} 1880 -1210 3 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 1920 -1210 3 0 {name=l107 lab=vdbl}
 C {lab_pin.sym} 1900 -1050 1 0 {name=l108 lab=vss}
-C {lab_pin.sym} 1880 -960 3 0 {name=l109 lab=vdd}
-C {lab_pin.sym} 1920 -960 3 0 {name=l110 lab=vdbl}
+C {lab_pin.sym} 1900 -960 3 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 1900 -800 1 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1880 -710 3 0 {name=l112 lab=vdd}
 C {lab_pin.sym} 1920 -710 3 0 {name=l113 lab=vdbl}
@@ -694,8 +691,7 @@ C {lab_pin.sym} 1900 -550 1 0 {name=l114 lab=vss}
 C {lab_pin.sym} 1880 -460 3 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 1920 -460 3 0 {name=l116 lab=vdbl}
 C {lab_pin.sym} 1900 -300 1 0 {name=l117 lab=vss}
-C {lab_pin.sym} 1880 -210 3 0 {name=l118 lab=vdd}
-C {lab_pin.sym} 1920 -210 3 0 {name=l119 lab=vdbl}
+C {lab_pin.sym} 1900 -210 3 0 {name=l118 lab=vdd}
 C {lab_pin.sym} 1900 -50 1 0 {name=l120 lab=vss}
 C {lab_pin.sym} 1880 40 3 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 1920 40 3 0 {name=l122 lab=vdbl}
@@ -709,18 +705,24 @@ C {lab_pin.sym} 1900 700 1 0 {name=l129 lab=vss}
 C {lab_pin.sym} 1880 790 3 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 1920 790 3 0 {name=l131 lab=vdbl}
 C {lab_pin.sym} 1900 950 1 0 {name=l132 lab=vss}
-T {0.5 pF loads} 1990 -1200 0 0 0.22 0.22 {}
-T {1.5 pF, no complement, slow fall so the
-ground switch opens after the floating ones} 1990 -950 0 0 0.22 0.22 {}
-T {0.5 pF loads} 1990 -700 0 0 0.22 0.22 {}
-T {0.5 pF loads} 1990 -450 0 0 0.22 0.22 {}
-T {1.5 pF, no complement, slow fall so the
-ground switch opens after the floating ones} 1990 -200 0 0 0.22 0.22 {}
-T {0.5 pF loads} 1990 50 0 0 0.22 0.22 {}
-T {0.5 pF loads} 1990 300 0 0 0.22 0.22 {}
-T {2 pF on g10, 0.5 pF on g10n, slow fall so S11
-opens after S5 and S10} 1990 550 0 0 0.22 0.22 {}
-T {1.5 pF, no complement, slow fall so the
-ground switch opens after the floating ones} 1990 800 0 0 0.22 0.22 {}
+C {lab_pin.sym} 1900 1040 3 0 {name=l142 lab=vdd}
+C {lab_pin.sym} 1900 1200 1 0 {name=l143 lab=vss}
+C {lab_pin.sym} 1760 1100 0 0 {name=l144 lab=x10}
+C {lab_pin.sym} 1700 600 3 0 {name=l145 lab=x10}
+C {opin.sym} 2200 1100 0 0 {name=p41 lab=g11}
+T {0.5 pF level-shifter loads} 1990 -1200 0 0 0.22 0.22 {}
+T {0.4 pF at vdd, thin-oxide S3;
+slow fall so S3 opens last} 1990 -950 0 0 0.22 0.22 {}
+T {0.5 pF level-shifter loads} 1990 -700 0 0 0.22 0.22 {}
+T {0.5 pF level-shifter loads} 1990 -450 0 0 0.22 0.22 {}
+T {0.4 pF at vdd, thin-oxide S6;
+slow fall so S6 opens last} 1990 -200 0 0 0.22 0.22 {}
+T {0.5 pF level-shifter loads} 1990 50 0 0 0.22 0.22 {}
+T {0.5 pF level-shifter loads} 1990 300 0 0 0.22 0.22 {}
+T {0.5 pF level-shifter loads of S10} 1990 550 0 0 0.22 0.22 {}
+T {1.5 pF, thick-oxide S12 at vdbl; gn unused,
+small NMOS so S12 opens after the floating ones} 1990 800 0 0 0.22 0.22 {}
+T {0.6 pF at vdd, thin-oxide S11, from
+the gating of S10; slow fall so S11 opens last} 1990 1050 0 0 0.22 0.22 {}
 T {pattern bits from the ratio logic,
 about 9 fF on each} 1100 -1040 0 0 0.22 0.22 {}

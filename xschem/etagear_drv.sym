@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -10 100 410 {}
-T {@symname} -90 415 0 0 0.3 0.3 {}
+B 4 -100 -10 100 430 {}
+T {@symname} -90 435 0 0 0.3 0.3 {}
 T {@name} 90 -30 0 1 0.3 0.3 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=clk dir=in}
 L 4 -120 10 -100 10 {}
@@ -112,21 +112,24 @@ T {g10} 95 244 0 1 0.2 0.2 {}
 B 5 117.5 267.5 122.5 272.5 {name=g10n dir=out}
 L 4 100 270 120 270 {}
 T {g10n} 95 264 0 1 0.2 0.2 {}
-B 5 117.5 287.5 122.5 292.5 {name=g12 dir=out}
+B 5 117.5 287.5 122.5 292.5 {name=g11 dir=out}
 L 4 100 290 120 290 {}
-T {g12} 95 284 0 1 0.2 0.2 {}
-B 5 117.5 307.5 122.5 312.5 {name=pump dir=out}
+T {g11} 95 284 0 1 0.2 0.2 {}
+B 5 117.5 307.5 122.5 312.5 {name=g12 dir=out}
 L 4 100 310 120 310 {}
-T {pump} 95 304 0 1 0.2 0.2 {}
-B 5 117.5 327.5 122.5 332.5 {name=clkc dir=out}
+T {g12} 95 304 0 1 0.2 0.2 {}
+B 5 117.5 327.5 122.5 332.5 {name=pump dir=out}
 L 4 100 330 120 330 {}
-T {clkc} 95 324 0 1 0.2 0.2 {}
-B 5 117.5 347.5 122.5 352.5 {name=vdd dir=inout}
+T {pump} 95 324 0 1 0.2 0.2 {}
+B 5 117.5 347.5 122.5 352.5 {name=clkc dir=out}
 L 4 100 350 120 350 {}
-T {vdd} 95 344 0 1 0.2 0.2 {}
-B 5 117.5 367.5 122.5 372.5 {name=vdbl dir=inout}
+T {clkc} 95 344 0 1 0.2 0.2 {}
+B 5 117.5 367.5 122.5 372.5 {name=vdd dir=inout}
 L 4 100 370 120 370 {}
-T {vdbl} 95 364 0 1 0.2 0.2 {}
-B 5 117.5 387.5 122.5 392.5 {name=vss dir=inout}
+T {vdd} 95 364 0 1 0.2 0.2 {}
+B 5 117.5 387.5 122.5 392.5 {name=vdbl dir=inout}
 L 4 100 390 120 390 {}
-T {vss} 95 384 0 1 0.2 0.2 {}
+T {vdbl} 95 384 0 1 0.2 0.2 {}
+B 5 117.5 407.5 122.5 412.5 {name=vss dir=inout}
+L 4 100 410 120 410 {}
+T {vss} 95 404 0 1 0.2 0.2 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------------------------
-etagear_drv_chg   level shifter and driver of a ground-switch channel
+etagear_drv_chg   level shifter and driver without complement
 ------------------------------------------------------------------------------} -200 -440 0 0 0.4 0.4 {}
 T {level shifter} -40 -300 0 0 0.4 0.4 {}
 T {predriver} 360 -300 0 0 0.4 0.4 {}
@@ -13,7 +13,7 @@ T {output} 560 -300 0 0 0.4 0.4 {}
 T {x low closes the channel. g turns on through the slow side of the
 level shifter (b pulled down, then a lifted by MPA) and turns off
 through its fast side (a pulled down by MNA), which adds to the gap
-between phases. A ground switch needs no complement. Sizes are
+between phases. A switch driven straight from vdbl needs no complement. Sizes are
 instance parameters, scaled with the load.} -200 340 0 0 0.3 0.3 {}
 T {vdd gate, 5:1 over the pair;
 wider than MNB so turn-off wins} -80 150 0 0 0.25 0.25 {}
