@@ -249,6 +249,39 @@ if overlap ge 0
 end
 
 * ----------------------------------------------------------------------------
+* Channels that pulse
+* ----------------------------------------------------------------------------
+* A level shifter that loses to its gating cell leaves its channel stuck and
+* still passes both rows above. Every channel of the pattern must close at
+* least five times in cycles 18 to 37 (1/2) and 52 to 63 (2/5).
+let window12 = (time ge 181.05e-9) and (time lt 381.05e-9)
+let window25 = (time ge 521.05e-9) and (time lt 641.05e-9)
+let mask12 = window12[1, points - 1]
+let mask25 = window25[1, points - 1]
+let stuck = 0
+foreach channel 1 3 4 5 6 7 8
+  let closes = -1
+  let state = on$channel
+  let present = state[1, points - 1]
+  let previous = state[0, points - 2]
+  let closes = floor(mean((present gt previous) * mask12) * (points - 1) + 0.5)
+  if closes < 5
+    let stuck = stuck + 1
+  end
+end
+foreach channel 1 3 4 5 7 8 10 11
+  let closes = -1
+  let state = on$channel
+  let present = state[1, points - 1]
+  let previous = state[0, points - 2]
+  let closes = floor(mean((present gt previous) * mask25) * (points - 1) + 0.5)
+  if closes < 5
+    let stuck = stuck + 1
+  end
+end
+echo "stuck_channels = $&stuck"
+
+* ----------------------------------------------------------------------------
 * First phase after hold
 * ----------------------------------------------------------------------------
 let first = 2

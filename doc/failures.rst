@@ -347,3 +347,39 @@ After a change of selection the sense node settles to 0.05 % in 87 ns at tt
 and 121 ns at ss_cold (vdiv bench, settle_ns), against the 80 ns the logic
 leaves before the next decision. The slow changes are those to no selection,
 where all seven switch junctions ride on the string. Not fixed yet.
+
+7.14 Complement taken from the predriver
+----------------------------------------
+
+With S3, S6 and S11 moved to thin-oxide switches at vdd, a first cut of the
+driver took each floating channel's complement output from its predriver,
+which saves two transistors a channel. The predriver then carried the 0.5 pF
+of the complement load. In the nonoverlap bench at tt the floating channels
+turned off 0.6 ns later and turned on 1 to 2 ns later than before, the new
+vdd ground channels closed before the floating switches of the other phase
+had opened, and the gap measurement found no rising edge after a falling one.
+The complement stage was kept, and the transistor budget was met by dropping
+the buffers of the phase windows instead (7.16).
+
+7.15 Gating cells losing to wider level shifters
+------------------------------------------------
+
+Widening the level shifters' pull-ups from 1 to 1.5 um, with their
+pull-downs, to close the floating switches sooner left S4 and S8 stuck open
+in a trial at tt. Their kit AOI22 gating cells could no longer sink the
+level shifter's source current, so b never fell. Both rows of the bench stayed
+met, because a channel that never closes makes no overlap, and only the
+energy a pulse (13.7 against 24 pJ) showed it. The level shifters kept their
+sizes, and the bench now counts the closures of every channel of each
+pattern (stuck_channels).
+
+7.16 Windows without buffers shortened the pulses
+-------------------------------------------------
+
+With f1 and f2 taken straight from the kit NOR3 cells, whose three series
+PMOS now drive seven gating cells each, the windows opened about 0.2 ns later
+and a full pulse conducted 7.77 ns against 8.23 ns before (2.30 against
+2.80 ns for a half pulse). The window gate is now its own cell with PMOS twice
+as wide and the start input next to the output, and the window-start delay
+device is minimum length. The gap between phases is now set by the vdd ground
+channels, whose weak output devices place their edges.

@@ -43,7 +43,7 @@ T {weak keeper,
 L = 1 um} -40 -680 0 0 0.22 0.22 {}
 T {1 um: fast
 release} 460 -660 0 0 0.22 0.22 {}
-T {L = 0.6 um, window
+T {0.15 um, narrow: window
 start delay} 460 -420 0 0 0.22 0.22 {}
 T {master pair, weaker
 than the write devices} 140 -200 0 0 0.22 0.22 {}
@@ -139,21 +139,21 @@ N 420 -440 460 -440 {lab=vss}
 N 420 -570 420 -500 {lab=late_fire_n}
 N 420 -500 420 -470 {lab=late_fire_n}
 N 420 -500 560 -500 {lab=late_fire_n}
-N 560 -500 560 -700 {lab=late_fire_n}
-N 560 -700 640 -700 {lab=late_fire_n}
-N 560 -500 560 -400 {lab=late_fire_n}
-N 560 -400 640 -400 {lab=late_fire_n}
+N 560 -500 560 -660 {lab=late_fire_n}
+N 560 -660 640 -660 {lab=late_fire_n}
+N 560 -500 560 -360 {lab=late_fire_n}
+N 560 -360 640 -360 {lab=late_fire_n}
 N 600 -740 640 -740 {lab=fire_n}
 N 600 -440 640 -440 {lab=fire_n}
-N 600 -660 640 -660 {lab=pump}
-N 600 -360 640 -360 {lab=phase}
-N 760 -700 900 -700 {lab=f1}
+N 600 -700 640 -700 {lab=pump}
+N 600 -400 640 -400 {lab=phase}
+N 800 -700 900 -700 {lab=f1}
 N 900 -700 1040 -700 {lab=f1}
 N 1040 -700 1080 -700 {lab=f1}
 N 900 -700 900 -780 {lab=f1}
 N 900 -780 920 -780 {lab=f1}
 N 1000 -780 1040 -780 {lab=f1_n}
-N 760 -400 1040 -400 {lab=f2}
+N 800 -400 1040 -400 {lab=f2}
 N 1040 -400 1080 -400 {lab=f2}
 N 1040 -700 1040 -670 {lab=f1}
 N 1040 -400 1040 -370 {lab=f2}
@@ -489,7 +489,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -440 0 0 {name=MND
-l=0.6u
+l=0.13u
 w=0.15u
 ng=1
 m=1
@@ -500,12 +500,16 @@ C {lab_pin.sym} 420 -630 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 420 -410 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 460 -600 2 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 460 -440 2 0 {name=l36 lab=vss}
-C {sg13g2_stdcells/sg13g2_nor3_2.sym} 700 -700 0 0 {name=xf1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_nor3_2.sym} 700 -400 0 0 {name=xf2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {xschem/etagear_drv_win.sym} 720 -700 0 0 {name=xf1}
+C {lab_pin.sym} 720 -780 3 0 {name=l146 lab=vdd}
+C {lab_pin.sym} 720 -620 1 0 {name=l147 lab=vss}
+C {xschem/etagear_drv_win.sym} 720 -400 0 0 {name=xf2}
+C {lab_pin.sym} 720 -480 3 0 {name=l148 lab=vdd}
+C {lab_pin.sym} 720 -320 1 0 {name=l149 lab=vss}
 C {lab_pin.sym} 600 -740 0 0 {name=l37 lab=fire_n}
 C {lab_pin.sym} 600 -440 0 0 {name=l38 lab=fire_n}
-C {lab_pin.sym} 600 -660 0 0 {name=l39 lab=pump}
-C {lab_pin.sym} 600 -360 0 0 {name=l40 lab=phase}
+C {lab_pin.sym} 600 -700 0 0 {name=l39 lab=pump}
+C {lab_pin.sym} 600 -400 0 0 {name=l40 lab=phase}
 C {lab_pin.sym} 1080 -700 2 0 {name=l41 lab=f1}
 C {lab_pin.sym} 1080 -400 2 0 {name=l42 lab=f2}
 C {capa.sym} 1040 -640 0 0 {name=C1 m=1 value=15f}
@@ -671,15 +675,15 @@ C {lab_pin.sym} 1500 680 1 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1400 870 0 0 {name=l104 lab=f2}
 C {lab_pin.sym} 1760 -1150 0 0 {name=l105 lab=f1_n}
 C {xschem/etagear_drv_ch.sym} 1900 -1130 0 0 {name=xc1 wna=6u wnb=4u wpl=0.8u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
-C {xschem/etagear_drv_gnd.sym} 1900 -880 0 0 {name=xc3 wn=1u lno=0.7u wp=2u ngp=1}
+C {xschem/etagear_drv_gnd.sym} 1900 -880 0 0 {name=xc3 wn=1u lno=0.75u wp=1u ngp=1}
 C {xschem/etagear_drv_ch.sym} 1900 -630 0 0 {name=xc4 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_ch.sym} 1900 -380 0 0 {name=xc5 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
-C {xschem/etagear_drv_gnd.sym} 1900 -130 0 0 {name=xc6 wn=1u lno=0.7u wp=2u ngp=1}
+C {xschem/etagear_drv_gnd.sym} 1900 -130 0 0 {name=xc6 wn=1u lno=0.75u wp=1u ngp=1}
 C {xschem/etagear_drv_ch.sym} 1900 120 0 0 {name=xc7 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_ch.sym} 1900 370 0 0 {name=xc8 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_ch.sym} 1900 620 0 0 {name=xc10 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_chg.sym} 1900 870 0 0 {name=xc12 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=8u ngn=2 wp=120u ngp=30}
-C {xschem/etagear_drv_gnd.sym} 1900 1120 0 0 {name=xc11 wn=1.5u lno=0.7u wp=3u ngp=1}
+C {xschem/etagear_drv_gnd.sym} 1900 1120 0 0 {name=xc11 wn=1.5u lno=0.75u wp=1.5u ngp=1}
 C {lab_pin.sym} 1880 -1210 3 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 1920 -1210 3 0 {name=l107 lab=vdbl}
 C {lab_pin.sym} 1900 -1050 1 0 {name=l108 lab=vss}
