@@ -381,5 +381,36 @@ PMOS now drive seven gating cells each, the windows opened about 0.2 ns later
 and a full pulse conducted 7.77 ns against 8.23 ns before (2.30 against
 2.80 ns for a half pulse). The window gate is now its own cell with PMOS twice
 as wide and the start input next to the output, and the window-start delay
-device is minimum length. The gap between phases is now set by the vdd ground
-channels, whose weak output devices place their edges.
+device was shortened from 0.6 to 0.3 um (7.18). The gap between phases is now
+set by the vdd ground channels, whose weak output devices place their edges.
+
+7.17 Phase latch not flipping at ss_cold
+----------------------------------------
+
+The first window gate cell loaded the phase node 1.7 times more than the kit
+NOR3 through its block input. At ss_cold the pass gate that copies the master
+latch into phase between pulses then left phase at 0.26 V, so every third
+phase-2 window stayed shut and two phase-1 pulses followed each other in the
+2/5 pattern. A smaller block input cured it but slowed the window's rise
+and cost 1.1 ns of a half pulse at ss_cold. The phase-2 window now takes
+its block input from an inverter on pump, so phase drives a single inverter
+as before, and both window gates keep their wide PMOS.
+
+7.18 Gap at ff_hot
+------------------
+
+With the window-start delay device at minimum length the gap at ff_hot was
+0.16 ns, below the 0.3 ns of the nonoverlap_gap row, while tt and ss_cold
+passed. From tt to ff_hot the level shifters speed up more than the long
+pull-downs of the vdd ground channels. The delay device is 0.3 um long again
+and the ground pull-downs were shortened from 0.75 to 0.65 um.
+
+7.19 S4 and S8 never closing at ss_cold
+---------------------------------------
+
+The nonoverlap bench at ss_cold found that S4 and S8 (g4, g8) never closed,
+with this driver and with the one before it. The kit AOI22 that gates them
+with the pulse windows (7.6) has 0.74 um NMOS stacks, and at ss_cold the
+level shifter's pull-up wins against them. Both rows stayed met, because a
+channel that never closes makes no overlap. The gating of these two channels
+is now a drawn AOI22 cell with 4 um stacks, as in the other gating cells.

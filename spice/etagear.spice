@@ -27,7 +27,7 @@ xcmpo vref vout clkc trim3 trim2 trim1 trim0 req reqb dp dn vdd vss etagear_cmp
 * r12_23 (1/2 or 2/3), r13_25 (1/3 or 2/5) and r23 (2/3).
 xdrv  clk en dp hold half
 + p1_3 p2_3 r12_23 p2_4 r13_25 r12_23 p1_6 p2_6 r12_23 r13_25 p1_8 p2_8 p1_10 r23 r23
-+ g1 g1n g3 g4 g4n g5 g5n g6 g7 g7n g8 g8n g10 g10n g12
++ g1 g1n g3 g4 g4n g5 g5n g6 g7 g7n g8 g8n g10 g10n g11 g12
 + pump clkc vdd vdbl vss etagear_drv
 
 * ----------------------------------------------------------------------------

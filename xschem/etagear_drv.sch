@@ -43,7 +43,7 @@ T {weak keeper,
 L = 1 um} -40 -680 0 0 0.22 0.22 {}
 T {1 um: fast
 release} 460 -660 0 0 0.22 0.22 {}
-T {0.15 um, narrow: window
+T {L = 0.3 um, window
 start delay} 460 -420 0 0 0.22 0.22 {}
 T {master pair, weaker
 than the write devices} 140 -200 0 0 0.22 0.22 {}
@@ -146,7 +146,7 @@ N 560 -360 640 -360 {lab=late_fire_n}
 N 600 -740 640 -740 {lab=fire_n}
 N 600 -440 640 -440 {lab=fire_n}
 N 600 -700 640 -700 {lab=pump}
-N 600 -400 640 -400 {lab=phase}
+N 600 -400 640 -400 {lab=phase_b}
 N 800 -700 900 -700 {lab=f1}
 N 900 -700 1040 -700 {lab=f1}
 N 1040 -700 1080 -700 {lab=f1}
@@ -208,6 +208,8 @@ N 820 100 860 100 {lab=vss}
 N 740 -160 780 -160 {lab=pump}
 N 740 100 780 100 {lab=pump}
 N 960 -30 1040 -30 {lab=pump}
+N 1040 -30 1080 -30 {lab=pump}
+N 1160 -30 1200 -30 {lab=phase_b}
 N 1250 -940 1420 -940 {lab=p1_3}
 N 1250 -920 1420 -920 {lab=p2_3}
 N 1380 -900 1420 -900 {lab=f1}
@@ -489,7 +491,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -440 0 0 {name=MND
-l=0.13u
+l=0.3u
 w=0.15u
 ng=1
 m=1
@@ -509,7 +511,7 @@ C {lab_pin.sym} 720 -320 1 0 {name=l149 lab=vss}
 C {lab_pin.sym} 600 -740 0 0 {name=l37 lab=fire_n}
 C {lab_pin.sym} 600 -440 0 0 {name=l38 lab=fire_n}
 C {lab_pin.sym} 600 -700 0 0 {name=l39 lab=pump}
-C {lab_pin.sym} 600 -400 0 0 {name=l40 lab=phase}
+C {lab_pin.sym} 600 -400 0 0 {name=l40 lab=phase_b}
 C {lab_pin.sym} 1080 -700 2 0 {name=l41 lab=f1}
 C {lab_pin.sym} 1080 -400 2 0 {name=l42 lab=f2}
 C {capa.sym} 1040 -640 0 0 {name=C1 m=1 value=15f}
@@ -637,15 +639,23 @@ C {lab_pin.sym} 740 100 0 0 {name=l73 lab=pump}
 C {lab_pin.sym} 720 -30 3 0 {name=l74 lab=phase}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 920 -30 0 0 {name=xpump VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1040 -30 2 0 {name=l75 lab=pump}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1120 -30 0 0 {name=xphase VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1200 -30 2 0 {name=l154 lab=phase_b}
+T {buffered phase for the phase-2 window, so the
+pass gate into phase drives a single inverter} 980 10 0 0 0.2 0.2 {}
 C {xschem/etagear_drv_gate.sym} 1500 -900 0 0 {name=xg3}
-C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 1500 -650 0 0 {name=xg4 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {xschem/etagear_drv_aoi.sym} 1500 -650 0 0 {name=xg4}
+C {lab_pin.sym} 1500 -750 3 0 {name=l150 lab=vdd}
+C {lab_pin.sym} 1500 -550 1 0 {name=l151 lab=vss}
 T {pulse windows only, so a switch closed in both phases
-still gets a level-shifter edge on every pulse} 1440 -560 0 0 0.2 0.2 {}
+still gets a level-shifter edge on every pulse} 1440 -530 0 0 0.2 0.2 {}
 C {xschem/etagear_drv_gate.sym} 1500 -400 0 0 {name=xg5}
 C {xschem/etagear_drv_gate.sym} 1500 -150 0 0 {name=xg6}
 C {xschem/etagear_drv_gate.sym} 1500 100 0 0 {name=xg7}
-C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 1500 350 0 0 {name=xg8 VDD=vdd VSS=vss prefix=sg13g2_ }
-T {pulse windows only, as ch4} 1440 440 0 0 0.2 0.2 {}
+C {xschem/etagear_drv_aoi.sym} 1500 350 0 0 {name=xg8}
+C {lab_pin.sym} 1500 250 3 0 {name=l152 lab=vdd}
+C {lab_pin.sym} 1500 450 1 0 {name=l153 lab=vss}
+T {pulse windows only, as ch4} 1440 470 0 0 0.2 0.2 {}
 C {xschem/etagear_drv_gate.sym} 1500 600 0 0 {name=xg10}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1500 850 0 0 {name=xg12 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1380 -900 0 0 {name=l76 lab=f1}
@@ -675,15 +685,15 @@ C {lab_pin.sym} 1500 680 1 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1400 870 0 0 {name=l104 lab=f2}
 C {lab_pin.sym} 1760 -1150 0 0 {name=l105 lab=f1_n}
 C {xschem/etagear_drv_ch.sym} 1900 -1130 0 0 {name=xc1 wna=6u wnb=4u wpl=0.8u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
-C {xschem/etagear_drv_gnd.sym} 1900 -880 0 0 {name=xc3 wn=1u lno=0.75u wp=1u ngp=1}
+C {xschem/etagear_drv_gnd.sym} 1900 -880 0 0 {name=xc3 wn=1u lno=0.65u wp=1u ngp=1}
 C {xschem/etagear_drv_ch.sym} 1900 -630 0 0 {name=xc4 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_ch.sym} 1900 -380 0 0 {name=xc5 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
-C {xschem/etagear_drv_gnd.sym} 1900 -130 0 0 {name=xc6 wn=1u lno=0.75u wp=1u ngp=1}
+C {xschem/etagear_drv_gnd.sym} 1900 -130 0 0 {name=xc6 wn=1u lno=0.65u wp=1u ngp=1}
 C {xschem/etagear_drv_ch.sym} 1900 120 0 0 {name=xc7 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_ch.sym} 1900 370 0 0 {name=xc8 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_ch.sym} 1900 620 0 0 {name=xc10 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_chg.sym} 1900 870 0 0 {name=xc12 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=8u ngn=2 wp=120u ngp=30}
-C {xschem/etagear_drv_gnd.sym} 1900 1120 0 0 {name=xc11 wn=1.5u lno=0.75u wp=1.5u ngp=1}
+C {xschem/etagear_drv_gnd.sym} 1900 1120 0 0 {name=xc11 wn=1.5u lno=0.65u wp=1.5u ngp=1}
 C {lab_pin.sym} 1880 -1210 3 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 1920 -1210 3 0 {name=l107 lab=vdbl}
 C {lab_pin.sym} 1900 -1050 1 0 {name=l108 lab=vss}
