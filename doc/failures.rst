@@ -392,7 +392,7 @@ NOR3 through its block input. At ss_cold the pass gate that copies the master
 latch into phase between pulses then left phase at 0.26 V, so every third
 phase-2 window stayed shut and two phase-1 pulses followed each other in the
 2/5 pattern. A smaller block input cured it but slowed the window's rise
-and cost 1.1 ns of a half pulse at ss_cold. The phase-2 window now takes
+and cost another 0.3 ns of a half pulse at ss_cold. The phase-2 window now takes
 its block input from an inverter on pump, so phase drives a single inverter
 as before, and both window gates keep their wide PMOS.
 
@@ -414,3 +414,14 @@ with the pulse windows (7.6) has 0.74 um NMOS stacks, and at ss_cold the
 level shifter's pull-up wins against them. Both rows stayed met, because a
 channel that never closes makes no overlap. The gating of these two channels
 is now a drawn AOI22 cell with 4 um stacks, as in the other gating cells.
+
+7.20 Shorter pulses at ss_cold
+------------------------------
+
+At ss_cold a half pulse of S1 conducts 1.93 ns and a full pulse 7.87 ns in
+the nonoverlap bench, against 2.78 and 8.18 ns for the previous driver in the
+same bench. The two window gates load fire_n about twice as much as the kit
+NOR3 cells did, which starts every pulse about 0.5 ns later, and the
+unbuffered window f1, with f1_n behind it, adds about 0.6 ns to the turn-on of
+S1. At tt the loss is 0.1 ns (8.12 and 2.70 ns against 8.23 and 2.80 ns). Not
+fixed yet.
