@@ -734,7 +734,7 @@ slow fall so S6 opens last} 1990 -200 0 0 0.22 0.22 {}
 T {0.5 pF level-shifter loads} 1990 50 0 0 0.22 0.22 {}
 T {0.5 pF level-shifter loads} 1990 300 0 0 0.22 0.22 {}
 T {0.5 pF level-shifter loads of S10} 1990 550 0 0 0.22 0.22 {}
-T {1.5 pF, thick-oxide S12 at vdbl; gn unused,
+T {1.5 pF, thick-oxide S12 at vdbl, no complement;
 small NMOS so S12 opens after the floating ones} 1990 800 0 0 0.22 0.22 {}
 T {0.6 pF at vdd, thin-oxide S11, from
 the gating of S10; slow fall so S11 opens last} 1990 1050 0 0 0.22 0.22 {}
