@@ -422,3 +422,81 @@ in 2/3 at 2.0 V Vout sits at 1.30 V, and n3b reaches 1.41 V at tt, above the
 and S7 in phase 1 and overshoots Vout by 0.11 V. With the same overshoot at the
 regulated 1.0 V it would stay near 1.1 V, which no run has checked yet. The
 highest drain in the bench's other cases is 1.29 V (1/2 at 1.18 V).
+
+7.19 Complement taken from the predriver
+----------------------------------------
+
+With S3, S6 and S11 moved to thin-oxide switches at vdd, a first cut of the
+driver took each floating channel's complement output from its predriver,
+which saves two transistors a channel. The predriver then carried the 0.5 pF
+of the complement load. In the nonoverlap bench at tt the floating channels
+turned off 0.6 ns later and turned on 1 to 2 ns later than before, the new
+vdd ground channels closed before the floating switches of the other phase
+had opened, and the gap measurement found no rising edge after a falling one.
+The complement stage was kept, and the transistor budget was met by dropping
+the buffers of the phase windows instead (7.21).
+
+7.20 Gating cells losing to wider level shifters
+------------------------------------------------
+
+Widening the level shifters' pull-ups from 1 to 1.5 um, with their
+pull-downs, to close the floating switches sooner left S4 and S8 stuck open
+in a trial at tt. Their kit AOI22 gating cells could no longer sink the
+level shifter's source current, so b never fell. Both rows of the bench stayed
+met, because a channel that never closes makes no overlap, and only the
+energy a pulse (13.7 against 24 pJ) showed it. The level shifters kept their
+sizes, and the bench now counts the closures of every channel of each
+pattern (stuck_channels).
+
+7.21 Windows without buffers shortened the pulses
+-------------------------------------------------
+
+With f1 and f2 taken straight from the kit NOR3 cells, whose three series
+PMOS now drive seven gating cells each, the windows opened about 0.2 ns later
+and a full pulse conducted 7.77 ns against 8.23 ns before (2.30 against
+2.80 ns for a half pulse). The window gate is now its own cell with PMOS twice
+as wide and the start input next to the output, and the window-start delay
+device was shortened from 0.6 to 0.3 um (7.23). The gap between phases is now
+set by the vdd ground channels, whose weak output devices place their edges.
+
+7.22 Phase latch not flipping at ss_cold
+----------------------------------------
+
+The first window gate cell loaded the phase node 1.7 times more than the kit
+NOR3 through its block input. At ss_cold the pass gate that copies the master
+latch into phase between pulses then left phase at 0.26 V, so every third
+phase-2 window stayed shut and two phase-1 pulses followed each other in the
+2/5 pattern. A smaller block input cured it but slowed the window's rise
+and cost another 0.3 ns of a half pulse at ss_cold. The phase-2 window now takes
+its block input from an inverter on pump, so phase drives a single inverter
+as before, and both window gates keep their wide PMOS.
+
+7.23 Gap at ff_hot
+------------------
+
+With the window-start delay device at minimum length the gap at ff_hot was
+0.16 ns, below the 0.3 ns of the nonoverlap_gap row, while tt and ss_cold
+passed. From tt to ff_hot the level shifters speed up more than the long
+pull-downs of the vdd ground channels. The delay device is 0.3 um long again
+and the ground pull-downs were shortened from 0.75 to 0.65 um.
+
+7.24 S4 and S8 never closing at ss_cold
+---------------------------------------
+
+The nonoverlap bench at ss_cold found that S4 and S8 (g4, g8) never closed,
+with this driver and with the one before it. The kit AOI22 that gates them
+with the pulse windows (7.6) has 0.74 um NMOS stacks, and at ss_cold the
+level shifter's pull-up wins against them. Both rows stayed met, because a
+channel that never closes makes no overlap. The gating of these two channels
+is now a drawn AOI22 cell with 4 um stacks, as in the other gating cells.
+
+7.25 Shorter pulses at ss_cold
+------------------------------
+
+At ss_cold a half pulse of S1 conducts 1.93 ns and a full pulse 7.87 ns in
+the nonoverlap bench, against 2.78 and 8.18 ns for the previous driver in the
+same bench. The two window gates load fire_n about twice as much as the kit
+NOR3 cells did, which starts every pulse about 0.5 ns later, and the
+unbuffered window f1, with f1_n behind it, adds about 0.6 ns to the turn-on of
+S1. At tt the loss is 0.1 ns (8.12 and 2.70 ns against 8.23 and 2.80 ns). Not
+fixed yet.
