@@ -17,13 +17,17 @@ aadc [clk en vinhi req] [dclk den dvinhi dreq] logic_in
 asel [dclk den dvinhi dreq]
 + [do22 do21 do20 do19 do18 do17 do16 do15 do14 do13 do12 do11 do10 do9 do8 do7 do6 do5 do4 do3 do2 do1 do0] ratio_sel_cosim
 
+* The ratio pins feed only the bench, so they leave through the bridge
+* without a kit inverter, which keeps two transistors out of every run.
+aratio [do22 do21] [dratio1 dratio0] ratio_invert
+.model ratio_invert d_inverter(rise_delay=10p fall_delay=10p)
+apin [dratio1 dratio0] [ratio1 ratio0] logic_out
+
 * output bridges into kit inverters
-aout [do22 do21 do20 do19 do18 do17 do16 do15 do14 do13 do12 do11 do10 do9 do8 do7 do6 do5 do4 do3 do2 do1 do0]
-+ [b22 b21 b20 b19 b18 b17 b16 b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] logic_out
+aout [do20 do19 do18 do17 do16 do15 do14 do13 do12 do11 do10 do9 do8 do7 do6 do5 do4 do3 do2 do1 do0]
++ [b20 b19 b18 b17 b16 b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
-xi22 ratio1 b22  vdd vss sg13g2_inv_1
-xi21 ratio0 b21  vdd vss sg13g2_inv_1
 xi20 half   b20  vdd vss sg13g2_inv_1
 xi19 hold   b19  vdd vss sg13g2_inv_1
 xi18 vclk   b18  vdd vss sg13g2_inv_1
