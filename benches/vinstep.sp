@@ -17,8 +17,10 @@
 .param vinit=2.4
 .param vstart=1.0
 vrefsrc vref_s 0 1.000
-vsrc vsrc 0 pwl(0 2.4 1.3u 2.4 1.35u 3.0 2.5u 3.0 2.55u 3.4 3.6u 3.4 3.65u 2.0 4.8u 2.0)
-vprog iprog 0 pwl(0 0.2m 0.6u 0.2m 0.61u 2m 4.8u 2m)
+* A step toward less headroom waits for two rising samples, which come at
+* most 0.8 us apart, so each rising dwell is judged from 1 us after its step.
+vsrc vsrc 0 pwl(0 2.4 1.35u 2.4 1.4u 3.0 2.7u 3.0 2.75u 3.4 4.05u 3.4 4.1u 2.0 5.0u 2.0)
+vprog iprog 0 pwl(0 0.2m 0.6u 0.2m 0.61u 2m 5.0u 2m)
 
 * Looser tolerances than the configuration's, because the converter runs set
 * CI's time. They took a quarter off a 0.8 us run of the walk at tt.
@@ -28,7 +30,7 @@ vprog iprog 0 pwl(0 0.2m 0.6u 0.2m 0.61u 2m 4.8u 2m)
 set num_threads=1
 save v(vout) v(vin) v(vsrc) v(vdd) i(vmload) v(ratio1) v(ratio0)
 + v(xdut.xpt.n1t) v(xdut.xpt.n1b) v(xdut.xpt.n2t) v(xdut.xpt.n2b) v(xdut.xpt.n3t) v(xdut.xpt.n3b)
-tran 1n 4.8u
+tran 1n 5.0u
 set wr_singlescale
 set wr_vecnames
 wrdata vinstep.txt v(vout) v(vin) v(vsrc) v(vdd) i(vmload) v(ratio1) v(ratio0)

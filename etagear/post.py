@@ -109,8 +109,8 @@ def converter(record):
 
 
 # dwell windows of the input walk and the ratio each must hold (2/3 = 0, 1/2, 2/5, 1/3 = 3)
-DWELLS = ((1.0e-6, 1.3e-6, 1), (2.2e-6, 2.5e-6, 2), (3.3e-6, 3.6e-6, 3), (4.5e-6, 4.8e-6, 0))
-FALL_TIME = 3.6e-6
+DWELLS = ((1.0e-6, 1.3e-6, 1), (2.4e-6, 2.7e-6, 2), (3.75e-6, 4.05e-6, 3), (4.7e-6, 5.0e-6, 0))
+FALL_TIME = 4.05e-6
 REGULATION_BAND = 0.05
 FLYING_NODES = ("n1t", "n1b", "n2t", "n2b", "n3t", "n3b")
 

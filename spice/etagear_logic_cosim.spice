@@ -19,7 +19,8 @@ asel [dclk den dvinhi dreq]
 
 * The ratio pins feed only the bench, so they leave through the bridge
 * without a kit inverter, which keeps two transistors out of every run.
-aratio [do22 do21] [dratio1 dratio0] ratio_invert
+aratio1 do22 dratio1 ratio_invert
+aratio0 do21 dratio0 ratio_invert
 .model ratio_invert d_inverter(rise_delay=10p fall_delay=10p)
 apin [dratio1 dratio0] [ratio1 ratio0] logic_out
 

@@ -241,8 +241,8 @@ def test_quiescent_bench_figure_from_synthetic_record(tmp_path):
 
 def walk_record(path, low_node, spike_sign):
     """Four dwells at their ratios, one flying node dipping to -0.12 V and a 60 mV input spike."""
-    time = np.arange(0, 4.8e-6 + 1e-12, 2e-9)
-    codes = np.select([time < 1.3e-6, time < 2.5e-6, time < 3.6e-6], [1, 2, 3], 0)
+    time = np.arange(0, 5.0e-6 + 1e-12, 2e-9)
+    codes = np.select([time < 1.35e-6, time < 2.7e-6, time < 4.05e-6], [1, 2, 3], 0)
     vdd = np.full_like(time, 1.2)
     vsrc = np.full_like(time, 2.4)
     vin = vsrc + np.where(np.abs(time - 2.0e-6) < 1e-9, spike_sign * 0.060, 0.0)
@@ -265,7 +265,7 @@ def test_walk_finds_lowest_flying_node_and_spike(tmp_path, low_node, spike_sign)
 
 
 def test_walk_without_flying_nodes_fails(tmp_path):
-    time = np.arange(0, 4.8e-6 + 1e-12, 2e-9)
+    time = np.arange(0, 5.0e-6 + 1e-12, 2e-9)
     columns = {"time": time, "v(vout)": np.full_like(time, 1.0), "v(vin)": np.full_like(time, 2.4),
                "v(vsrc)": np.full_like(time, 2.4), "v(vdd)": np.full_like(time, 1.2),
                "i(vmload)": np.full_like(time, 2e-3), "v(ratio1)": np.zeros_like(time),
