@@ -22,9 +22,9 @@ vrefsrc vref_s 0 1.000
 vsrc vsrc 0 pwl(0 2.4 1.35u 2.4 1.4u 3.0 2.7u 3.0 2.75u 3.4 4.05u 3.4 4.1u 2.0 5.0u 2.0)
 vprog iprog 0 pwl(0 0.2m 0.6u 0.2m 0.61u 2m 5.0u 2m)
 
-* Looser tolerances than the configuration's, because the converter runs set
-* CI's time. They took a quarter off a 0.8 us run of the walk at tt.
-.options reltol=2e-3 vntol=1e-4 abstol=1e-9
+* The walk keeps the configuration's reltol, because with 2e-3 it stopped
+* in the solver at n1b in the first ratio change at tt.
+.options vntol=1e-4 abstol=1e-9
 
 .control
 set num_threads=1

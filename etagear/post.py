@@ -113,6 +113,7 @@ DWELLS = ((1.0e-6, 1.3e-6, 1), (2.4e-6, 2.7e-6, 2), (3.75e-6, 4.05e-6, 3), (4.7e
 FALL_TIME = 4.05e-6
 REGULATION_BAND = 0.05
 FLYING_NODES = ("n1t", "n1b", "n2t", "n2b", "n3t", "n3b")
+BOTTOM_PLATES = ("n1b", "n2b", "n3b")    # drains of the thin-oxide ground switches
 
 
 def vinstep(record):
@@ -132,6 +133,8 @@ def vinstep(record):
     figures["vout_min_after_fall_v"] = float(vout[after].min())
     flying = [column(record, f"v(xdut.xpt.{node})") for node in FLYING_NODES]
     figures["vfly_min_v"] = float(min(node.min() for node in flying))
+    bottoms = [column(record, f"v(xdut.xpt.{node})") for node in BOTTOM_PLATES]
+    figures["vbottom_max_v"] = float(max(node.max() for node in bottoms))
     spike = column(record, "v(vin)") - column(record, "v(vsrc)")
     figures["vin_spike_mv"] = 1e3 * float(np.abs(spike).max())
     return figures

@@ -262,6 +262,7 @@ def test_walk_finds_lowest_flying_node_and_spike(tmp_path, low_node, spike_sign)
     assert figures["ratios_ok"] == 4
     assert figures["vfly_min_v"] == pytest.approx(-0.12, abs=1e-9)
     assert figures["vin_spike_mv"] == pytest.approx(60.0, rel=1e-6)
+    assert figures["vbottom_max_v"] == pytest.approx(0.5, abs=1e-9)
 
 
 def test_walk_without_flying_nodes_fails(tmp_path):
