@@ -685,15 +685,15 @@ C {lab_pin.sym} 1500 680 1 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1400 870 0 0 {name=l104 lab=f2}
 C {lab_pin.sym} 1760 -1150 0 0 {name=l105 lab=f1_n}
 C {xschem/etagear_drv_ch.sym} 1900 -1130 0 0 {name=xc1 wna=6u wnb=4u wpl=0.8u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
-C {xschem/etagear_drv_gnd.sym} 1900 -880 0 0 {name=xc3 wn=1u lno=0.65u wp=1u ngp=1}
+C {xschem/etagear_drv_gnd.sym} 1900 -880 0 0 {name=xc3 wn=1u lno=0.65u wp=8u ngp=2}
 C {xschem/etagear_drv_ch.sym} 1900 -630 0 0 {name=xc4 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_ch.sym} 1900 -380 0 0 {name=xc5 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
-C {xschem/etagear_drv_gnd.sym} 1900 -130 0 0 {name=xc6 wn=1u lno=0.65u wp=1u ngp=1}
+C {xschem/etagear_drv_gnd.sym} 1900 -130 0 0 {name=xc6 wn=1u lno=0.65u wp=8u ngp=2}
 C {xschem/etagear_drv_ch.sym} 1900 120 0 0 {name=xc7 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_ch.sym} 1900 370 0 0 {name=xc8 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_ch.sym} 1900 620 0 0 {name=xc10 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_chg.sym} 1900 870 0 0 {name=xc12 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=8u ngn=2 wp=120u ngp=30}
-C {xschem/etagear_drv_gnd.sym} 1900 1120 0 0 {name=xc11 wn=1.5u lno=0.65u wp=1.5u ngp=1}
+C {xschem/etagear_drv_gnd.sym} 1900 1120 0 0 {name=xc11 wn=1.5u lno=0.65u wp=10u ngp=2}
 C {lab_pin.sym} 1880 -1210 3 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 1920 -1210 3 0 {name=l107 lab=vdbl}
 C {lab_pin.sym} 1900 -1050 1 0 {name=l108 lab=vss}
