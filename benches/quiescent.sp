@@ -16,7 +16,9 @@ vsrc vsrc 0 {vin}
 .param vinit={vin}
 .param vstart=1.004
 vprog iprog 0 0
-vrefsrc vref_s 0 pwl(0 1.000 1.8u 1.000 1.81u 1.008 2.4u 1.008)
+* The reference steps 16 mV above Vout to force pulses. The Vout comparator's
+* threshold sits up to 6 mV off vref at code 8, so an 8 mV step fired none.
+vrefsrc vref_s 0 pwl(0 1.000 1.8u 1.000 1.81u 1.020 2.4u 1.020)
 
 * Looser tolerances than the configuration's, because the converter runs set
 * CI's time. They took a quarter off a 0.8 us run of the walk at tt.

@@ -500,3 +500,39 @@ NOR3 cells did, which starts every pulse about 0.5 ns later, and the
 unbuffered window f1, with f1_n behind it, adds about 0.6 ns to the turn-on of
 S1. At tt the loss is 0.1 ns (8.12 and 2.70 ns against 8.23 and 2.80 ns). Not
 fixed yet.
+
+7.26 Thin-oxide ground switches half closed
+-------------------------------------------
+
+In the walk at tt after the driver and power-train changes, the gates of S3
+and S6 reached only 0.45 to 0.87 V during phase-2 pulses, n1b fell to
+-0.25 V, and the run stopped in the solver at n1b at 1.71 us, before the
+first ratio change. The vdd ground stage pulled up through a 1 um PMOS, sized
+against the nonoverlap bench's 0.4 pF load, while the 300 um switch carries
+more gate charge than that and takes Miller charge from its falling drain.
+The pull-up is now 8 um (10 um for S11), and the weak, long NMOS still
+makes the slow fall. In the nonoverlap bench at tt the smallest gap is
+0.49 ns and the ground gates fall 0.58 ns after the floating ones.
+
+7.27 Start-up stalls with the floating shifters unable to flip
+--------------------------------------------------------------
+
+With the vdbl hold on vdd (design review, section 3), a start-up from empty
+capacitors at tt no longer pulls Vout below -0.03 V, but it still does not
+rise: b2t stays about 1.2 V above n2t and b1t about 0.8 V above n1t, so S1
+hardly conducts. vtri reaches 2.2 V within 1 us while Vout is still at 0 V,
+so the level shifter of S5 spans 2.2 V, but the driver kicks it with vdbl,
+which is only vdd while Vout is low. The shifter then does not flip, S5 does
+not close, and its refill of b2t from vtri does not run. The fix needs the
+floating shifters' rails to follow the drive that is available at start-up
+(a vtri that waits for Vout, or a start-up drive from vdd on the rails).
+It is not made yet.
+
+7.28 Quiescent bench fired no pulse
+-----------------------------------
+
+The quiescent bench forces pulses by stepping vref 8 mV above a Vout that
+starts at 1.004 V. After the changes of this section no pulse fired in its
+window and the bench stopped ("the pulse moved no charge"), because the
+Vout comparator's threshold at code 8 sits a few millivolts below vref, so
+the step left it under 4 mV of overdrive. The step is now 20 mV.
