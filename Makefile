@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON   ?= python3
-PDK      ?= ihp-sg13g2
+PDK      := ihp-sg13g2
 CELLS    := etagear_pt etagear_dbl etagear_drv etagear_cmp etagear_vdiv etagear_dec
 CONFIG   := signoff/etagear.toml
 BUILD    := build
