@@ -314,19 +314,29 @@ vtri at 0 V, as it is after power-up, and the fixes of 7.6 and 7.7 apply.
 7.10 Solver stops at flying-capacitor nodes
 -------------------------------------------
 
-In CI's run of this release five of the fifteen converter runs, the start-up
-run at ff_hot and the power-train bench at ss_cold stopped with "timestep
-too small", at a bottom-plate node (n1b, n2b, n3b), at vdbl, or in the
-deep-n-well junction model of a level shifter's isolation box. Looser
-tolerances in the converter decks did not prevent it. The cause is not
-traced yet, and the runs stay void on the pending list.
+In CI's run of the first redraw five of the fifteen converter runs, the
+start-up run at ff_hot and the power-train bench at ss_cold stopped with
+"timestep too small", at a bottom-plate node (n1b, n2b, n3b), at vdbl, or in
+the deep-n-well junction model of a level shifter's isolation box. Looser
+tolerances in the converter decks did not prevent it. In CI's run of this
+release three converter runs (ss_cold at 2.4 V, ff_hot at 2.0 and 2.8 V) and
+the walks at tt and ff_hot stopped, all but one in the outer diode of the
+isolation box of LS1, whose well rides on n1t, and the walk at tt at the
+internal node of C1's MIM model. Walks at tt with reltol 5e-4, 1e-3 and 2e-3
+stopped at the same instants, so the stop follows the circuit, not the
+tolerance. LS1 sits beside S1 on the same node, so its own 8 by 12 um box
+could merge into the switch's well, which removes that diode. The cause is
+not traced further yet, and the runs stay void on the pending list.
 
 7.11 Doubler idle case past its time limit
 ------------------------------------------
 
 The doubler bench's idle case (pump still, 2 us) ran for over 25 minutes at
 ff_hot after its loaded case had finished in a few, and the run was ended at
-its time limit, so that run gave no figure. The cause is not traced yet.
+its time limit. A scratch copy of the idle case alone ran 0.8 us of it in
+under a second and then stalled between 0.8 and 1.2 us. With the vdbl hold
+of section 7.29 the idle case finishes at every corner in CI's run of this
+release. The cause of the stall was not traced.
 
 7.12 Vin comparator kickback on the sense node
 ----------------------------------------------
@@ -536,3 +546,18 @@ starts at 1.004 V. After the changes of this section no pulse fired in its
 window and the bench stopped ("the pulse moved no charge"), because the
 Vout comparator's threshold at code 8 sits a few millivolts below vref, so
 the step left it under 4 mV of overdrive. The step is now 20 mV.
+
+7.29 vdbl held down at ss_cold by its own hold PMOS
+---------------------------------------------------
+
+The PMOS that holds vdbl at vdd while Vout is low (M9) now takes its gate
+from a node that a 1 um PMOS lifts to vdbl once vdbl stands a threshold above
+vdd. Below that point M9 conducts from vdbl back into vdd. At tt the pump
+passes through that window (vdbl 2.13 V under load in the doubler bench), but
+at ss_cold, with a weaker pump and a threshold near 0.75 V, M9 holds vdbl at
+1.27 V in the doubler bench, the floating channels' drive falls with it, and
+in the converter at 2.0 and 2.8 V the phase-1 pulses stop and Vout
+collapses. The widening of M9 from 10 to 60 um for start-up makes the
+window worse. The fix is a hold that switches off at vdd itself, for example
+a comparison of vdbl with vdd, or the earlier gate on vtri with a start-up
+path of its own. It is not made yet.
