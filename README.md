@@ -93,9 +93,9 @@ The table below gives the block benches at the three corners (tt / ss_cold / ff_
 | nonoverlap | smallest gap between phases | at least 0.3 ns | 0.49 | no figure | 0.49 |
 | nonoverlap | overlap with a pattern change under hold | 0 ns | 0 | no figure | 0 |
 | doubler | vdbl under load | 1.8 to 2.4 V | 2.13 | 1.27 | 2.25 |
-| pt | largest open-loop output resistance | at most 25 ohm | PT_TT | PT_SS | PT_FF |
+| pt | largest open-loop output resistance | at most 25 ohm | 17.6 | 18.3 | 18.4 |
 
-The nonoverlap bench at ss_cold stops in its own measurement: an interpolation of the phase signal gives -inf, which its control script cannot compare. vdbl at ss_cold is held down by its own hold PMOS: the PMOS that keeps vdbl at vdd while Vout is low is switched off only once vdbl is a PMOS threshold above vdd, and below that it conducts from vdbl back into vdd against the pump (design failures, section 7.29). At tt the driver draws 22.7 pJ a pulse (1.3 pJ from vdd, 21.4 pJ from vdbl) and 6.3 uA at 100 MHz without pulses.
+The power-train bench also prints 28.5 / 23.6 / 32.5 pJ of gate drive a pulse in 1/2, and its ground switches' drains reach 1.41 V in its open-loop 2/3 case, where it holds Vout at 1.30 V. The nonoverlap bench at ss_cold stops in its own measurement: an interpolation of the phase signal gives -inf, which its control script cannot compare. vdbl at ss_cold is held down by its own hold PMOS: the PMOS that keeps vdbl at vdd while Vout is low is switched off only once vdbl is a PMOS threshold above vdd, and below that it conducts from vdbl back into vdd against the pump (design failures, section 7.29). At tt the driver draws 22.7 pJ a pulse (1.3 pJ from vdd, 21.4 pJ from vdbl) and 6.3 uA at 100 MHz without pulses.
 
 ### 3.3 Simulation cost
 
@@ -105,7 +105,7 @@ In CI's run, with eight runs side by side on 8 cores, the four converter runs at
 
 ### 3.4 State of the rows
 
-The table below gives every locked row and the project's own rows with their state after CI's sign-off run of this release on a clean clone (CI_TIME on 8 cores, verdict VERDICT). Rows marked pending are in signoff/pending with their figures and reasons.
+The table below gives every locked row and the project's own rows with their state after CI's sign-off run of this release on a clean clone (75 minutes on 8 cores, most of it the start-up run at ss_cold, which ran to its 60-minute limit). Rows marked pending are in signoff/pending with their figures and reasons. That run ended in SIGNOFF FAIL for both configurations, because the pending list of its commit predated it. The list was then rewritten from the run's reports, and no circuit, bench or configuration changed after the run, but the rewritten list was not run through signoff again.
 
 | Row | State | Figure or reason |
 |---|---|---|
@@ -121,7 +121,7 @@ The table below gives every locked row and the project's own rows with their sta
 | block rows (cmp, vdiv) | met | section 3.2 |
 | nonoverlap rows, doubler_output | pending at ss_cold | section 3.2 |
 | model_agreement, logic_bench, logic_reset, flow rows | pending | model, logic bench and flow not built yet |
-| pt_output_resistance (etagear_pt) | PT_STATE | PT_REASON |
+| pt_output_resistance (etagear_pt) | pending | not laid out; the schematic meets it at every corner (17.6 / 18.3 / 18.4 ohm) |
 
 ## 4. Use
 
