@@ -105,7 +105,7 @@ In CI's run, with eight runs side by side on 8 cores, the four converter runs at
 
 ### 3.4 State of the rows
 
-The table below gives every locked row and the project's own rows with their state after CI's sign-off run of this release on a clean clone (75 minutes on 8 cores, most of it the start-up run at ss_cold, which ran to its 60-minute limit). Rows marked pending are in signoff/pending with their figures and reasons. That run ended in SIGNOFF FAIL for both configurations, because the pending list of its commit predated it. The list was then rewritten from the run's reports, and no circuit, bench or configuration changed after the run, but the rewritten list was not run through signoff again.
+The table below gives every locked row and the project's own rows with their state after CI's sign-off run of this release on a clean clone (75 minutes on 8 cores, most of it the start-up run at ss_cold, which ran to its 60-minute limit). Rows marked pending are in signoff/pending with their figures and reasons. That run ended in SIGNOFF FAIL for both configurations, because the pending list of its commit predated it. The list was then rewritten from the run's reports, and no circuit, bench or configuration changed after the run, With the rewritten list the etagear_pt configuration was run through signoff again and ends in SIGNOFF OPEN; the etagear configuration was not run again.
 
 | Row | State | Figure or reason |
 |---|---|---|
