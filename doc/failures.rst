@@ -558,6 +558,8 @@ at ss_cold, with a weaker pump and a threshold near 0.75 V, M9 holds vdbl at
 1.27 V in the doubler bench, the floating channels' drive falls with it, and
 in the converter at 2.0 and 2.8 V the phase-1 pulses stop and Vout
 collapses. The widening of M9 from 10 to 60 um for start-up makes the
-window worse. The fix is a hold that switches off at vdd itself, for example
-a comparison of vdbl with vdd, or the earlier gate on vtri with a start-up
-path of its own. It is not made yet.
+window worse: in scratch copies of the doubler bench at ss_cold, M9 at 10 um
+gave vdbl 2.00 V with either gate (the new lifted node or vtri), against
+1.27 V at 60 um. The fix is M9 back at 10 um, with start-up drive found
+elsewhere (section 7.27), or a hold that switches off at vdd itself. It is
+not made yet, because the finding came from CI's run of the frozen release.
