@@ -22,8 +22,9 @@ vrefsrc vref_s 0 1.000
 vsrc vsrc 0 pwl(0 2.4 1.35u 2.4 1.4u 3.0 2.7u 3.0 2.75u 3.4 4.05u 3.4 4.1u 2.0 5.0u 2.0)
 vprog iprog 0 pwl(0 0.2m 0.6u 0.2m 0.61u 2m 5.0u 2m)
 
-* The walk keeps the configuration's reltol, because with 2e-3 it stopped
-* in the solver at n1b in the first ratio change at tt.
+* The walk keeps the configuration's reltol. With 2e-3 it stopped in the
+* solver at n1b at tt while the ground switches were half closed; later
+* stops fell at the same instants with 5e-4, 1e-3 and 2e-3 alike.
 .options vntol=1e-4 abstol=1e-9
 
 .control

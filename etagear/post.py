@@ -131,10 +131,9 @@ def vinstep(record):
     figures["ratios_ok"] = held
     after = time >= FALL_TIME
     figures["vout_min_after_fall_v"] = float(vout[after].min())
-    flying = [column(record, f"v(xdut.xpt.{node})") for node in FLYING_NODES]
-    figures["vfly_min_v"] = float(min(node.min() for node in flying))
-    bottoms = [column(record, f"v(xdut.xpt.{node})") for node in BOTTOM_PLATES]
-    figures["vbottom_max_v"] = float(max(node.max() for node in bottoms))
+    flying = {node: column(record, f"v(xdut.xpt.{node})") for node in FLYING_NODES}
+    figures["vfly_min_v"] = float(min(flying[node].min() for node in FLYING_NODES))
+    figures["vbottom_max_v"] = float(max(flying[node].max() for node in BOTTOM_PLATES))
     spike = column(record, "v(vin)") - column(record, "v(vsrc)")
     figures["vin_spike_mv"] = 1e3 * float(np.abs(spike).max())
     return figures
