@@ -563,3 +563,47 @@ gave vdbl 2.00 V with either gate (the new lifted node or vtri), against
 1.27 V at 60 um. The fix is M9 back at 10 um, with start-up drive found
 elsewhere (section 7.27), or a hold that switches off at vdd itself. It is
 not made yet, because the finding came from CI's run of the frozen release.
+
+7.30 Walk dwells judged before the ratio could change
+-----------------------------------------------------
+
+In a walk at tt the 3.4 V dwell still showed 2/5: its window began 0.75 us
+after the step, while a step toward less headroom waits for a rising sample
+(one in four, every 640 ns) and a second that agrees, then eight clocks of
+hold, about 0.9 us in all. Each rising dwell is now judged from 1 us after
+its step, and the walk runs 5.0 us instead of 4.8 us.
+
+7.31 Smaller coupling capacitor of the level shifter
+----------------------------------------------------
+
+To cut the driver's charge a pulse, CA of the level shifter was cut from
+150 to 60 fF in a trial. The power-train bench then stopped in the solver at
+the start of its run at tt and ss_cold, in the isolation-box diode of LS1.
+The trial was dropped, and CA stays 150 fF.
+
+7.32 Vout rises with no load
+----------------------------
+
+In CI's run of this release the quiescent bench found Vout rising by about
+1 uV/us between pulses at zero load, about 5 nA into the output, where the
+first circuit drooped. The bench's pulse term needs a droop, so it stops and
+gives no figure. The source of the current (a floating shifter's leakage
+from vtri, or the thin-oxide ground switches) is not traced yet.
+
+7.33 Nonoverlap bench at ss_cold
+--------------------------------
+
+In CI's run of this release the nonoverlap bench at ss_cold stopped in its
+own control script: a measure of the phase signal returned -inf, which its
+comparison cannot parse. The same happened at tt in a trial with faster
+ground-stage falls. The bench's measurement needs a guard against a crossing
+on two equal time points. Not fixed yet.
+
+7.34 Light-load window shorter than three pulse periods
+-------------------------------------------------------
+
+With the stronger switches a pulse now carries more charge, so at 0.2 mA
+pulses come up to about 0.6 us apart. Two of the three mismatch samples at
+tt fired fewer than two pulses in the 1.05 us light-load window of the
+converter bench and gave no figure. The window must grow to three pulse
+periods at 0.2 mA. Not changed yet.
