@@ -124,7 +124,7 @@ C {lab_pin.sym} 1300 30 0 0 {name=l16 lab=vss}
 N 1300 -60 1300 -30 {lab=vdbl}
 T {reservoir 105 pF, bottom plate on vss} 1220 60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -120 0 0 {name=M9 w=60u l=0.4u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -120 0 0 {name=M9 w=10u l=0.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -150 0 1 {name=l17 lab=vdd}
 N 1420 -120 1420 -90 {lab=vdbl}
 N 1420 -90 1420 -60 {lab=vdbl}
@@ -137,8 +137,8 @@ N 1170 -200 1360 -200 {lab=lifted}
 C {lab_wire.sym} 1260 -200 0 0 {name=l43 lab=lifted}
 N 1360 -200 1360 -120 {lab=lifted}
 N 1360 -120 1380 -120 {lab=lifted}
-T {60 um carries the first pulses' gate charge from vdd,} 1440 -250 0 0 0.2 0.2 {}
-T {so vdbl never falls under vdd while vout is low} 1440 -230 0 0 0.2 0.2 {}
+T {10 um: wide enough to hold vdbl near vdd at start,} 1440 -250 0 0 0.2 0.2 {}
+T {weak enough that the ss_cold pump lifts vdbl past it} 1440 -230 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -300 0 0 {name=MA w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1170 -330 0 1 {name=l40 lab=vdbl}
