@@ -101,7 +101,7 @@ cg10   g10   0  0.5p
 cg10n  g10n  0  0.5p
 cg11   g11   0  0.6p
 cg12   g12   0  1.5p
-cpump  pump  0  50f
+cpump  pump  0  250f
 cclkc  clkc  0  20f
 
 .control
@@ -140,41 +140,75 @@ let ph1 = before * ph1a + after * ph1b
 let ph2 = before * ph2a + after * ph2b
 let phany = (ph1 + ph2) gt 0.5
 
+* the same phases as analog levels, each gate over its own threshold, so
+* that edges interpolate between samples
+let n1 = v(g1) / vh
+let n3 = v(g3) / vl
+let n4 = v(g4) / vh
+let n5 = v(g5) / vh
+let n6 = v(g6) / vl
+let n7 = v(g7) / vh
+let n8 = v(g8) / vh
+let n10 = v(g10) / vh
+let n11 = v(g11) / vl
+let m17 = 0.5 * (n1 + n7 + abs(n1 - n7))
+let m35 = 0.5 * (n3 + n5 + abs(n3 - n5))
+let m356 = 0.5 * (m35 + n6 + abs(m35 - n6))
+let m15 = 0.5 * (n1 + n5 + abs(n1 - n5))
+let m1011 = 0.5 * (n10 + n11 + abs(n10 - n11))
+let m151011 = 0.5 * (m15 + m1011 + abs(m15 - m1011))
+let m34 = 0.5 * (n3 + n4 + abs(n3 - n4))
+let m78 = 0.5 * (n7 + n8 + abs(n7 - n8))
+let m3478 = 0.5 * (m34 + m78 + abs(m34 - m78))
+let level1 = before * m17 + after * m151011
+let level2 = before * m356 + after * m3478
+
 * ----------------------------------------------------------------------------
 * Gap between phases
 * ----------------------------------------------------------------------------
 * Each fall of one phase is paired with the next rise of the other. Counts
 * come from the vectors, so no measurement runs past the last edge.
 let points = length(time)
-let early1 = ph1[0, points - 2]
-let late1 = ph1[1, points - 1]
-let early2 = ph2[0, points - 2]
-let late2 = ph2[1, points - 1]
+let high1 = level1 gt 1
+let high2 = level2 gt 1
+let early1 = high1[0, points - 2]
+let late1 = high1[1, points - 1]
+let early2 = high2[0, points - 2]
+let late2 = high2[1, points - 1]
 let falls1 = floor(mean(early1 gt late1) * (points - 1) + 0.5)
 let falls2 = floor(mean(early2 gt late2) * (points - 1) + 0.5)
-let rises1 = floor(mean(late1 gt early1) * (points - 1) + 0.5)
-let rises2 = floor(mean(late2 gt early2) * (points - 1) + 0.5)
-let last1 = -1
-let last2 = -1
-meas tran last1 when ph1=0.5 rise=$&rises1
-meas tran last2 when ph2=0.5 rise=$&rises2
 
+* Each rise is interpolated from the samples around it, because meas with
+* td= returned -inf on a rise one sample after td. A rise that straddles
+* the fall gives a negative gap.
+let t_early = time[0, points - 2]
+let t_late = time[1, points - 1]
+let up1 = late1 gt early1
+let up2 = late2 gt early2
+let before1 = level1[0, points - 2]
+let after1 = level1[1, points - 1]
+let before2 = level2[0, points - 2]
+let after2 = level2[1, points - 1]
 let gap = 1
 let count = 0
 let edge = 1
 while edge le falls1
   let tfall = -1
-  meas tran tfall when ph1=0.5 fall=$&edge
+  meas tran tfall when level1=1 fall=$&edge
   if tfall > 0
-    if tfall < last2
-      let trise = -1
-      meas tran trise when ph2=0.5 rise=1 td=$&tfall
-      if trise > tfall
-        if trise - tfall < gap
-          let gap = trise - tfall
-        end
-        let count = count + 1
+    let pick = (t_late gt tfall) * up2
+    let t_first = vecmin(t_late + 1 - pick)
+    if t_first < 1
+      let step = pick * (t_late lt t_first + 1e-15)
+      let t_lo = vecmax(t_early * step)
+      let t_hi = vecmax(t_late * step)
+      let v_lo = vecmax(before2 * step)
+      let v_hi = vecmax(after2 * step)
+      let trise = t_lo + (t_hi - t_lo) * (1 - v_lo) / (v_hi - v_lo)
+      if trise - tfall < gap
+        let gap = trise - tfall
       end
+      let count = count + 1
     end
   end
   let edge = edge + 1
@@ -182,17 +216,21 @@ end
 let edge = 1
 while edge le falls2
   let tfall = -1
-  meas tran tfall when ph2=0.5 fall=$&edge
+  meas tran tfall when level2=1 fall=$&edge
   if tfall > 0
-    if tfall < last1
-      let trise = -1
-      meas tran trise when ph1=0.5 rise=1 td=$&tfall
-      if trise > tfall
-        if trise - tfall < gap
-          let gap = trise - tfall
-        end
-        let count = count + 1
+    let pick = (t_late gt tfall) * up1
+    let t_first = vecmin(t_late + 1 - pick)
+    if t_first < 1
+      let step = pick * (t_late lt t_first + 1e-15)
+      let t_lo = vecmax(t_early * step)
+      let t_hi = vecmax(t_late * step)
+      let v_lo = vecmax(before1 * step)
+      let v_hi = vecmax(after1 * step)
+      let trise = t_lo + (t_hi - t_lo) * (1 - v_lo) / (v_hi - v_lo)
+      if trise - tfall < gap
+        let gap = trise - tfall
       end
+      let count = count + 1
     end
   end
   let edge = edge + 1

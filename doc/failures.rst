@@ -560,9 +560,10 @@ in the converter at 2.0 and 2.8 V the phase-1 pulses stop and Vout
 collapses. The widening of M9 from 10 to 60 um for start-up makes the
 window worse: in scratch copies of the doubler bench at ss_cold, M9 at 10 um
 gave vdbl 2.00 V with either gate (the new lifted node or vtri), against
-1.27 V at 60 um. The fix is M9 back at 10 um, with start-up drive found
-elsewhere (section 7.27), or a hold that switches off at vdd itself. It is
-not made yet, because the finding came from CI's run of the frozen release.
+1.27 V at 60 um. M9 is back at 10 um, with start-up drive to be found
+elsewhere (section 7.27). The doubler bench then gives vdbl 2.00 V at
+ss_cold, 2.13 V at tt and 2.25 V at ff_hot (schematic, signoff sim runs of
+the doubler bench).
 
 7.30 Walk dwells judged before the ratio could change
 -----------------------------------------------------
@@ -588,7 +589,10 @@ In CI's run of this release the quiescent bench found Vout rising by about
 1 uV/us between pulses at zero load, about 5 nA into the output, where the
 first circuit drooped. The bench's pulse term needs a droop, so it stops and
 gives no figure. The source of the current (a floating shifter's leakage
-from vtri, or the thin-oxide ground switches) is not traced yet.
+from vtri, or the thin-oxide ground switches) is not traced yet. A
+converter cannot pull its output down, so etagear_dec now carries a 1 Mohm
+rhigh bleed, 1 uA of minimum load, which makes Vout droop at zero load and
+gives the pulse term its refill.
 
 7.33 Nonoverlap bench at ss_cold
 --------------------------------
@@ -596,8 +600,9 @@ from vtri, or the thin-oxide ground switches) is not traced yet.
 In CI's run of this release the nonoverlap bench at ss_cold stopped in its
 own control script: a measure of the phase signal returned -inf, which its
 comparison cannot parse. The same happened at tt in a trial with faster
-ground-stage falls. The bench's measurement needs a guard against a crossing
-on two equal time points. Not fixed yet.
+ground-stage falls. The measure was asked for the first rise after a time
+one sample before that rise. The bench now finds each rise from the sample
+vectors and interpolates it (section 7.36).
 
 7.34 Light-load window shorter than three pulse periods
 -------------------------------------------------------
@@ -606,4 +611,49 @@ With the stronger switches a pulse now carries more charge, so at 0.2 mA
 pulses come up to about 0.6 us apart. Two of the three mismatch samples at
 tt fired fewer than two pulses in the 1.05 us light-load window of the
 converter bench and gave no figure. The window must grow to three pulse
-periods at 0.2 mA. Not changed yet.
+periods at 0.2 mA. The light-load phase of the converter bench now lasts
+2.4 us, four periods at the slowest pulse rate seen, and its figure needs at
+least three whole periods.
+
+7.35 Phase latch not toggling between back-to-back pulses at ss_cold
+--------------------------------------------------------------------
+
+After the vdbl hold was mended (7.29), the converter at ss_cold and 2.0 V
+still collapsed: once the logic had reached 2/3, every pulse fired in phase
+2, g1 never rose and Vout fell at the load's rate. Between two pulses on
+consecutive clocks, fire is low for only about 0.7 ns at ss_cold, and the
+phase latch must flip in that time. Its output inverter (an inv_1) also
+drives pump, which carries the doubler's plate drivers (about 250 fF), so
+pump moved only halfway before fire rose again and the weak keeper pulled
+phase back. pump is now an inv_4, and the converter at ss_cold and 2.0 V
+regulates (Vout 0.997 V at 2 mA, efficiency 57.2 %, schematic, signoff
+sim of the converter bench). The nonoverlap bench now loads pump with
+250 fF instead of 50 fF.
+
+7.36 Phase gap read from two-level vectors
+------------------------------------------
+
+The nonoverlap bench built each phase as a 0 or 1 vector and took its
+crossings between samples up to 100 ps apart, so a fall of one phase and a
+rise of the other inside one step counted as half a step apart or, through
+the measure's td= search, were skipped. It printed 0.49 ns at tt where the
+gap in 2/5 was 0.03 ns. The gap is now taken from analog levels (each gate
+over its threshold, the largest of a phase), interpolated on both edges,
+and a rise that straddles the fall counts as a negative gap. With that
+measure the gap was 0.03 ns at tt and 0.01 ns at ss_cold: the vdd ground
+stages, slowed on their fall so that S3, S6 and S11 open last, were still
+falling when the other phase's windows began. The ground stages' NMOS are
+now 0.4 um long (0.65 before), and the window start waits on a 0.75 um
+NMOS (0.3 before). Gaps are now 0.36, 0.84 and 0.33 ns at tt, ss_cold and
+ff_hot, full pulses conduct 7.8, 7.1 and 7.9 ns (8.1, 7.9 and 8.2 before),
+schematic, signoff sim of the nonoverlap bench.
+
+7.37 Half pulses shorter than planned
+-------------------------------------
+
+Half pulses conducted 2.7 ns at tt and 1.9 ns at ss_cold, against the
+3.5 ns of the plan, because the half-mode reset pulled fire_n up as soon as
+clk fell. The second reset PMOS is now 0.5 by 0.4 um, which lets fire_n
+rise about 1 ns later. Half pulses conduct 3.5, 3.1 and 3.2 ns at tt,
+ss_cold and ff_hot with the gap change of 7.36.
+

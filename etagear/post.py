@@ -68,21 +68,22 @@ def ratio_code(record, time, start, stop, vdd):
 # Benches
 # ----------------------------------------------------------------------------
 
-def pulse_average(record, time, signal, start, stop, vdd):
+def pulse_average(record, time, signal, start, stop, vdd, periods=1):
     """Average over whole pulse periods: from the first pulse after start to the last before stop."""
     edges = measure.crossings(time, column(record, "v(xdut.xdrv.fire)"), vdd / 2, rising=True)
     edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 2:
-        raise measure.MeasureError(f"fewer than two pulses between {start:g} and {stop:g} s")
+    if edges.size < periods + 1:
+        raise measure.MeasureError(f"fewer than {periods} whole pulse periods between {start:g} and {stop:g} s")
     return measure.average(time, signal, edges[0], edges[-1])
 
 
 # load sequence of the converter bench
 UNTRIMMED_WINDOW = (0.75e-6, 1.0e-6)
-LIGHT_WINDOW = (1.15e-6, 2.2e-6)
-STEP_TIME = 2.2e-6
+LIGHT_WINDOW = (1.15e-6, 3.55e-6)
+LIGHT_PERIODS = 3
+STEP_TIME = 3.55e-6
 UNDERSHOOT_SPAN = 0.3e-6
-FULL_WINDOW = (2.5e-6, 3.58e-6)
+FULL_WINDOW = (3.85e-6, 4.93e-6)
 EFFICIENCY_SPAN = 1.0e-6
 
 
@@ -93,7 +94,7 @@ def converter(record):
     load = column(record, "i(vmload)")
     figures = {}
     figures["untrimmed_error_mv"] = 1e3 * (pulse_average(record, time, vout, *UNTRIMMED_WINDOW, vdd) - REFERENCE)
-    light = pulse_average(record, time, vout, *LIGHT_WINDOW, vdd)
+    light = pulse_average(record, time, vout, *LIGHT_WINDOW, vdd, LIGHT_PERIODS)
     figures["vout_light_v"] = light
     after = (time >= STEP_TIME) & (time <= STEP_TIME + UNDERSHOOT_SPAN)
     figures["undershoot_mv"] = 1e3 * (light - float(vout[after].min()))

@@ -292,6 +292,17 @@ def test_pulse_average_spans_whole_periods():
         assert post.pulse_average(record, time, vout, start, start + 1.2e-6, 1.2) == pytest.approx(1.000, abs=2e-4)
 
 
+def test_pulse_average_counts_whole_periods():
+    # pulses 300 ns apart: 1.1 us holds three whole periods, not four
+    time = np.arange(0, 2e-6 + 1e-12, 1e-9)
+    fire = np.where(np.mod(time - 0.05e-6, 0.3e-6) < 2e-9, 1.2, 0.0)
+    record = {"time": time, "v(xdut.xdrv.fire)": fire}
+    vout = np.ones_like(time)
+    assert post.pulse_average(record, time, vout, 0.2e-6, 1.3e-6, 1.2, 3) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        post.pulse_average(record, time, vout, 0.2e-6, 1.3e-6, 1.2, 4)
+
+
 def test_pulse_average_needs_two_pulses():
     time = np.arange(0, 2e-6 + 1e-12, 1e-9)
     fire = np.where(np.abs(time - 1.0e-6) < 2e-9, 1.2, 0.0)

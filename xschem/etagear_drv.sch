@@ -13,6 +13,9 @@ T {pulse latch} -440 -800 0 0 0.4 0.4 {}
 T {non-overlap core} 360 -800 0 0 0.4 0.4 {}
 T {half-mode reset
 while clk is low} 160 -840 0 0 0.22 0.22 {}
+T {0.5 / 0.4 um: the pulse
+ends 1 ns after clk falls,
+3.5 ns half pulses} 150 -630 0 0 0.2 0.2 {}
 T {phase toggle} -280 -300 0 0 0.4 0.4 {}
 T {pattern gating} 1300 -1060 0 0 0.4 0.4 {}
 T {channels} 1840 -1320 0 0 0.4 0.4 {}
@@ -43,8 +46,9 @@ T {weak keeper,
 L = 1 um} -40 -680 0 0 0.22 0.22 {}
 T {1 um: fast
 release} 460 -660 0 0 0.22 0.22 {}
-T {L = 0.3 um, window
-start delay} 460 -420 0 0 0.22 0.22 {}
+T {L = 0.75 um: window
+starts after the
+ground gates fall} 460 -420 0 0 0.22 0.22 {}
 T {master pair, weaker
 than the write devices} 140 -200 0 0 0.22 0.22 {}
 T {3 um writes} -240 110 0 0 0.22 0.22 {}
@@ -469,8 +473,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 -660 0 0 {name=MPH2
-l=0.13u
-w=1u
+l=0.4u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -491,7 +495,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -440 0 0 {name=MND
-l=0.3u
+l=0.75u
 w=0.15u
 ng=1
 m=1
@@ -637,12 +641,15 @@ C {lab_pin.sym} 860 100 2 0 {name=l71 lab=vss}
 C {lab_pin.sym} 740 -160 0 0 {name=l72 lab=pump}
 C {lab_pin.sym} 740 100 0 0 {name=l73 lab=pump}
 C {lab_pin.sym} 720 -30 3 0 {name=l74 lab=phase}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 920 -30 0 0 {name=xpump VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 920 -30 0 0 {name=xpump VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1040 -30 2 0 {name=l75 lab=pump}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1120 -30 0 0 {name=xphase VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1200 -30 2 0 {name=l154 lab=phase_b}
 T {buffered phase for the phase-2 window, so the
-pass gate into phase drives a single inverter} 980 10 0 0 0.2 0.2 {}
+pass gate into phase drives a single inverter.
+pump is x4 because it carries the doubler's 250 fF
+and must flip in the short fire-low gap
+of back-to-back pulses at ss_cold.} 980 10 0 0 0.2 0.2 {}
 C {xschem/etagear_drv_gate.sym} 1500 -900 0 0 {name=xg3}
 C {xschem/etagear_drv_aoi.sym} 1500 -650 0 0 {name=xg4}
 C {lab_pin.sym} 1500 -750 3 0 {name=l150 lab=vdd}
@@ -685,15 +692,15 @@ C {lab_pin.sym} 1500 680 1 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1400 870 0 0 {name=l104 lab=f2}
 C {lab_pin.sym} 1760 -1150 0 0 {name=l105 lab=f1_n}
 C {xschem/etagear_drv_ch.sym} 1900 -1130 0 0 {name=xc1 wna=6u wnb=4u wpl=0.8u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
-C {xschem/etagear_drv_gnd.sym} 1900 -880 0 0 {name=xc3 wn=1u lno=0.65u wp=8u ngp=2}
+C {xschem/etagear_drv_gnd.sym} 1900 -880 0 0 {name=xc3 wn=1u lno=0.4u wp=8u ngp=2}
 C {xschem/etagear_drv_ch.sym} 1900 -630 0 0 {name=xc4 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_ch.sym} 1900 -380 0 0 {name=xc5 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
-C {xschem/etagear_drv_gnd.sym} 1900 -130 0 0 {name=xc6 wn=1u lno=0.65u wp=8u ngp=2}
+C {xschem/etagear_drv_gnd.sym} 1900 -130 0 0 {name=xc6 wn=1u lno=0.4u wp=8u ngp=2}
 C {xschem/etagear_drv_ch.sym} 1900 120 0 0 {name=xc7 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_ch.sym} 1900 370 0 0 {name=xc8 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_ch.sym} 1900 620 0 0 {name=xc10 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_chg.sym} 1900 870 0 0 {name=xc12 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=8u ngn=2 wp=120u ngp=30}
-C {xschem/etagear_drv_gnd.sym} 1900 1120 0 0 {name=xc11 wn=1.5u lno=0.65u wp=10u ngp=2}
+C {xschem/etagear_drv_gnd.sym} 1900 1120 0 0 {name=xc11 wn=1.5u lno=0.4u wp=10u ngp=2}
 C {lab_pin.sym} 1880 -1210 3 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 1920 -1210 3 0 {name=l107 lab=vdbl}
 C {lab_pin.sym} 1900 -1050 1 0 {name=l108 lab=vss}
