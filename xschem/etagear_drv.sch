@@ -699,7 +699,7 @@ C {xschem/etagear_drv_gnd.sym} 1900 -130 0 0 {name=xc6 wn=1u lno=0.4u wp=8u ngp=
 C {xschem/etagear_drv_ch.sym} 1900 120 0 0 {name=xc7 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_ch.sym} 1900 370 0 0 {name=xc8 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_ch.sym} 1900 620 0 0 {name=xc10 wna=6u wnb=4u wpl=1u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
-C {xschem/etagear_drv_chg.sym} 1900 870 0 0 {name=xc12 wna=12u wnb=8u wpl=2u wnm=8u wpm=18u wn=8u ngn=2 wp=120u ngp=30}
+C {xschem/etagear_drv_chg.sym} 1900 870 0 0 {name=xc12 wna=12u wnb=8u wpl=2u wnm=3u wpm=6u wn=8u ngn=2 wp=40u ngp=10}
 C {xschem/etagear_drv_gnd.sym} 1900 1120 0 0 {name=xc11 wn=1.5u lno=0.4u wp=10u ngp=2}
 C {lab_pin.sym} 1880 -1210 3 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 1920 -1210 3 0 {name=l107 lab=vdbl}
@@ -741,8 +741,9 @@ slow fall so S6 opens last} 1990 -200 0 0 0.22 0.22 {}
 T {0.5 pF level-shifter loads} 1990 50 0 0 0.22 0.22 {}
 T {0.5 pF level-shifter loads} 1990 300 0 0 0.22 0.22 {}
 T {0.5 pF level-shifter loads of S10} 1990 550 0 0 0.22 0.22 {}
-T {1.5 pF, thick-oxide S12 at vdbl, no complement;
-small NMOS so S12 opens after the floating ones} 1990 800 0 0 0.22 0.22 {}
+T {1.5 pF, thick-oxide S12 at vdbl, no complement.
+Small NMOS so S12 opens after the floating ones,
+40 um PMOS so its own charge stays under 0.5 pC.} 1990 800 0 0 0.22 0.22 {}
 T {0.6 pF at vdd, thin-oxide S11, from
 the gating of S10; slow fall so S11 opens last} 1990 1050 0 0 0.22 0.22 {}
 T {pattern bits from the ratio logic,
