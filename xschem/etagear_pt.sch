@@ -552,9 +552,12 @@ m=1}
 C {lab_pin.sym} 1600 1230 0 0 {name=l122 lab=n3b}
 C {lab_pin.sym} 1600 1290 0 0 {name=l123 lab=vss}
 T {Isolation of the floating switches: p-well and deep n-well on the source} 1900 1060 0 0 0.3 0.3 {}
+T {Each box also holds the NMOS of its level shifter (8 x 12 um, 3.2 um more
+length at 30 um width), because a separate small box on the same source adds
+a deep n-well diode whose series resistance stopped the solver (LS1 on n1t)} 1900 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 1900 1230 0 0 {name=DI1
 model=isolbox
-l=40u
+l=43.2u
 w=30u
 spiceprefix=X
 }
@@ -563,7 +566,7 @@ C {lab_pin.sym} 1900 1230 0 1 {name=l131 lab=n1t}
 C {lab_pin.sym} 1900 1290 0 0 {name=l132 lab=vss}
 C {sg13g2_pr/isolbox.sym} 2050 1230 0 0 {name=DI2
 model=isolbox
-l=20u
+l=23.2u
 w=30u
 spiceprefix=X
 }
@@ -572,7 +575,7 @@ C {lab_pin.sym} 2050 1230 0 1 {name=l134 lab=n1b}
 C {lab_pin.sym} 2050 1290 0 0 {name=l135 lab=vss}
 C {sg13g2_pr/isolbox.sym} 2200 1230 0 0 {name=DI4
 model=isolbox
-l=40u
+l=43.2u
 w=30u
 spiceprefix=X
 }
@@ -581,7 +584,7 @@ C {lab_pin.sym} 2200 1230 0 1 {name=l137 lab=n2t}
 C {lab_pin.sym} 2200 1290 0 0 {name=l138 lab=vss}
 C {sg13g2_pr/isolbox.sym} 2350 1230 0 0 {name=DI5
 model=isolbox
-l=40u
+l=43.2u
 w=30u
 spiceprefix=X
 }
@@ -590,7 +593,7 @@ C {lab_pin.sym} 2350 1230 0 1 {name=l140 lab=vout}
 C {lab_pin.sym} 2350 1290 0 0 {name=l141 lab=vss}
 C {sg13g2_pr/isolbox.sym} 1900 1480 0 0 {name=DI7
 model=isolbox
-l=20u
+l=23.2u
 w=30u
 spiceprefix=X
 }
@@ -599,7 +602,7 @@ C {lab_pin.sym} 1900 1480 0 1 {name=l143 lab=n2b}
 C {lab_pin.sym} 1900 1540 0 0 {name=l144 lab=vss}
 C {sg13g2_pr/isolbox.sym} 2050 1480 0 0 {name=DI8
 model=isolbox
-l=14u
+l=17.2u
 w=30u
 spiceprefix=X
 }
@@ -608,7 +611,7 @@ C {lab_pin.sym} 2050 1480 0 1 {name=l146 lab=n3t}
 C {lab_pin.sym} 2050 1540 0 0 {name=l147 lab=vss}
 C {sg13g2_pr/isolbox.sym} 2200 1480 0 0 {name=DI9
 model=isolbox
-l=14u
+l=17.2u
 w=30u
 spiceprefix=X
 }
@@ -617,7 +620,7 @@ C {lab_pin.sym} 2200 1480 0 1 {name=l149 lab=n3b}
 C {lab_pin.sym} 2200 1540 0 0 {name=l150 lab=vss}
 C {sg13g2_pr/isolbox.sym} 2350 1480 0 0 {name=DI10
 model=isolbox
-l=40u
+l=43.2u
 w=30u
 spiceprefix=X
 }

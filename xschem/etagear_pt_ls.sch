@@ -48,11 +48,6 @@ N 120 -40 150 -40 {lab=s}
 N 150 -40 150 20 {lab=s}
 N 280 -40 310 -40 {lab=s}
 N 310 -40 310 20 {lab=s}
-N 350 20 350 60 {lab=s}
-N 350 120 380 120 {lab=s}
-N 380 120 380 20 {lab=s}
-N 350 180 350 200 {lab=vss}
-N 350 200 400 200 {lab=vss}
 C {ipin.sym} -400 -10 0 0 {name=p1 lab=in}
 C {ipin.sym} -400 130 0 0 {name=p2 lab=inb}
 C {opin.sym} 400 -95 0 0 {name=p3 lab=out}
@@ -126,13 +121,10 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {0.5 ns into 1.1 pF of switch gate} 220 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 350 120 0 0 {name=D1
-model=isolbox
-l=8u
-w=12u
-spiceprefix=X
-}
-T {p-well and deep n-well on s} 400 100 0 0 0.2 0.2 {}
+T {MN1 to MN3 sit in the p-well of the switch they drive, whose
+box is on the same source, so the shifter has no isolation box
+and no deep n-well diode of its own. etagear_pt sizes each box
+for the switch and its shifter together.} 200 80 0 0 0.2 0.2 {}
 C {lab_wire.sym} -160 -95 0 0 {name=p7 sig_type=std_logic lab=a}
 C {lab_wire.sym} 0 50 0 0 {name=p8 sig_type=std_logic lab=ab}
 C {capa.sym} -330 20 0 0 {name=CPA
