@@ -325,8 +325,13 @@ isolation box of LS1, whose well rides on n1t, and the walk at tt at the
 internal node of C1's MIM model. Walks at tt with reltol 5e-4, 1e-3 and 2e-3
 stopped at the same instants, so the stop follows the circuit, not the
 tolerance. LS1 sits beside S1 on the same node, so its own 8 by 12 um box
-could merge into the switch's well, which removes that diode. The cause is
-not traced further yet, and the runs stay void on the pending list.
+could merge into the switch's well, which removes that diode. Each
+shifter's NMOS now sit in the p-well of the switch they drive, whose box
+grew by the shifter's area (for example 30 by 43.2 um for S1, 40 before).
+With one box per source, the converter at ff_hot and 2.0 and 2.8 V and the
+walks at tt and ff_hot run to their end (signoff sim runs of the converter
+and vinstep benches, schematic). The walk at tt had already stopped
+stopping after the doubler fix of 7.29.
 
 7.11 Doubler idle case past its time limit
 ------------------------------------------
@@ -656,4 +661,16 @@ Half pulses conducted 2.7 ns at tt and 1.9 ns at ss_cold, against the
 clk fell. The second reset PMOS is now 0.5 by 0.4 um, which lets fire_n
 rise about 1 ns later. Half pulses conduct 3.5, 3.1 and 3.2 ns at tt,
 ss_cold and ff_hot with the gap change of 7.36.
+
+7.38 Slow recovery in 2/3 after the fall to 2.0 V
+-------------------------------------------------
+
+With the solver stops gone, the walk at tt runs to its end but misses its
+2/3 dwell (0.822 V over 4.7 to 5.0 us). After Vin falls from 3.4 to 2.0 V
+the logic steps 1/3, 2/5, 1/2, 2/3, one falling sample each, and reaches
+2/3 about 0.5 us after the fall, while none of the earlier ratios can hold
+Vout. Vout sags to 0.57 V. In 2/3 it then climbs at only about 1.3 V/us,
+because vdbl follows Vout (1.58 V at the bottom of the sag) and every
+switch's drive with it. The fix belongs to the gate-drive rails at low
+Vout, the same weakness as start-up (7.27).
 
