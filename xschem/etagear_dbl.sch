@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-B 4 -120 -320 3000 600 {fill=false}
+B 4 -120 -320 3000 700 {fill=false}
 T {etagear_dbl.sch   gate-drive rails pumped on demand} -80 -300 0 0 0.5 0.5 {}
 T {------------------------------------------------------------------------} -80 -265 0 0 0.3 0.3 {}
 T {plate drivers} 220 -10 0 0 0.3 0.3 {}
@@ -24,7 +24,17 @@ C {lab_pin.sym} 60 -100 0 1 {name=l1 lab=vdd}
 N 0 480 60 480 {lab=vss}
 C {lab_pin.sym} 60 480 0 1 {name=l2 lab=vss}
 N 0 560 60 560 {lab=en}
-T {en is not needed here: the driver holds pump still while en is low} 80 550 0 0 0.2 0.2 {}
+N 60 560 180 560 {lab=en}
+N 180 560 180 580 {lab=en}
+N 180 580 200 580 {lab=en}
+T {start-up charge} 80 500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 580 0 0 {name=M18 w=100u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 550 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 240 580 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 240 610 0 1 {name=l46 lab=vout}
+T {follower from vdd: Vout reaches about 0.6 V before the first
+pulse, so vdbl, the kick of the floating shifters, starts near
+vout + vdd. It turns itself off a threshold below vdd} 300 570 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=M1 w=80u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=M2 w=40u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
