@@ -189,6 +189,14 @@ review of all of them.
      - vtri rises with the first pump while vout is still at 0 V, which switched the hold off and let the doubler pull vout below vss.
    * - vref reaches the Vin comparator through a leg of the divider, and the comparator decides at count 14
      - The leg matches the sense node's impedance, so the comparator's kickback moves both inputs alike, and the sense node gets 140 ns to settle after a change of selection.
+   * - A follower from vdd charges Vout to about 0.64 V while en is high (M18 in etagear_dbl)
+     - From empty capacitors vdbl is only vdd, and its kick cannot flip the floating level shifters across their rails (failure note 7.27). With Vout precharged, vdbl starts at Vout + vdd.
+   * - Each level shifter's NMOS sit in the isolation box of the switch it drives
+     - A separate box on the same source added a diode set in which the solver stopped (failure note 7.10).
+   * - A 1 Mohm bleed on Vout in etagear_dec
+     - Switch leakage lifted Vout at zero load, where no pulse can pull it down (failure note 7.32).
+   * - A second falling step in a row, or a starved one, goes straight to 2/3
+     - One ratio a sample left Vout sagging to 0.57 V after the walk's fall from 3.4 to 2.0 V (failure note 7.38).
 
 4. Review of the first circuit
 ==============================

@@ -541,7 +541,23 @@ which is only vdd while Vout is low. The shifter then does not flip, S5 does
 not close, and its refill of b2t from vtri does not run. The fix needs the
 floating shifters' rails to follow the drive that is available at start-up
 (a vtri that waits for Vout, or a start-up drive from vdd on the rails).
-It is not made yet.
+
+Bench runs of the shifter alone (150 fF kick, 7 ns after the edge) show
+the largest rail span it flips: 1.7, 2.1 and 2.4 V for kicks of 1.2, 1.5
+and 1.8 V at tt, and only a partial flip at ss with a 1.08 V kick. A vtri
+held near vdbl while Vout is low (two variants) left the start-up stuck,
+because near a 1.3 V span the shifters lift the switch gates too slowly
+for a pulse. The fix is an lv NMOS follower (M18 in etagear_dbl, 100 um)
+from vdd to Vout, gated by en, which charges Vout to about 0.64 V before the
+first pulse, so vdbl rises as Vout + vdd once the pulses pump it. Start-up
+at tt now settles in 2.51 us (limit 3.0 us, signoff sim of the startup
+bench, schematic). At ss_cold Vout stops at 0.52 V, with vdbl at 0.95 V
+under the driver's load, and at ff_hot the run stops in the solver at
+0.38 us at n2b. Both are open. At regulation the follower's gate is vdd
+and its source Vout, and it feeds Vout 16 nA at tt but 24 uA at ff_hot
+(operating point of the device alone). A gate that opens once vdbl is up
+was tried and stopped the start-up at tt in the solver, so it was dropped.
+The leakage at ff_hot is open.
 
 7.28 Quiescent bench fired no pulse
 -----------------------------------
@@ -672,5 +688,28 @@ the logic steps 1/3, 2/5, 1/2, 2/3, one falling sample each, and reaches
 Vout. Vout sags to 0.57 V. In 2/3 it then climbs at only about 1.3 V/us,
 because vdbl follows Vout (1.58 V at the bottom of the sag) and every
 switch's drive with it. The fix belongs to the gate-drive rails at low
-Vout, the same weakness as start-up (7.27).
+Vout, the same weakness as start-up (7.27). With the start-up follower
+of 7.27 in place, which holds Vout up from vdd, the walk at tt sagged to
+0.68 V and averaged 0.892 V in its 2/3 dwell.
+
+7.39 One ratio step a sample after a large fall
+-----------------------------------------------
+
+The logic's starvation flag covers the sixteen clocks before a decision,
+so the first decision after a sudden fall still sees clocks without a
+request, and the held clocks of each change count as satisfied. A fall from
+3.4 to 2.0 V therefore walked 1/3, 2/5, 1/2, 2/3 at one step a sample
+(failure note 7.38). A falling step now goes straight to 2/3 when the
+output is starved or when the decision before it was also a falling step,
+and rising samples climb back from there. A testbench of the logic alone
+(Icarus, a fall of Vin with the output starved) steps 1/3, 2/5, 2/3.
+
+7.40 Input bypass too small for the walk
+----------------------------------------
+
+The 100 pF input bypass held vin at the pin within 15 mV of its source in
+the power-train bench, but in the walk at tt with the driver changes of
+this release vin dipped 107 mV under a pulse during the rise from 2.4 to
+3.0 V, and 93 mV in the 2.4 V dwell (limit 100 mV). The bypass is now
+200 pF.
 

@@ -172,6 +172,7 @@ module ratio_sel (
     probe_t      probe;
     logic        other_slot;    // alternates rising and half between falling probes
     logic        confirm;       // one rising sample has agreed
+    logic        falling_run;   // the last decision was a falling step
     logic [14:0] pattern;
 
     function automatic probe_t next_probe(input logic [1:0] code, input probe_t last,
@@ -215,9 +216,13 @@ module ratio_sel (
         decided_probe   = probe;
 
         case (probe)
+            // A starved output, or a second falling step in a row, goes
+            // straight to 2/3, because one step a sample leaves Vout sagging
+            // for half a microsecond after a large fall. Rising samples
+            // climb back.
             FALLING: begin
                 if (!vin_hi && has_falling(target)) begin
-                    decided      = target - 2'd1;
+                    decided      = (satisfied && !falling_run) ? target - 2'd1 : R23;
                     decided_half = 1'b1;
                 end
             end
@@ -279,6 +284,7 @@ module ratio_sel (
             probe       <= FALLING;
             other_slot  <= 1'b0;
             confirm     <= 1'b0;
+            falling_run <= 1'b0;
         end else if (want == done) begin
             if (scanning) begin
                 // falling thresholds from the 1/3 end
@@ -294,6 +300,7 @@ module ratio_sel (
             end else begin
                 target      <= decided;
                 target_half <= decided_half;
+                falling_run <= decided < target;
                 confirm     <= decided_confirm;
                 other_slot  <= decided_slot;
                 probe       <= decided_probe;

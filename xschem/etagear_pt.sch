@@ -154,15 +154,15 @@ C {sg13g2_pr/cap_cmim.sym} -500 -650 0 0 {name=CIN
 model=cap_cmim
 w=70.0e-6
 l=70.0e-6
-m=14
+m=28
 spiceprefix=X
 }
-T {input bypass, 100 pF: vin at the pin within
-15 mV through the 1 nH source (pt, tt); the
-MIM breaks down above 15 V} -780 -780 0 0 0.2 0.2 {}
+T {input bypass, 200 pF: 100 pF let vin at the
+pin dip 107 mV under a pulse in the walk at tt;
+the MIM breaks down above 15 V} -780 -780 0 0 0.2 0.2 {}
 C {lab_pin.sym} -500 -700 0 0 {name=l3 lab=vss}
 C {capa.sym} -400 -620 0 0 {name=CBIN
-value=0.5p
+value=1p
 m=1}
 T {bottom plate
 estimate 0.5 %} -380 -640 0 0 0.2 0.2 {}
