@@ -557,7 +557,15 @@ under the driver's load, and at ff_hot the run stops in the solver at
 and its source Vout, and it feeds Vout 16 nA at tt but 24 uA at ff_hot
 (operating point of the device alone). A gate that opens once vdbl is up
 was tried and stopped the start-up at tt in the solver, so it was dropped.
-The leakage at ff_hot is open.
+
+In CI's run with the follower, the converter at ff_hot and 2.0 V fired no
+pulse at all at 0.2 mA: with vdd at 1.32 V the follower held Vout near
+1.0 V from vdd. Its gate (pre) now comes from en through 2 Mohm, and a 1 um
+hv NMOS driven by lifted, the node that switches the vdbl hold off once
+vdbl stands a threshold above vdd, pulls pre to vss. In scratch copies of
+CI's decks with that change, start-up at tt settles in 2.43 us and the
+converter at ff_hot and 2.0 V pulses at light load (Vout 0.9995 V at
+0.2 mA, efficiency 52.0 % at 2 mA).
 
 7.28 Quiescent bench fired no pulse
 -----------------------------------

@@ -24,9 +24,23 @@ C {lab_pin.sym} 60 -100 0 1 {name=l1 lab=vdd}
 N 0 480 60 480 {lab=vss}
 C {lab_pin.sym} 60 480 0 1 {name=l2 lab=vss}
 N 0 560 60 560 {lab=en}
-N 60 560 180 560 {lab=en}
-N 180 560 180 580 {lab=en}
-N 180 580 200 580 {lab=en}
+N 60 560 120 560 {lab=en}
+N 120 560 120 570 {lab=en}
+C {sg13g2_pr/rhigh.sym} 120 600 0 0 {name=RP model=rhigh w=0.5u l=600u b=0 m=1 body=vss spiceprefix=X}
+N 120 630 120 660 {lab=pre}
+N 120 660 180 660 {lab=pre}
+N 180 660 180 580 {lab=pre}
+N 180 580 200 580 {lab=pre}
+C {lab_wire.sym} 150 660 0 0 {name=l47 lab=pre}
+N 180 660 180 690 {lab=pre}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 720 0 0 {name=MP w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 140 720 0 0 {name=l48 lab=lifted}
+C {lab_pin.sym} 180 720 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 180 750 0 1 {name=l50 lab=vss}
+T {2 Mohm from en, 0.6 uA
+while MP holds pre low} -220 610 0 0 0.2 0.2 {}
+T {1 um hv: its gate, lifted,
+swings to vdbl} 230 700 0 0 0.2 0.2 {}
 T {start-up charge} 80 500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 580 0 0 {name=M18 w=100u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 550 0 1 {name=l44 lab=vdd}
@@ -34,7 +48,8 @@ C {lab_pin.sym} 240 580 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 240 610 0 1 {name=l46 lab=vout}
 T {follower from vdd: Vout reaches about 0.6 V before the first
 pulse, so vdbl, the kick of the floating shifters, starts near
-vout + vdd. It turns itself off a threshold below vdd} 300 570 0 0 0.2 0.2 {}
+vout + vdd. MP opens it once vdbl is up, because at ff_hot it
+would hold a 1.0 V Vout from vdd at light load} 300 570 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=M1 w=80u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=M2 w=40u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
