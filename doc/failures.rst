@@ -640,9 +640,11 @@ With the stronger switches a pulse now carries more charge, so at 0.2 mA
 pulses come up to about 0.6 us apart. Two of the three mismatch samples at
 tt fired fewer than two pulses in the 1.05 us light-load window of the
 converter bench and gave no figure. The window must grow to three pulse
-periods at 0.2 mA. The light-load phase of the converter bench now lasts
-2.4 us, four periods at the slowest pulse rate seen, and its figure needs at
-least three whole periods.
+periods at 0.2 mA. The light-load phase of the converter bench was made
+2.4 us long, and its figure needs at least three whole periods. In CI's run
+with the 200 pF input bypass (7.40) the pulses at 2.4 V came 0.61 to
+0.75 us apart, and every run at 2.4 V missed its fourth edge by a few
+nanoseconds, so the phase now lasts 3.2 us.
 
 7.35 Phase latch not toggling between back-to-back pulses at ss_cold
 --------------------------------------------------------------------

@@ -79,11 +79,11 @@ def pulse_average(record, time, signal, start, stop, vdd, periods=1):
 
 # load sequence of the converter bench
 UNTRIMMED_WINDOW = (0.75e-6, 1.0e-6)
-LIGHT_WINDOW = (1.15e-6, 3.55e-6)
+LIGHT_WINDOW = (1.15e-6, 4.35e-6)
 LIGHT_PERIODS = 3
-STEP_TIME = 3.55e-6
+STEP_TIME = 4.35e-6
 UNDERSHOOT_SPAN = 0.3e-6
-FULL_WINDOW = (3.85e-6, 4.93e-6)
+FULL_WINDOW = (4.65e-6, 5.73e-6)
 EFFICIENCY_SPAN = 1.0e-6
 
 
