@@ -723,3 +723,25 @@ this release vin dipped 107 mV under a pulse during the rise from 2.4 to
 3.0 V, and 93 mV in the 2.4 V dwell (limit 100 mV). The bypass is now
 200 pF.
 
+7.41 Jump to 2/3 drives n1b below vss
+-------------------------------------
+
+In CI's run of this release the walk at tt stepped 1/3 to 2/5 after the
+fall to 2.0 V and then, on the second falling step (7.39), straight to 2/3.
+The flying capacitors still held their 2/5 voltages, the first 2/3 pulses
+drove n1b to -0.255 V, and the run stopped in the solver at n1b at 4.42 us,
+before the 2/3 dwell. The walk at tt of the previous commit, which stepped
+one ratio a sample, ran to its end. The jump must either be taken back or
+preceded by a rebalancing of the capacitors. It was found in the final CI
+run of the session and is not changed yet.
+
+7.42 Power-train bench stops at ff_hot
+--------------------------------------
+
+In CI's run of this release the power-train bench at ff_hot stopped in the
+solver at its first step (0.2 ps), in the deep-n-well diode of the
+isolation box of the refill cell RF3, and so did the converter runs at
+ff_hot and 2.0 and 3.4 V (at 2.87 and 3.06 us) and the second mismatch
+sample at tt (2.20 us). The shifters' boxes are merged into their switches'
+(7.10), but each refill cell still carries a box of its own. Not traced yet.
+

@@ -2,7 +2,7 @@
 
 etagear is a fully integrated switched-capacitor step-down converter on IHP SG13G2. It regulates a 1.00 V rail at up to 2 mA from any input between 1.8 and 3.6 V. The power train is a two-stage folding Dickson converter with a 2/x subconverter (Sarafianos et al., A-SSCC 2015, Sec. II), which gives the ratios 2/3, 1/2, 2/5 and 1/3. Regulation is hysteretic pulse skipping at 100 MHz, and a ratio logic that moves at clk/16 picks the ratio from a divided Vin.
 
-This release carries thin-oxide ground switches on vdd drive, a bootstrap chain whose rails hold at 2 mA, and a Vin comparator that the divider shields from its own kickback. At tt the converter regulates at every input voltage and holds three of the four ratio dwells of the walk, but start-up, the ss_cold corner and several solver stops keep it short of its job (section 3.4).
+This release adds a Vout precharge from vdd for start-up, level shifters inside their switches' isolation boxes, a driver whose phases keep their gap at every corner, a 200 pF input bypass and a ratio logic that drops to 2/3 in two steps after a large fall of Vin. At tt the converter starts from empty capacitors and regulates at every input voltage. The ratio walk, efficiency at 2.0 and 2.8 V, the thin-oxide limit on the bottom plates and the ss_cold corner are still open (section 3.4).
 
 ## 1. Block diagram
 
@@ -18,7 +18,8 @@ This release carries thin-oxide ground switches on vdd drive, a bootstrap chain 
    | etagear_drv  |   | etagear_dbl            |<-----------------------+
    | pulse latch, |   | vdbl = vout + vdd      |
    | non-overlap, |   | vtri = vdbl + vdd      |
-   | 9 channels   |   | pumped once per pulse  |
+   | 9 channels   |   | pumped once per pulse, |
+   |              |   | vout precharge at en   |
    +--^---^---^---+   +---^--------------------+
       |   |   |  pump ----+
       |   |   +-- hold, half, channel bits ----------+
@@ -53,7 +54,7 @@ The top level (spice/etagear.spice) has these ports, in this order.
 
 ## 3. Results
 
-Every figure below comes from the schematic netlists of the leaf cells (no layout exists yet), simulated in ngspice with the kit's models, at the corner named, in CI's sign-off run of this release on a clean clone. No figure comes from the model, which does not exist yet.
+Every figure below comes from the schematic netlists of the leaf cells (no layout exists yet), simulated in ngspice with the kit's models, at the corner named, in CI's sign-off run of this release on a clean clone, unless a paragraph names another run. No figure comes from the model, which does not exist yet.
 
 ### 3.1 Converter
 
@@ -61,20 +62,31 @@ The table below gives the converter bench at tt (1.20 V, 27 C), trim codes 8 (un
 
 | Figure | Limit | 2.0 V (2/3) | 2.4 V (1/2) | 2.8 V (2/5) | 3.4 V (1/3) |
 |---|---|---|---|---|---|
-| Efficiency at 2 mA, 1 us window | at least 55 % | 54.6 % | 67.5 % | 55.0 % | 62.1 % |
-| Average Vout at 0.2 mA | 0.970 to 1.030 V | 0.998 V | 1.006 V | 0.997 V | 1.001 V |
-| Average Vout at 2 mA | 0.970 to 1.030 V | 0.995 V | 1.001 V | 0.994 V | 0.996 V |
-| Untrimmed error at 1 mA | reported | -2.9 mV | -4.6 mV | -4.9 mV | -0.9 mV |
-| Ripple at 2 mA | at most 50 mV | 21.2 mV | 31.1 mV | 15.6 mV | 22.3 mV |
-| Undershoot, 0.2 to 2 mA in 10 ns | at most 60 mV | 11.6 mV | 19.2 mV | 10.6 mV | 14.0 mV |
+| Efficiency at 2 mA, 1 us window | at least 55 % | 53.7 % | 66.5 % | 53.9 % | 60.8 % |
+| Average Vout at 0.2 mA | 0.970 to 1.030 V | 1.000 V | 1.005 V | 0.997 V | 1.000 V |
+| Average Vout at 2 mA | 0.970 to 1.030 V | 0.995 V | 1.000 V | 0.993 V | 0.996 V |
+| Untrimmed error at 1 mA | reported | -1.0 mV | -2.2 mV | -5.0 mV | -0.9 mV |
+| Ripple at 2 mA | at most 50 mV | 20.9 mV | 29.3 mV | 15.2 mV | 22.7 mV |
+| Undershoot, 0.2 to 2 mA in 10 ns | at most 60 mV | 13.8 mV | 16.5 mV | 11.0 mV | 14.0 mV |
 
-At ff_hot the converter regulates at 2.4 and 3.4 V (efficiency 62.4 and 55.2 %, Vout 0.998 and 0.994 V at 2 mA, ripple 26.9 and 23.2 mV), and the runs at 2.0 and 2.8 V stop in the solver. At ss_cold it regulates at 3.4 V (64.2 %, 0.998 V, ripple 22.2 mV). At 2.0 and 2.8 V the phase-1 pulses stop within 1 us and Vout collapses, because vdbl sits at 1.27 V there (section 3.2), and the run at 2.4 V stops in the solver. Of the three mismatch samples at tt and 2.4 V, the third gives 66.9 % and Vout 1.020 / 1.014 V at 0.2 / 2 mA. The first two fire fewer than two pulses in the 1.05 us light-load window, so they give no figure (signoff/pending).
+At ss_cold the converter regulates at all four input voltages: efficiency 55.9, 66.5, 57.0 and 63.3 %, Vout 0.996 to 1.000 V at 2 mA and ripple 15.5 to 26.8 mV. At ff_hot it regulates at 2.4 V (62.2 %, 0.998 V, ripple 27.0 mV). The runs at 2.0 and 3.4 V stop in the solver at 2.87 and 3.06 us, in the deep-n-well diode of the isolation box of the refill cell RF3, and the run at 2.8 V fires fewer than two pulses in its 0.25 us window at 1 mA, so it gives no figure. Of the three mismatch samples at tt and 2.4 V, the first gives 66.4 % and Vout 1.007 / 1.003 V at 0.2 / 2 mA and the third 65.9 % and 1.015 / 1.011 V. The second stops in the solver at 2.20 us, in the same diode of RF3, and gives no figure.
 
-The loss at tt, 2.4 V and 2 mA beyond the load's power and the headroom of 1/2 is 0.63 mW against the budget of 0.4 mW, read from the converter record over its efficiency window. vin supplies 1.131 mA where half the load is 1.000 mA (0.31 mW), and vdd supplies 0.32 mW. With 15 pulses a microsecond that is 42 pJ a pulse: 21 pJ from vdd and 21 pJ as vin charge beyond half the load (the doubler's share drawn from Vout, bottom plates, deep n-well junctions and refills). The nonoverlap bench gives 22.7 pJ a pulse for the driver with the power train's loads, and the power-train bench 28.5 pJ of gate drive a pulse in 1/2, both at tt.
+The loss at tt, 2.4 V and 2 mA beyond the load's power and the headroom of 1/2 is 0.46 mW, against the budget of 0.4 mW, or 28 pJ a pulse at 16.5 pulses a microsecond. The split below comes from a copy of the converter deck with zero-volt sources in the top level's supply branches, run by hand on this release's netlists (tt, 2.4 V, 2 mA from 0.6 us, averaged over 17 whole pulse periods from 0.97 to 2.00 us). It is not part of CI.
 
-The ratio walk at tt holds and regulates its first three dwells (1/2 at 2.4 V, 2/5 at 3.0 V and 1/3 at 3.4 V, Vout 1.001, 0.990 and 0.994 V). It then stops in the solver at 4.71 us, 0.6 us after Vin falls to 2.0 V, before the 2/3 dwell is judged, so the walk gives no figure. At ff_hot it holds the first two dwells and has reached 1/3 at 3.4 V when it stops at 3.77 us. At ss_cold Vout collapses from the first dwell on. Up to those stops the lowest flying-capacitor node is -0.255 V at tt and -0.116 V at ff_hot, and the highest bottom plate is 1.47 V at tt and 1.43 V at ff_hot, above the 1.32 V that the thin-oxide ground switches may see. At ss_cold the walk ran to its end: lowest node -0.184 V, highest bottom plate 1.13 V, and vin 139.7 mV from its source.
+| Consumer | Current | Power | A pulse |
+|---|---|---|---|
+| doubler, from vdd (vdbl and vtri) | 240.6 uA | 0.289 mW | 17.5 pJ |
+| driver core, from vdd | 36.7 uA | 0.044 mW | 2.7 pJ |
+| Vout comparator | 5.2 uA | 0.006 mW | 0.4 pJ |
+| Vin comparator and logic outputs | 0.6 uA | 0.001 mW | 0.04 pJ |
+| vin beyond half the load (bottom plates, junctions, refills) | 51.9 uA | 0.124 mW | 7.5 pJ |
+| total | | 0.464 mW | 28.1 pJ |
 
-Start-up from empty capacitors does not reach regulation (section 7.27 of the design failures). The quiescent bench gives no figure: with no load, Vout rises by about 1 uV/us between pulses (about 5 nA into the output), so the bench has no droop to refill and stops, as it must. Its steady currents at tt and 2.4 V are 2.5 uA from vin and 11.0 uA from vdd.
+The doubler delivers 37.0 uA of vdbl to the power train and 42.4 uA to the driver, and 68.1 uA of vtri to the power train, whose refills feed the floating switches' rails. In 2/3 at 2.0 V the pulses come 29 a microsecond and the doubler draws 449 uA from vdd (the same kind of deck at 2.0 V, run on the netlists of an earlier commit of this release, before the start-up follower and the 200 pF bypass), so the gate-drive rails, not the switches' conduction, set the efficiency there.
+
+The ratio walk at tt holds and regulates 1/2 at 2.4 V, 2/5 at 3.0 V and 1/3 at 3.4 V (Vout 1.002, 0.996 and 0.995 V over the dwell windows). After the fall to 2.0 V the logic steps to 2/5 and then straight to 2/3, the first 2/3 pulses drive n1b to -0.255 V, and the run stops in the solver at n1b at 4.42 us, so the walk gives no figure (design failures, section 7.41). Up to that stop vin stays within 98.8 mV of its source and the highest bottom plate is 1.43 V, above the 1.32 V that the thin-oxide ground switches may see. At ss_cold the walk runs to its end, holds only 1/2, and collapses in 2/5 (0.92 V in the 3.0 V dwell, 0.35 V after); its lowest flying node is -0.293 V, its highest bottom plate 1.45 V and vin stays within 74.8 mV of its source. At ff_hot the walk holds the first three dwells (Vout 0.999, 0.992 and 0.993 V) and stops the same way at 4.44 us, with its lowest flying node at -0.290 V, its highest bottom plate at 1.45 V and vin within 91.5 mV of its source up to the stop.
+
+Start-up from empty capacitors at 0.2 mA settles in 2.43 us at tt (vdbl last, Vout within 2 % at 1.85 us). At ss_cold Vout stops at 0.52 V, where the doubler cannot lift vdbl above 0.95 V under the driver's load, and at ff_hot the run stops in the solver at 0.38 us (design failures, section 7.27). The quiescent current at tt and 2.4 V is 31.3 uA (limit 40 uA): 2.5 uA steady from vin, 11.1 uA steady from vdd, a pulse term of 1.2 uA for the 1 uA output bleed, and 16.4 uA in the logic's gate-level netlist, clocked alone.
 
 ### 3.2 Blocks
 
@@ -90,38 +102,36 @@ The table below gives the block benches at the three corners (tt / ss_cold / ff_
 | vdiv | largest ratio error of the 8 settings | at most 0.3 % | 0.037 | 0.069 | 0.108 |
 | vdiv | trip shift by the comparator's kickback | within 10 mV | -1.0 | -3.0 | 0.0 |
 | vdiv | sense node settling to 0.05 % | at most 140 ns | 86.6 | 121.3 | 54.6 |
-| nonoverlap | smallest gap between phases | at least 0.3 ns | 0.49 | no figure | 0.49 |
-| nonoverlap | overlap with a pattern change under hold | 0 ns | 0 | no figure | 0 |
-| doubler | vdbl under load | 1.8 to 2.4 V | 2.13 | 1.27 | 2.25 |
-| pt | largest open-loop output resistance | at most 25 ohm | 17.6 | 18.3 | 18.4 |
+| nonoverlap | smallest gap between phases | at least 0.3 ns | 0.36 | 0.73 | 0.33 |
+| nonoverlap | overlap with a pattern change under hold | 0 ns | 0 | 0 | 0 |
+| doubler | vdbl under load | 1.8 to 2.4 V | 2.13 | 2.00 | 2.25 |
+| pt | largest open-loop output resistance | at most 25 ohm | 17.7 | 18.3 | no figure |
 
-The power-train bench also prints 28.5 / 23.6 / 32.5 pJ of gate drive a pulse in 1/2, and its ground switches' drains reach 1.41 V in its open-loop 2/3 case, where it holds Vout at 1.30 V. The nonoverlap bench at ss_cold stops in its own measurement: an interpolation of the phase signal gives -inf, which its control script cannot compare. vdbl at ss_cold is held down by its own hold PMOS: the PMOS that keeps vdbl at vdd while Vout is low is switched off only once vdbl is a PMOS threshold above vdd, and below that it conducts from vdbl back into vdd against the pump (design failures, section 7.29). At tt the driver draws 22.7 pJ a pulse (1.3 pJ from vdd, 21.4 pJ from vdbl) and 6.3 uA at 100 MHz without pulses.
+The power-train bench at ff_hot stops in the solver at its first step, in the deep-n-well diode of RF3's isolation box, the same diode as the converter runs at ff_hot. Full pulses conduct 7.8 / 7.3 / 7.9 ns and half pulses 3.5 / 3.1 / 3.2 ns in the nonoverlap bench, and the driver draws 22.9 / 23.1 / 23.9 pJ a pulse with the bench's loads. The gap is now taken from analog phase levels interpolated on both edges. The two-level measure of the last release printed 0.49 ns at tt where the gap was 0.03 ns (design failures, section 7.36).
 
 ### 3.3 Simulation cost
 
-Each converter bench holds 398 MOS instances, counted by `make count` with the transistors inside kit cells: power train 84, driver 190, two comparators 56, doubler 18, divider 7, decoupling 1, and 42 in the 21 kit inverters behind the co-simulated logic (the ratio pins leave through the bridge alone). The quiescent figure runs the kit cells of the gate-level logic in a deck of their own (logic_current.sp), so no converter deck carries them.
+Each converter bench holds 400 MOS instances, counted by `make count` with the transistors inside kit cells: power train 84, driver 190, two comparators 56, doubler 20, divider 7, decoupling 1, and 42 in the 21 kit inverters behind the co-simulated logic. The quiescent figure runs the kit cells of the gate-level logic in a deck of their own (logic_current.sp), so no converter deck carries them.
 
-In CI's run, with eight runs side by side on 8 cores, the four converter runs at tt took 10.1 to 12.9 minutes each for 3.6 simulated microseconds, 2.8 to 3.6 CPU-minutes a microsecond against the budget of 3 (read from the run folders' file times). CI's wall time is in section 3.4.
+In CI's run, with eight runs side by side on 8 cores, the four converter runs at tt took 14.5 to 18.7 minutes each for 5.75 simulated microseconds, 2.5 to 3.3 CPU-minutes a microsecond against the budget of 3 (2.53, 2.75, 2.86 and 3.25 at 2.4, 2.0, 3.4 and 2.8 V, read from the run folders' file times). The light-load phase grew from 1.05 to 3.2 us so that its average spans three whole pulse periods. CI's wall time is in section 3.4.
 
 ### 3.4 State of the rows
 
-The table below gives every locked row and the project's own rows with their state after CI's sign-off run of this release on a clean clone (75 minutes on 8 cores, most of it the start-up run at ss_cold, which ran to its 60-minute limit). Rows marked pending are in signoff/pending with their figures and reasons. That run ended in SIGNOFF FAIL for both configurations, because the pending list of its commit predated it. The list was then rewritten from the run's reports, and no circuit, bench or configuration changed after the run, With the rewritten list the etagear_pt configuration was run through signoff again and ends in SIGNOFF OPEN; the etagear configuration was not run again.
+The table below gives every locked row and the project's own rows with their state after CI's sign-off run of this release on a clean clone (61 minutes on 8 cores, against the budget of 60: the etagear configuration's benches took 56 minutes and the power train's 4). Both configurations end in SIGNOFF OPEN with the pending list of this release; the power train's needed one row more than the run's commit carried (see below), and with it that configuration was run through signoff again. Rows marked pending are in signoff/pending with their figures and reasons.
 
 | Row | State | Figure or reason |
 |---|---|---|
-| efficiency | pending | met at tt at 2.4, 2.8 and 3.4 V (67.5, 55.0, 62.1 %) and missed at 2.0 V (54.6 %); met where ff_hot and ss_cold regulate |
-| vout_light, vout_full | pending | met wherever the converter regulates; ss_cold at 2.0 and 2.8 V collapses, and three runs stop in the solver |
-| ripple, undershoot | pending | 15 to 31 mV and 9 to 20 mV where the converter regulates |
-| vout_light_mismatch, vout_full_mismatch | pending | sample 3 met (1.020 / 1.014 V); samples 1 and 2 give no light-load figure |
-| untrimmed_error (reported) | printed | -4.9 to -0.9 mV at tt |
-| startup | pending | not regulated from empty capacitors |
-| quiescent | pending | no figure: Vout rises with no pulse at zero load |
-| function_tt, function | pending | three dwells of four at tt before the solver stops |
-| vinstep_flying_nodes, vinstep_input_spike, vinstep_bottom_plates | pending | section 3.1 |
-| block rows (cmp, vdiv) | met | section 3.2 |
-| nonoverlap rows, doubler_output | pending at ss_cold | section 3.2 |
+| efficiency | pending | met at tt at 2.4 and 3.4 V (66.5, 60.8 %) and missed at 2.0 and 2.8 V (53.7, 53.9 %); met at ss_cold at all four; ff_hot gives a figure only at 2.4 V (62.2 %) |
+| vout_light, vout_full, ripple, undershoot, untrimmed_error | pending | met wherever measured; three ff_hot runs give no figure |
+| vout_light_mismatch, vout_full_mismatch | pending | samples 1 and 3 met; sample 2 stops in the solver |
+| startup | pending | met at tt (2.43 us); ss_cold stops at 0.52 V, ff_hot stops in the solver |
+| quiescent | met | 31.3 uA at tt and 2.4 V |
+| function_tt, function | pending | the walk at tt stops in the solver after the jump to 2/3 (section 3.1) |
+| vinstep_flying_nodes, vinstep_input_spike | pending | no figure at tt; met at ss_cold (-0.293 V, 74.8 mV); ff_hot stops as tt |
+| vinstep_bottom_plates | pending | 1.43 to 1.45 V against 1.32 V, tt and ff_hot up to their stops |
+| block rows (cmp, vdiv, nonoverlap, doubler) | met | section 3.2 |
 | model_agreement, logic_bench, logic_reset, flow rows | pending | model, logic bench and flow not built yet |
-| pt_output_resistance (etagear_pt) | pending | not laid out; the schematic meets it at every corner (17.6 / 18.3 / 18.4 ohm) |
+| pt_output_resistance (etagear_pt) | pending | not laid out; the schematic gives 17.7 and 18.3 ohm at tt and ss_cold, and the bench at ff_hot stops in the solver at its first step, in RF3's isolation box |
 
 ## 4. Use
 
