@@ -71,7 +71,7 @@ The table below gives the converter bench at tt (1.20 V, 27 C), trim codes 8 (un
 
 At ss_cold the converter regulates at all four input voltages: efficiency 55.9, 66.5, 57.0 and 63.3 %, Vout 0.996 to 1.000 V at 2 mA and ripple 15.5 to 26.8 mV. At ff_hot it regulates at 2.4 V (62.2 %, 0.998 V, ripple 27.0 mV). The runs at 2.0 and 3.4 V stop in the solver at 2.87 and 3.06 us, in the deep-n-well diode of the isolation box of the refill cell RF3, and the run at 2.8 V fires fewer than two pulses in its 0.25 us window at 1 mA, so it gives no figure. Of the three mismatch samples at tt and 2.4 V, the first gives 66.4 % and Vout 1.007 / 1.003 V at 0.2 / 2 mA and the third 65.9 % and 1.015 / 1.011 V. The second stops in the solver at 2.20 us, in the same diode of RF3, and gives no figure.
 
-The loss at tt, 2.4 V and 2 mA beyond the load's power and the headroom of 1/2 is 0.46 mW, against the budget of 0.4 mW, or 28 pJ a pulse at 16.5 pulses a microsecond. The split below comes from a copy of the converter deck with zero-volt sources in the top level's supply branches, run by hand on this release's netlists (tt, 2.4 V, 2 mA from 0.6 us, averaged over 17 whole pulse periods from 0.97 to 2.00 us). It is not part of CI.
+The loss at tt, 2.4 V and 2 mA beyond the load's power and the headroom of 1/2 is 0.46 mW, against the budget of 0.4 mW, or 28 pJ a pulse at 16.5 pulses a microsecond. The split below comes from a copy of the converter deck with zero-volt sources in the top level's supply branches, run by hand on this release's netlists (tt, 2.4 V, 2 mA from 0.6 us, averaged over 17 whole pulse periods from 0.97 to 2.00 us). It is not part of CI. Over that window the efficiency is 69.9 %, while the converter bench's own window, which starts 0.3 us after its load step and corrects for the stored energy, gives 66.5 %, or 0.61 mW beyond load and headroom. The difference between the two windows is not traced.
 
 | Consumer | Current | Power | A pulse |
 |---|---|---|---|
