@@ -745,3 +745,29 @@ ff_hot and 2.0 and 3.4 V (at 2.87 and 3.06 us) and the second mismatch
 sample at tt (2.20 us). The shifters' boxes are merged into their switches'
 (7.10), but each refill cell still carries a box of its own. Not traced yet.
 
+7.43 Efficiency below 55 % at 2.0 and 2.8 V
+-------------------------------------------
+
+At tt the converter bench gives 53.7 % at 2.0 V and 53.9 % at 2.8 V. In 2/3
+at 2.0 V the converter fires 29 pulses a microsecond (15 to 17 in 1/2 at
+2.4 V), because 2/3 delivers about 70 pC a pulse, and every pulse costs
+about 28 pJ, most of it the doubler's draw from vdd for vdbl and vtri. A
+copy of the converter deck with zero-volt sources in the supply branches
+gave, at 2.0 V, 449 uA from vdd into the doubler against 40 uA for the
+driver core, with 142 uA of vtri going to the power train's refills. The
+gap fix of 7.36 cost 0.7 points at 2.0 V (shorter conduction, more
+pulses). Three attempts were made: half pulses lengthened to 3.5 ns (7.37,
+no effect at 2.0 V, whose pulses are full), the S12 channel's output stage
+cut from 120 to 40 um (+0.1 point), and 100 fF instead of 150 fF shifter
+kick capacitors in a scratch run (53.8 %, no gain, dropped). The charge
+that vtri carries to the refills is the next place to look. Not fixed.
+
+7.44 Untrimmed-error window too short at ff_hot
+-----------------------------------------------
+
+In CI's run of this release the converter at ff_hot and 2.8 V fired fewer
+than two pulses in the 0.25 us window at 1 mA, so its record gave no figure
+at all, because one missing window stops the bench's whole measurement.
+The window needs whole pulse periods at 1 mA as the light-load window does
+at 0.2 mA (7.34). Not changed yet.
+
