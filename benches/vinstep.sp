@@ -1,6 +1,6 @@
 * etagear ratio tracking while vin walks at 2 mA
 * ----------------------------------------------------------------------------
-* vinstep.sp   vin 2.4, 3.0, 3.4 then 2.0 V at 2 mA
+* vinstep.sp   vin 3.0, 2.4, 3.0, 3.4 then 2.0 V at 2 mA
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/etagear.spice
@@ -12,15 +12,15 @@
 * ----------------------------------------------------------------------------
 * Input walk and load
 * ----------------------------------------------------------------------------
-* The walk replaces the corner's input, so the start state is that of 2.4 V.
+* The walk replaces the corner's input and starts in 2/5 at 3.0 V, so its
+* first step is the fall from 3.0 to 2.4 V. The post-processing finds the
+* dwells from vsrc and judges each from its step plus a settling time.
 
-.param vinit=2.4
+.param vinit=3.0
 .param vstart=1.0
 vrefsrc vref_s 0 1.000
-* A step toward less headroom waits for two rising samples, which come at
-* most 0.8 us apart, so each rising dwell is judged from 1 us after its step.
-vsrc vsrc 0 pwl(0 2.4 1.35u 2.4 1.4u 3.0 2.7u 3.0 2.75u 3.4 4.05u 3.4 4.1u 2.0 5.0u 2.0)
-vprog iprog 0 pwl(0 0.2m 0.6u 0.2m 0.61u 2m 5.0u 2m)
+vsrc vsrc 0 pwl(0 3.0 1.15u 3.0 1.2u 2.4 2.35u 2.4 2.4u 3.0 3.7u 3.0 3.75u 3.4 5.05u 3.4 5.1u 2.0 6.0u 2.0)
+vprog iprog 0 pwl(0 0.2m 0.6u 0.2m 0.61u 2m 6.0u 2m)
 
 * The walk keeps the configuration's reltol. With 2e-3 it stopped in the
 * solver at n1b at tt while the ground switches were half closed; later
@@ -31,7 +31,7 @@ vprog iprog 0 pwl(0 0.2m 0.6u 0.2m 0.61u 2m 5.0u 2m)
 set num_threads=1
 save v(vout) v(vin) v(vsrc) v(vdd) i(vmload) v(ratio1) v(ratio0)
 + v(xdut.xpt.n1t) v(xdut.xpt.n1b) v(xdut.xpt.n2t) v(xdut.xpt.n2b) v(xdut.xpt.n3t) v(xdut.xpt.n3b)
-tran 1n 5.0u
+tran 1n 6.0u
 set wr_singlescale
 set wr_vecnames
 wrdata vinstep.txt v(vout) v(vin) v(vsrc) v(vdd) i(vmload) v(ratio1) v(ratio0)

@@ -138,10 +138,11 @@ def ripple(time, vout, start, stop):
     return float(vout[inside].max() - vout[inside].min())
 
 
-def undershoot(time, vout, step, before, after):
-    """Drop below the average of the before seconds ahead of the step, within after seconds."""
+def undershoot(time, vout, step, level, after):
+    """Drop of vout below level (the pre-step average) within after seconds of the step."""
     time, (vout,) = _series(time, vout)
-    level = average(time, vout, step - before, step)
+    if not math.isfinite(level):
+        raise MeasureError("pre-step level is not finite")
     _window(time, step, step + after)
     inside = (time >= step) & (time <= step + after)
     return float(level - vout[inside].min())

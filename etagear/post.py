@@ -77,14 +77,48 @@ def pulse_average(record, time, signal, start, stop, vdd, periods=1):
     return measure.average(time, signal, edges[0], edges[-1])
 
 
-# load sequence of the converter bench
-UNTRIMMED_WINDOW = (0.75e-6, 1.0e-6)
-LIGHT_WINDOW = (1.15e-6, 4.35e-6)
+# ----------------------------------------------------------------------------
+# Converter bench
+# ----------------------------------------------------------------------------
+# The load program v(iprog) is the only record of the load sequence: 0.2 mA,
+# 1 mA for the untrimmed error, 0.2 mA, then the step to 2 mA.
+
+MID_LOAD = 0.6e-3               # between 0.2 and 1 mA
+HIGH_LOAD = 1.1e-3              # between 0.2 and 2 mA
+LOAD_SETTLE = 0.15e-6
 LIGHT_PERIODS = 3
-STEP_TIME = 4.35e-6
 UNDERSHOOT_SPAN = 0.3e-6
-FULL_WINDOW = (4.65e-6, 5.73e-6)
+FULL_SETTLE = 0.3e-6
+RECORD_END_MARGIN = 0.02e-6
 EFFICIENCY_SPAN = 1.0e-6
+FLYING_NODES = ("n1t", "n1b", "n2t", "n2b", "n3t", "n3b")
+BOTTOM_PLATES = ("n1b", "n2b", "n3b")    # drains of the thin-oxide ground switches
+
+
+def edges_of(time, signal, level, rising, count, what):
+    edges = measure.crossings(time, signal, level, rising=rising)
+    if edges.size != count:
+        raise measure.MeasureError(f"the load program crosses {what} {edges.size} times, not {count}")
+    return [float(edge) for edge in edges]
+
+
+def load_sequence(record, time):
+    """Times of the load program's edges: 1 mA on, 1 mA off, step to 2 mA."""
+    program = column(record, "v(iprog)")
+    medium_on, _ = edges_of(time, program, MID_LOAD, True, 2, "0.6 mA upward")
+    (medium_off,) = edges_of(time, program, MID_LOAD, False, 1, "0.6 mA downward")
+    (step,) = edges_of(time, program, HIGH_LOAD, True, 1, "1.1 mA upward")
+    if not medium_on < medium_off < step:
+        raise measure.MeasureError("the load program's edges are out of order")
+    return medium_on, medium_off, step
+
+
+def flying_extremes(record):
+    """Lowest flying-capacitor node and highest bottom plate of the whole record."""
+    flying = {node: column(record, f"v(xdut.xpt.{node})") for node in FLYING_NODES}
+    lowest = float(min(flying[node].min() for node in FLYING_NODES))
+    highest_bottom = float(max(flying[node].max() for node in BOTTOM_PLATES))
+    return lowest, highest_bottom
 
 
 def converter(record):
@@ -92,50 +126,92 @@ def converter(record):
     vout = column(record, "v(vout)")
     vdd = measure.average(time, column(record, "v(vdd)"), time[0], time[-1])
     load = column(record, "i(vmload)")
+    medium_on, medium_off, step = load_sequence(record, time)
+    full_window = (step + FULL_SETTLE, time[-1] - RECORD_END_MARGIN)
+
     figures = {}
-    figures["untrimmed_error_mv"] = 1e3 * (pulse_average(record, time, vout, *UNTRIMMED_WINDOW, vdd) - REFERENCE)
-    light = pulse_average(record, time, vout, *LIGHT_WINDOW, vdd, LIGHT_PERIODS)
+    medium = pulse_average(record, time, vout, medium_on + LOAD_SETTLE, medium_off, vdd)
+    figures["untrimmed_error_mv"] = 1e3 * (medium - REFERENCE)
+    light = pulse_average(record, time, vout, medium_off + LOAD_SETTLE, step, vdd, LIGHT_PERIODS)
     figures["vout_light_v"] = light
-    after = (time >= STEP_TIME) & (time <= STEP_TIME + UNDERSHOOT_SPAN)
-    figures["undershoot_mv"] = 1e3 * (light - float(vout[after].min()))
-    figures["vout_full_v"] = pulse_average(record, time, vout, *FULL_WINDOW, vdd)
-    figures["ripple_mv"] = 1e3 * measure.ripple(time, vout, *FULL_WINDOW)
-    start, stop = measure.pulse_window(time, column(record, "v(xdut.g1)"), vdd, FULL_WINDOW[0], EFFICIENCY_SPAN)
+    figures["undershoot_mv"] = 1e3 * measure.undershoot(time, vout, step, light, UNDERSHOOT_SPAN)
+    figures["vout_full_v"] = pulse_average(record, time, vout, *full_window, vdd)
+    figures["ripple_mv"] = 1e3 * measure.ripple(time, vout, *full_window)
+
+    start, stop = measure.pulse_window(time, column(record, "v(xdut.g1)"), vdd, full_window[0], EFFICIENCY_SPAN)
     supplies = [(column(record, "v(vin)"), column(record, "i(vmvin)")),
                 (column(record, "v(vdd)"), column(record, "i(vmvdd)"))]
     figures["eff_pct"] = measure.efficiency(time, supplies, vout, load, OUTPUT_CAPACITANCE, start, stop)
     figures["eff_window_ns"] = 1e9 * (stop - start)
-    figures["ratio_code"] = ratio_code(record, time, *FULL_WINDOW, vdd)
+    figures["ratio_code"] = ratio_code(record, time, *full_window, vdd)
+    figures["vfly_min_v"], figures["vbottom_max_v"] = flying_extremes(record)
     return figures
 
 
-# dwell windows of the input walk and the ratio each must hold (2/3 = 0, 1/2, 2/5, 1/3 = 3)
-DWELLS = ((1.0e-6, 1.3e-6, 1), (2.4e-6, 2.7e-6, 2), (3.75e-6, 4.05e-6, 3), (4.7e-6, 5.0e-6, 0))
-FALL_TIME = 4.05e-6
+# ----------------------------------------------------------------------------
+# Input walk
+# ----------------------------------------------------------------------------
+# The walk's dwells are found from its source v(vsrc). A dwell is judged from
+# a settling time after its step: two agreeing rising samples can take 0.8 us,
+# a falling step one sample per ratio.
+
+RATIO_BANDS = ((2.195, 0), (2.885, 1), (3.285, 2), (float("inf"), 3))   # mid-hysteresis, 2/3 = 0 to 1/3 = 3
+RISING_SETTLE = 1.0e-6
+FALLING_SETTLE = 0.6e-6
+STEP_SIZE = 0.1
 REGULATION_BAND = 0.05
-FLYING_NODES = ("n1t", "n1b", "n2t", "n2b", "n3t", "n3b")
-BOTTOM_PLATES = ("n1b", "n2b", "n3b")    # drains of the thin-oxide ground switches
+
+
+def ideal_ratio(vin):
+    for upper, code in RATIO_BANDS:
+        if vin < upper:
+            return code
+    raise measure.MeasureError(f"no ratio band holds vin {vin:g} V")
+
+
+def input_steps(time, source):
+    """Steps of the walk's source: (start, end, level before, level after)."""
+    moving = np.abs(np.gradient(source, time)) > STEP_SIZE / 1e-6
+    steps = []
+    index = 0
+    while index < moving.size:
+        if not moving[index]:
+            index += 1
+            continue
+        first = index
+        while index < moving.size and moving[index]:
+            index += 1
+        before, after = source[max(first - 1, 0)], source[min(index, source.size - 1)]
+        if abs(after - before) >= STEP_SIZE:
+            steps.append((float(time[first]), float(time[min(index, source.size - 1)]), float(before), float(after)))
+    if not steps:
+        raise measure.MeasureError("the walk's source never steps")
+    return steps
 
 
 def vinstep(record):
     time = column(record, "time")
     vout = column(record, "v(vout)")
+    source = column(record, "v(vsrc)")
     vdd = measure.average(time, column(record, "v(vdd)"), time[0], time[-1])
+    steps = input_steps(time, source)
     figures = {}
     held = 0
-    for index, (start, stop, code) in enumerate(DWELLS, start=1):
+    for index, (_, end, before, after) in enumerate(steps, start=1):
+        stop = steps[index][0] if index < len(steps) else time[-1]
+        start = end + (RISING_SETTLE if after > before else FALLING_SETTLE)
         level = measure.average(time, vout, start, stop)
         ratio = ratio_code(record, time, start, stop, vdd)
+        figures[f"vin_dwell{index}_v"] = after
         figures[f"vout_dwell{index}_v"] = level
         figures[f"ratio_dwell{index}"] = ratio
-        held += int(ratio == code and abs(level - REFERENCE) <= REGULATION_BAND)
+        held += int(ratio == ideal_ratio(after) and abs(level - REFERENCE) <= REGULATION_BAND)
     figures["ratios_ok"] = held
-    after = time >= FALL_TIME
-    figures["vout_min_after_fall_v"] = float(vout[after].min())
-    flying = {node: column(record, f"v(xdut.xpt.{node})") for node in FLYING_NODES}
-    figures["vfly_min_v"] = float(min(flying[node].min() for node in FLYING_NODES))
-    figures["vbottom_max_v"] = float(max(flying[node].max() for node in BOTTOM_PLATES))
-    spike = column(record, "v(vin)") - column(record, "v(vsrc)")
+    last_fall = [end for _, end, before, after in steps if after < before]
+    if last_fall:
+        figures["vout_min_after_fall_v"] = float(vout[time >= last_fall[-1]].min())
+    figures["vfly_min_v"], figures["vbottom_max_v"] = flying_extremes(record)
+    spike = column(record, "v(vin)") - source
     figures["vin_spike_mv"] = 1e3 * float(np.abs(spike).max())
     return figures
 

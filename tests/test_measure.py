@@ -107,13 +107,24 @@ def test_undershoot_finds_the_lowest_point_wherever_it_lies(dip_at):
     vout = np.full_like(time, 1.000)
     vout[np.abs(time - dip_at) < 5e-9] = 0.960
     vout[np.abs(time - (4.45e-6 - dip_at)) < 5e-9] = 0.980
-    assert measure.undershoot(time, vout, 2.0e-6, 0.4e-6, 0.5e-6) == pytest.approx(0.040)
+    assert measure.undershoot(time, vout, 2.0e-6, 1.000, 0.5e-6) == pytest.approx(0.040)
 
 
 def test_undershoot_is_below_the_prestep_average():
     time = np.linspace(0, 3e-6, 3001)
     vout = np.where(time <= 2e-6 + 1e-12, 1.010, 0.990)
-    assert measure.undershoot(time, vout, 2.0e-6, 0.4e-6, 0.5e-6) == pytest.approx(0.020)
+    level = measure.average(time, vout, 1.6e-6, 2.0e-6)
+    assert measure.undershoot(time, vout, 2.0e-6, level, 0.5e-6) == pytest.approx(0.020, abs=1e-4)
+    assert measure.undershoot(time, vout, 2.0e-6, 0.990, 0.5e-6) == pytest.approx(0.0)
+
+
+def test_undershoot_needs_a_finite_level_and_a_window_inside_the_record():
+    time = np.linspace(0, 3e-6, 3001)
+    vout = np.ones_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.undershoot(time, vout, 2.0e-6, float("nan"), 0.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.undershoot(time, vout, 2.8e-6, 1.0, 0.5e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -239,12 +250,26 @@ def test_quiescent_bench_figure_from_synthetic_record(tmp_path):
 # Ratio walk
 # ----------------------------------------------------------------------------
 
-def walk_record(path, low_node, spike_sign):
-    """Four dwells at their ratios, one flying node dipping to -0.12 V and a 60 mV input spike."""
-    time = np.arange(0, 5.0e-6 + 1e-12, 2e-9)
-    codes = np.select([time < 1.35e-6, time < 2.7e-6, time < 4.05e-6], [1, 2, 3], 0)
+WALK = ((0.0, 3.0), (1.2e-6, 2.4), (2.4e-6, 3.0), (3.75e-6, 3.4), (5.1e-6, 2.0))
+WALK_END = 6.0e-6
+
+
+def walk_source(time):
+    """The walk's source with 50 ns ramps between its levels."""
+    source = np.full_like(time, WALK[0][1])
+    for (_, before), (step, after) in zip(WALK, WALK[1:]):
+        ramp = np.clip((time - (step - 50e-9)) / 50e-9, 0, 1)
+        source = np.where(time >= step - 50e-9, before + (after - before) * ramp, source)
+    return source
+
+
+def walk_record(path, low_node, spike_sign, codes=None):
+    """Dwells at their ratios, one flying node dipping to -0.12 V and a 60 mV input spike."""
+    time = np.arange(0, WALK_END + 1e-12, 2e-9)
+    if codes is None:
+        codes = np.select([time < 1.5e-6, time < 2.8e-6, time < 4.3e-6, time < 5.3e-6], [2, 1, 2, 3], 0)
     vdd = np.full_like(time, 1.2)
-    vsrc = np.full_like(time, 2.4)
+    vsrc = walk_source(time)
     vin = vsrc + np.where(np.abs(time - 2.0e-6) < 1e-9, spike_sign * 0.060, 0.0)
     columns = {"time": time, "v(vout)": np.full_like(time, 1.0), "v(vin)": vin, "v(vsrc)": vsrc,
                "v(vdd)": vdd, "i(vmload)": np.full_like(time, 2e-3),
@@ -260,15 +285,45 @@ def walk_record(path, low_node, spike_sign):
 def test_walk_finds_lowest_flying_node_and_spike(tmp_path, low_node, spike_sign):
     figures = walk_record(tmp_path / "vinstep.txt", low_node, spike_sign)
     assert figures["ratios_ok"] == 4
+    assert [figures[f"vin_dwell{index}_v"] for index in range(1, 5)] == pytest.approx([2.4, 3.0, 3.4, 2.0])
+    assert [figures[f"ratio_dwell{index}"] for index in range(1, 5)] == [1, 2, 3, 0]
     assert figures["vfly_min_v"] == pytest.approx(-0.12, abs=1e-9)
     assert figures["vin_spike_mv"] == pytest.approx(60.0, rel=1e-6)
     assert figures["vbottom_max_v"] == pytest.approx(0.5, abs=1e-9)
 
 
+def test_walk_counts_a_dwell_in_the_wrong_ratio(tmp_path):
+    time = np.arange(0, WALK_END + 1e-12, 2e-9)
+    # 2/3 chosen after the fall to 2.4 V, the case of a jump past the band
+    codes = np.select([time < 1.5e-6, time < 2.8e-6, time < 4.3e-6, time < 5.3e-6], [2, 0, 2, 3], 0)
+    figures = walk_record(tmp_path / "vinstep.txt", "n1b", 1.0, codes)
+    assert figures["ratios_ok"] == 3
+    assert figures["ratio_dwell1"] == 0
+
+
+@pytest.mark.parametrize("vin, code", [(2.0, 0), (2.4, 1), (2.8, 1), (3.0, 2), (3.4, 3), (3.6, 3)])
+def test_ideal_ratio_of_each_tested_input(vin, code):
+    assert post.ideal_ratio(vin) == code
+
+
+def test_walk_steps_in_both_directions():
+    time = np.arange(0, WALK_END + 1e-12, 2e-9)
+    steps = post.input_steps(time, walk_source(time))
+    levels = [level for _, _, before, after in steps for level in (before, after)]
+    assert levels == pytest.approx([3.0, 2.4, 2.4, 3.0, 3.0, 3.4, 3.4, 2.0])
+    assert [end for _, end, _, _ in steps] == pytest.approx([1.2e-6, 2.4e-6, 3.75e-6, 5.1e-6], abs=5e-9)
+
+
+def test_walk_with_a_flat_source_fails():
+    time = np.arange(0, 1e-6, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        post.input_steps(time, np.full_like(time, 2.4))
+
+
 def test_walk_without_flying_nodes_fails(tmp_path):
-    time = np.arange(0, 5.0e-6 + 1e-12, 2e-9)
-    columns = {"time": time, "v(vout)": np.full_like(time, 1.0), "v(vin)": np.full_like(time, 2.4),
-               "v(vsrc)": np.full_like(time, 2.4), "v(vdd)": np.full_like(time, 1.2),
+    time = np.arange(0, WALK_END + 1e-12, 2e-9)
+    columns = {"time": time, "v(vout)": np.full_like(time, 1.0), "v(vin)": walk_source(time),
+               "v(vsrc)": walk_source(time), "v(vdd)": np.full_like(time, 1.2),
                "i(vmload)": np.full_like(time, 2e-3), "v(ratio1)": np.zeros_like(time),
                "v(ratio0)": np.zeros_like(time)}
     write_record(tmp_path / "vinstep.txt", columns)
@@ -309,3 +364,27 @@ def test_pulse_average_needs_two_pulses():
     record = {"time": time, "v(xdut.xdrv.fire)": fire}
     with pytest.raises(measure.MeasureError):
         post.pulse_average(record, time, np.ones_like(time), 0.5e-6, 1.5e-6, 1.2)
+
+
+# ----------------------------------------------------------------------------
+# Load program of the converter bench
+# ----------------------------------------------------------------------------
+
+def load_program(time, edges=((0.6e-6, 1e-3), (1.2e-6, 0.2e-3), (4.55e-6, 2e-3))):
+    program = np.full_like(time, 0.2e-3)
+    for edge, level in edges:
+        program = np.where(time >= edge, level, program)
+    return program
+
+
+def test_load_sequence_finds_the_three_edges():
+    time = np.arange(0, 5.95e-6, 1e-9)
+    record = {"v(iprog)": load_program(time)}
+    assert post.load_sequence(record, time) == pytest.approx((0.6e-6, 1.2e-6, 4.55e-6), abs=2e-9)
+
+
+def test_load_sequence_rejects_a_second_step():
+    time = np.arange(0, 5.95e-6, 1e-9)
+    edges = ((0.6e-6, 1e-3), (1.2e-6, 0.2e-3), (2.0e-6, 1e-3), (2.5e-6, 0.2e-3), (4.55e-6, 2e-3))
+    with pytest.raises(measure.MeasureError):
+        post.load_sequence({"v(iprog)": load_program(time, edges)}, time)
