@@ -11,7 +11,7 @@ export PDK
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist rtl sim converter count signoff test check clean
+.PHONY: all netlist rtl sim converter losses count signoff test check clean
 
 all: netlist rtl
 
@@ -69,6 +69,12 @@ sim: netlist rtl
 
 converter: netlist rtl
 	signoff sim $(CONFIG) converter --corner tt
+
+# supply split of every block at 2 mA, a record outside CI
+VIN ?= 2.4
+
+losses: netlist rtl
+	signoff sim signoff/records/losses.toml losses --corner $(CORNER) --at vin=$(VIN) --out $(BUILD)/losses/$(CORNER)_$(VIN)
 
 # MOS instances of one converter bench, kit-cell transistors included
 count: netlist

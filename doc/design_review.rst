@@ -307,3 +307,87 @@ the fix in this release or the reason for none.
      - medium
      - None in this release.
      - not covered (signoff/pending)
+
+6. Review of the redrawn converter
+==================================
+
+The redrawn converter was read and run against the plan: the landed
+netlists, the logic and the benches, the start-up bench at ss_cold, the
+converter bench at ff_hot and 2.0 V with more nodes saved, the power-train
+bench at ff_hot with an operating point, and the walk at tt. The table below
+lists each failing case with its fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F10
+     - The kit's isolation-box model is made for reverse bias only and stops the solver once a deep-n-well junction is forward-biased by about 0.16 V at 100 C. The walk's stops at n1b (-0.255 V at tt) are such junctions, which on silicon inject into the substrate.
+     - high
+     - Every junction is held reverse-biased with 0.1 V of margin: the flying-node rows are tightened to -0.1 V and the converter bench reports its own lowest flying node.
+     - vinstep_flying_nodes, converter_flying_nodes and converter_flying_nodes_mismatch rows at every corner
+   * - F11
+     - The power-train bench at ff_hot has no operating point (singular matrices at floating bootstrap nodes), and the converter at ff_hot and 2.0 V stops in an idle gap with every saved node flat.
+     - high
+     - Every floating node of the bootstrap network gets a DC path. The idle stop is traced in failure note 8.2.
+     - pt bench at every corner; converter rows at ff_hot
+   * - F12
+     - A falling decision went straight to 2/3 from any input voltage, which puts 1.39 V on the thin-oxide drains at 2.4 V and drives n1b below vss when entered from 2/5.
+     - high
+     - One ratio step per decision, faster while starved, and a step toward more headroom only on a falling comparison.
+     - logic_fall row (Icarus testbench, every count offset of a fall from 3.0 to 2.4 V); vinstep rows
+   * - F13
+     - The non-overlap gap was measured at the driver's pins. A floating switch opens 0.8 to 1.3 ns after its pin, so the 0.36 ns pin gap is an overlap at the switches, and bottom plates dip to -0.18 V in steady dwells.
+     - high
+     - The gap is measured at the power switches, gate minus source through shifter and gate load, and each phase starts from the switch that opens last.
+     - nonoverlap_gap row at every corner
+   * - F14
+     - Start-up at ss_cold deadlocks at the precharge follower's 0.52 V, because the doubler's switches get only vdd of swing and vdbl sits below vdd.
+     - high
+     - The doubler lifts vdbl from Vout at the follower's level with pulses on every clock.
+     - doubler_start row; startup row at every corner
+   * - F15
+     - At 2.8 V the converter ran in 2/5, which delivers about 38 pC a pulse, so the fixed cost of each pulse outweighed the saved headroom (53.9 %).
+     - medium
+     - The 1/2 to 2/5 boundary is placed by efficiency, so 2.8 V runs in 1/2 with half pulses and 3.0 V stays in 2/5.
+     - efficiency row at 2.8 V; vdiv rows at the new thresholds
+   * - F16
+     - 2/3 pulses delivered half their ideal charge because C3 recharged through about 30 ohm.
+     - medium
+     - S8 and S9 are sized for C3's recharge.
+     - efficiency row at 2.0 V; pt bench
+   * - F17
+     - Each pulse drew 4 to 5 pC from vtri, 14 to 17 pJ of the 28 pJ a pulse.
+     - medium
+     - The refill network draws less from vtri, and switches closed in both phases of a ratio are not reopened with every pulse where the drive allows it.
+     - losses record (make losses); efficiency row
+   * - F18
+     - The etagear_pt and etagear_dbl schematics were not drawings: label islands, an unconnected gate column, filled symbols and a doubler stage drawn twice.
+     - low
+     - Both are redrawn with wired refills, outlined symbols and one doubler stage cell; the switch table is in the README.
+     - the schematics, rendered and read
+   * - F19
+     - Generated netlists were committed in simulations/.
+     - low
+     - The folder is removed and ignored; netlists go to build/netlist.
+     - the repository
+   * - F20
+     - The converter bench's load times were kept twice, and the undershoot was computed inline while the tested function went unused.
+     - low
+     - Every window is found from the load program and the walk's source in the record, and the undershoot uses the tested function.
+     - unit tests of the load sequence, the walk's steps and the undershoot
+   * - F21
+     - The README read as a run log.
+     - low
+     - The README is in datasheet order, and release history is in the failure notes.
+     - the README
+   * - F22
+     - At ss_cold a sag of Vout was never recovered: vdbl follows Vout, and the starved logic probed only the falling tap.
+     - high
+     - Gate drive keeps a floor from vdd, and a starved output still gets rising comparisons.
+     - function row at ss_cold
