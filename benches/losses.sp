@@ -22,11 +22,11 @@ vprog iprog 0 pwl(0 0.2m 0.6u 0.2m 0.61u 2m 2.1u 2m)
 .control
 set num_threads=1
 save v(vout) v(vin) v(vdd) v(xdut.vdbl) v(xdut.vtri) i(vmvin) i(vmvdd) i(vmload) v(xdut.g1)
-+ v(ratio1) v(ratio0) PROBES
++ v(xdut.xdrv.fire) v(ratio1) v(ratio0) PROBES
 tran 1n 2.1u
 set wr_singlescale
 set wr_vecnames
 wrdata losses.txt v(vout) v(vin) v(vdd) v(xdut.vdbl) v(xdut.vtri) i(vmvin) i(vmvdd) i(vmload) v(xdut.g1)
-+ v(ratio1) v(ratio0) PROBES
++ v(xdut.xdrv.fire) v(ratio1) v(ratio0) PROBES
 .endc
 .end

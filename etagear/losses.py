@@ -10,8 +10,8 @@ pins on vin, vdd, vdbl and vtri, so the deck records what each block draws
 from each rail. The doubler's own outputs stay unprobed, because a node
 joined only to sources cannot take the start state's .ic. The overhead is the power drawn from vin and vdd beyond the
 ideal input power of the ratio in use (vin times the conversion ratio times
-the load current), averaged over whole pulse periods, and is also given per
-pulse.
+the load current), averaged over whole periods of the phase-1 pulses, and is
+also given per pulse of either phase.
 """
 
 import os
@@ -89,7 +89,9 @@ def split(record, probes):
     code = post.ratio_code(record, time, start, stop, vdd)
     rails = {"vin": "v(vin)", "vdd": "v(vdd)", "vdbl": "v(xdut.vdbl)", "vtri": "v(xdut.vtri)"}
 
-    figures = {"pulses_per_us": (edges.size - 1) / span * 1e-6, "ratio_code": code}
+    fired = measure.crossings(time, post.column(record, "v(xdut.xdrv.fire)"), vdd / 2, rising=True)
+    fired = fired[(fired >= start) & (fired < stop)]
+    figures = {"pulses_per_us": fired.size / span * 1e-6, "ratio_code": code}
     for probe in probes:
         net = probe.split("_")[-1]
         current = post.column(record, f"i(v.xdut.{probe})")
