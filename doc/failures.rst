@@ -8,7 +8,9 @@ etagear design failures
 
 Each entry names what failed, its cause and the fix. Sections 1 to 6 were
 met on the first circuit. Its leaf cells were then redrawn (section 7), so a
-fix that names a device size describes that first circuit.
+fix that names a device size describes that first circuit. Section 8 holds
+the repairs of the second review of the redrawn converter, and section 9 the
+release history that the README no longer carries.
 
 1. Logic co-simulation
 ======================
@@ -771,3 +773,39 @@ at all, because one missing window stops the bench's whole measurement.
 The window needs whole pulse periods at 1 mA as the light-load window does
 at 0.2 mA (7.34). Not changed yet.
 
+
+8. Second review repairs
+========================
+
+8.1 Bench windows kept twice
+----------------------------
+
+The converter bench's load times stood in its PWL and again as constants in
+the post-processing, and the walk's dwell windows likewise, so a change of
+one program silently moved a window off its phase. Every window is now
+found from the record itself: the load program v(iprog) gives the edges of
+the 1 mA, light-load and 2 mA phases, and the walk's source v(vsrc) gives
+each step, its direction and the ratio that its new level calls for. The
+undershoot uses the tested measure function against the light-load average
+over whole pulse periods. The 1 mA phase is now 0.6 us, so the untrimmed
+error averages at least one whole pulse period at ff_hot (7.44).
+
+8.2 Solver stop in an idle gap at ff_hot
+----------------------------------------
+
+The converter at ff_hot and 2.0 V stopped at 2.865 us, 240 ns after its last
+pulse, on the clock edge where the Vout comparator decided the next pulse,
+with the solver naming the deep-n-well diode of RF3's isolation box. The
+stop was reproduced with every node saved from 2.6 us: every rail and
+flying node was flat, RF3's box was reverse-biased by 2.23 V, and only the
+comparator and the driver's first stage moved. Three refill cells (RF3, RF6,
+RF11) each carried an isolation box of their own on vdbl, four on b2t and
+three on b2b. The same run with the refill cells' boxes removed ran past the
+stop to its end at 2.9 us, and so did a run with one box for each source
+node (vdbl, b2t and b2b), of the summed area, in place of the cells' own.
+The stop is therefore numerical: parallel copies of the kit's box model on
+one node, whose diodes carry 500 kohm series resistors to capacitance-free
+internal nodes, fail to converge at a sharp edge elsewhere in the circuit.
+It is also what the layout will draw, one deep n-well for every refill
+device on the same source. The refill cells now share one box per source
+node.
