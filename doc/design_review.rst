@@ -354,8 +354,8 @@ lists each failing case with its fix and the run or test that covers it.
    * - F15
      - At 2.8 V the converter ran in 2/5, which delivers about 38 pC a pulse, so the fixed cost of each pulse outweighed the saved headroom (53.9 %).
      - medium
-     - The 1/2 to 2/5 boundary is placed by efficiency, so 2.8 V runs in 1/2 with half pulses and 3.0 V stays in 2/5.
-     - efficiency row at 2.8 V; vdiv rows at the new thresholds
+     - The boundary stays at 2.725 and 2.755 V. Moved to 2.870 and 2.900 V, it put n3b at 1.341 V in steady operation at 2.8 V and 2 mA (a copy of the walk deck at tt), because in 1/2 the bottom plates of C2 and C3 reach about Vin/2, over the 1.32 V of the thin-oxide ground switches. The cost of each pulse is cut instead (F16, F17).
+     - efficiency row at 2.8 V
    * - F16
      - 2/3 pulses delivered half their ideal charge because C3 recharged through about 30 ohm.
      - medium

@@ -155,7 +155,7 @@ def converter(record):
 # a settling time after its step: two agreeing rising samples can take 0.8 us,
 # a falling step one sample per ratio.
 
-RATIO_BANDS = ((2.195, 0), (2.885, 1), (3.285, 2), (float("inf"), 3))   # mid-hysteresis, 2/3 = 0 to 1/3 = 3
+RATIO_BANDS = ((2.195, 0), (2.74, 1), (3.285, 2), (float("inf"), 3))   # mid-hysteresis, 2/3 = 0 to 1/3 = 3
 RISING_SETTLE = 1.0e-6
 FALLING_SETTLE = 0.6e-6
 STEP_SIZE = 0.1

@@ -301,7 +301,7 @@ def test_walk_counts_a_dwell_in_the_wrong_ratio(tmp_path):
     assert figures["ratio_dwell1"] == 0
 
 
-@pytest.mark.parametrize("vin, code", [(2.0, 0), (2.4, 1), (2.8, 1), (3.0, 2), (3.4, 3), (3.6, 3)])
+@pytest.mark.parametrize("vin, code", [(2.0, 0), (2.4, 1), (2.8, 2), (3.0, 2), (3.4, 3), (3.6, 3)])
 def test_ideal_ratio_of_each_tested_input(vin, code):
     assert post.ideal_ratio(vin) == code
 

@@ -3,14 +3,14 @@
 * ----------------------------------------------------------------------------
 * Node levels at the end of a phase-2 pulse, in Vout, for the ratio that the
 * logic picks at the deck's starting input vinit (2/3 below 2.18 V, 1/2, 2/5
-* above 2.87 V, 1/3 above 3.27 V). The logic scans first with every
+* above 2.725 V, 1/3 above 3.27 V). The logic scans first with every
 * floating switch open, so every level shifter starts open and every refill
 * gate off. Each bootstrap rail starts one drive step (vdd + Vout) above its
 * node, because floating nodes have no operating point of their own.
 
 .param r23 = {vinit < 2.18 ? 1 : 0}
 .param r13 = {vinit > 3.27 ? 1 : 0}
-.param r25 = {vinit > 2.87 && vinit <= 3.27 ? 1 : 0}
+.param r25 = {vinit > 2.725 && vinit <= 3.27 ? 1 : 0}
 .param r12 = {1 - r23 - r13 - r25}
 
 .param h1t = {r13*2 + r12*1 + r25*1.5 + r23*1}
