@@ -85,3 +85,12 @@ test:
 
 # unit tests first, then the sign-off of every configuration
 check: test signoff
+
+# ----------------------------------------------------------------------------
+# Ratio logic testbench, Vin falls and starved output
+# ----------------------------------------------------------------------------
+
+.PHONY: logic_fall
+
+logic_fall:
+	$(PYTHON) tests/logic/run_fall_tb.py

@@ -26,8 +26,11 @@ module ratio_sel (
     localparam logic [1:0] R25 = 2'b10;
     localparam logic [1:0] R13 = 2'b11;
 
-    // divider taps: T0 2.180, T1 2.210, T2 2.500, T3 2.725,
-    //               T4 2.755, T5 3.125, T6 3.270, T7 3.300 V
+    // divider taps: T0 2.180, T1 2.210, T2 2.500, T3 2.870,
+    //               T4 2.900, T5 3.125, T6 3.270, T7 3.300 V
+    // The 1/2 to 2/5 boundary sits above the headroom rule, because a
+    // pulse costs about the same energy in every ratio and 1/2 delivers
+    // more charge a pulse than 2/5 near 2.8 V.
     localparam logic [2:0] T0 = 3'd0;
     localparam logic [2:0] T1 = 3'd1;
     localparam logic [2:0] T2 = 3'd2;
@@ -170,16 +173,23 @@ module ratio_sel (
     logic        want;          // toggles to ask for a change
     logic        done;          // follows want once the change has landed
     probe_t      probe;
-    logic        other_slot;    // alternates rising and half between falling probes
+    logic        other_slot;    // alternates the probes between falling ones
     logic        confirm;       // one rising sample has agreed
-    logic        falling_run;   // the last decision was a falling step
     logic [14:0] pattern;
 
+    // A starved output probes the falling tap on two decisions in three and
+    // the rising tap on the third, never the half tap, so a sag can end in a
+    // step either way.
     function automatic probe_t next_probe(input logic [1:0] code, input probe_t last,
-                                          input logic slot, input logic want_rising);
+                                          input logic slot, input logic want_rising,
+                                          input logic starved);
         if (want_rising && has_rising(code))
             return RISING;
         if (last != FALLING && has_falling(code))
+            return FALLING;
+        if (starved && (slot || !has_falling(code)) && has_rising(code))
+            return RISING;
+        if (starved)
             return FALLING;
         if (slot == 1'b0 && has_rising(code))
             return RISING;
@@ -215,15 +225,16 @@ module ratio_sel (
         decided_slot    = other_slot;
         decided_probe   = probe;
 
+        // One step a decision, and toward more headroom only on a falling
+        // sample. A ratio whose band lies below Vin puts its bottom plates
+        // above the thin-oxide rating, so starvation alone never steps.
         case (probe)
-            // A starved output, or a second falling step in a row, goes
-            // straight to 2/3, because one step a sample leaves Vout sagging
-            // for half a microsecond after a large fall. Rising samples
-            // climb back.
             FALLING: begin
                 if (!vin_hi && has_falling(target)) begin
-                    decided      = (satisfied && !falling_run) ? target - 2'd1 : R23;
+                    decided      = target - 2'd1;
                     decided_half = 1'b1;
+                end else if (!satisfied) begin
+                    decided_slot = ~other_slot;
                 end
             end
             RISING: begin
@@ -244,7 +255,7 @@ module ratio_sel (
         // 1/3 and 2/3 have no half threshold: they start a stay with half
         // pulses and go on with full ones. Half pulses alone cannot carry
         // 2 mA in 2/3.
-        if (decided == target && (decided == R23 || (decided == R13 && probe != RISING)))
+        if (decided == target && (decided == R23 || decided == R13))
             decided_half = 1'b0;
 
         // A starved output needs the larger packet, and while it stays starved
@@ -252,16 +263,14 @@ module ratio_sel (
         if (decided == target && !satisfied)
             decided_half = 1'b0;
 
-        // A starved output asks for the falling comparison next, and the step
-        // waits for that comparison, so a cold start at high vin stays at 1/3.
+        // After a step the falling tap of the new ratio comes first, so a
+        // large fall takes one step on every decision.
         if (decided != target && has_falling(decided))
             decided_probe = FALLING;
         else if (decided != target)
             decided_probe = RISING;
-        else if (!satisfied && has_falling(decided))
-            decided_probe = FALLING;
         else
-            decided_probe = next_probe(decided, probe, decided_slot, decided_confirm);
+            decided_probe = next_probe(decided, probe, decided_slot, decided_confirm, !satisfied);
     end
 
     // ------------------------------------------------------------------------
@@ -284,7 +293,6 @@ module ratio_sel (
             probe       <= FALLING;
             other_slot  <= 1'b0;
             confirm     <= 1'b0;
-            falling_run <= 1'b0;
         end else if (want == done) begin
             if (scanning) begin
                 // falling thresholds from the 1/3 end
@@ -292,7 +300,7 @@ module ratio_sel (
                     scanning    <= 1'b0;
                     want        <= ~want;
                     target_half <= 1'b1;
-                    probe       <= next_probe(target, FALLING, 1'b0, 1'b0);
+                    probe       <= next_probe(target, FALLING, 1'b0, 1'b0, 1'b0);
                 end else begin
                     target <= target - 2'd1;
                     probe  <= FALLING;
@@ -300,7 +308,6 @@ module ratio_sel (
             end else begin
                 target      <= decided;
                 target_half <= decided_half;
-                falling_run <= decided < target;
                 confirm     <= decided_confirm;
                 other_slot  <= decided_slot;
                 probe       <= decided_probe;
