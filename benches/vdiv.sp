@@ -91,7 +91,7 @@ alter @vclk[pulse] = [ 0 0 20n 100p 100p 79.9n 160n ]
 alter @vsel7[pwl] = [ 0 0 1n 0 ]
 alter @vsel6[pwl] = [ 0 0 1n 0 ]
 setplot const
-compose thresholds values 2.180 2.210 2.500 2.870 2.900 3.125 3.270 3.300
+compose thresholds values 2.180 2.210 2.500 2.725 2.755 3.125 3.270 3.300
 let ratio_err_max_pct = 0
 let ron_leg_max_pct = 0
 let setting = 0
@@ -192,14 +192,14 @@ destroy all
 * ----------------------------------------------------------------------------
 * Settling after a select change
 * ----------------------------------------------------------------------------
-* At 2.885 V through the changes the logic makes there: tracking in 1/2
+* At 2.75 V through the changes the logic makes there: tracking in 1/2
 * (none, vsel4, vsel2), the step to 2/5 and tracking in it (vsel3, vsel7,
 * vsel5), and a start-up scan (vsel6, vsel3, none). Each change comes 0.5 ns
 * after the comparator clock falls, then 250 ns to the next. The band is
 * 0.05 % of the final level, so the run takes a tighter reltol.
 option reltol=1e-5
-alter vvin dc = 2.885
-alter @vvin[pwl] = [ 0 2.885 1n 2.885 ]
+alter vvin dc = 2.75
+alter @vvin[pwl] = [ 0 2.75 1n 2.75 ]
 alter vsel1 dc = 0
 alter @vsel5[pwl] = [ 0 0 1270.5n 0 1270.6n $&vddc 1520.5n $&vddc 1520.6n 0 ]
 alter @vclk[pulse] = [ 0 $&vddc 15n 100p 100p 4.9n 250n ]

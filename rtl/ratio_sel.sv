@@ -26,8 +26,8 @@ module ratio_sel (
     localparam logic [1:0] R25 = 2'b10;
     localparam logic [1:0] R13 = 2'b11;
 
-    // divider taps: T0 2.180, T1 2.210, T2 2.500, T3 2.870,
-    //               T4 2.900, T5 3.125, T6 3.270, T7 3.300 V
+    // divider taps: T0 2.180, T1 2.210, T2 2.500, T3 2.725,
+    //               T4 2.755, T5 3.125, T6 3.270, T7 3.300 V
     // The 1/2 to 2/5 boundary sits above the headroom rule, because a
     // pulse costs about the same energy in every ratio and 1/2 delivers
     // more charge a pulse than 2/5 near 2.8 V.

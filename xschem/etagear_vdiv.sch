@@ -67,17 +67,17 @@ T {3.125 V with vsel5} 860 435 0 0 0.2 0.2 {}
 N 700 400 700 430 {lab=j6}
 N 700 490 700 550 {lab=j5}
 
-C {sg13g2_pr/rhigh.sym} 700 610 0 0 {name=R4 model=rhigh w=0.5u l=9.42u b=0 m=1 body=vss spiceprefix=X}
-T {2.900 V with vsel4} 860 585 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 700 610 0 0 {name=R4 model=rhigh w=0.5u l=16.77u b=0 m=1 body=vss spiceprefix=X}
+T {2.755 V with vsel4} 860 585 0 0 0.2 0.2 {}
 N 700 550 700 580 {lab=j5}
 N 700 640 700 700 {lab=j4}
 
-C {sg13g2_pr/rhigh.sym} 700 760 0 0 {name=R3 model=rhigh w=0.5u l=1.34u b=0 m=1 body=vss spiceprefix=X}
-T {2.870 V with vsel3} 860 735 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 700 760 0 0 {name=R3 model=rhigh w=0.5u l=1.59u b=0 m=1 body=vss spiceprefix=X}
+T {2.725 V with vsel3} 860 735 0 0 0.2 0.2 {}
 N 700 700 700 730 {lab=j4}
 N 700 790 700 850 {lab=j3}
 
-C {sg13g2_pr/rhigh.sym} 700 910 0 0 {name=R2 model=rhigh w=0.5u l=22.28u b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 700 910 0 0 {name=R2 model=rhigh w=0.5u l=14.68u b=0 m=1 body=vss spiceprefix=X}
 T {2.500 V with vsel2} 860 885 0 0 0.2 0.2 {}
 N 700 850 700 880 {lab=j3}
 N 700 940 700 1000 {lab=j2}

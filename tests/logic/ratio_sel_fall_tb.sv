@@ -27,8 +27,8 @@ module ratio_sel_fall_tb;
             0:       return 2180;
             1:       return 2210;
             2:       return 2500;
-            3:       return 2870;
-            4:       return 2900;
+            3:       return 2725;
+            4:       return 2755;
             5:       return 3125;
             6:       return 3270;
             default: return 3300;
@@ -39,7 +39,7 @@ module ratio_sel_fall_tb;
     function automatic int band_top_mv(input logic [1:0] code);
         case (code)
             R23:     return 2210;
-            R12:     return 2900;
+            R12:     return 2755;
             R25:     return 3300;
             default: return 99999;
         endcase
@@ -48,7 +48,7 @@ module ratio_sel_fall_tb;
     // the ratio that the start-up scan of the falling thresholds gives
     function automatic logic [1:0] scan_ratio(input int vin);
         if (vin > 3270) return R13;
-        if (vin > 2870) return R25;
+        if (vin > 2725) return R25;
         if (vin > 2180) return R12;
         return R23;
     endfunction
@@ -262,7 +262,7 @@ module ratio_sel_fall_tb;
             #(RECOVER_NS);
             judge(STEADY, ratio == scan_ratio(inputs[index]) && changes == 0,
                   $sformatf("%s after %s", ratio_name(ratio), history));
-            judge(STEADY, half == (inputs[index] > 2500 && inputs[index] < 2870),
+            judge(STEADY, half == (inputs[index] > 2500 && inputs[index] < 2725),
                   $sformatf("half %b in %s", half, ratio_name(ratio)));
             armed = 1'b0;
         end
