@@ -809,3 +809,48 @@ internal nodes, fail to converge at a sharp edge elsewhere in the circuit.
 It is also what the layout will draw, one deep n-well for every refill
 device on the same source. The refill cells now share one box per source
 node.
+
+8.3 Jump to 2/3 taken back
+--------------------------
+
+The jump of 7.39 went to 2/3 from any input voltage whenever the output was
+starved or the decision before had also fallen, and drove n1b below vss when
+it came from 2/5 voltages (7.41). The logic now steps one ratio a decision,
+toward more headroom only on a falling comparison that finds Vin below the
+present ratio's falling threshold, and probes the new ratio's falling tap
+first after every step, so a large fall still steps on every decision (1/3,
+2/5, 1/2 and 2/3 at 160 ns intervals in the walk at tt). The committed logic
+before the change failed 614 checks of the Icarus testbench of the ratio
+logic (2/3 chosen above 2.21 V in 38 of 64 falls from 3.0 to 2.4 V), the new
+one none. The walk at tt with this logic and the drive of the last release
+ran to its end with 1/2, 2/5 and 1/3 held and its 2/3 dwell at 0.879 V,
+because recovery in 2/3 is slow while the gate drive follows a sagged Vout
+(7.38).
+
+8.4 Starved logic blind to a rising Vin
+---------------------------------------
+
+A starved output made every decision probe the falling tap, so after a sag
+the logic could never leave its ratio upward. A starved output now probes
+the falling tap on two decisions in three and the rising tap on the third.
+
+8.5 1/2 above 2.64 V on the thin-oxide ground switches
+------------------------------------------------------
+
+The 1/2 to 2/5 boundary was moved to 2.870 and 2.900 V so that 2.8 V would
+run in 1/2, whose pulses deliver more charge. In a copy of the walk deck at
+tt, 2.8 V and 2 mA, n3b then peaked at 1.341 V in steady operation and at
+1.403 V after the load step, because in 1/2 the bottom plates of C2 and C3
+reach about Vin/2, and n3b and n2b are the drains of the thin-oxide S11 and
+S6 (1.32 V at most). The boundary is back at 2.725 and 2.755 V. The same
+mechanism sets the walk's highest bottom plate, 1.428 V at 3.0 V while 1/2
+waits for its second rising sample, and it reaches 1.32 V already at about
+2.64 V, inside the band of 1/2. Not fixed: the thin-oxide ground switches of
+7.14 are rated below what 1/2 puts on them at the top of its band.
+
+8.6 Logic testbench left unreset
+--------------------------------
+
+Icarus gives no edge to a reset that starts low, so the first case of the
+logic testbench ran with the logic unreset. The reset now starts high and
+falls in every case.
