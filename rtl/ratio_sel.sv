@@ -28,9 +28,6 @@ module ratio_sel (
 
     // divider taps: T0 2.180, T1 2.210, T2 2.500, T3 2.725,
     //               T4 2.755, T5 3.125, T6 3.270, T7 3.300 V
-    // The 1/2 to 2/5 boundary sits above the headroom rule, because a
-    // pulse costs about the same energy in every ratio and 1/2 delivers
-    // more charge a pulse than 2/5 near 2.8 V.
     localparam logic [2:0] T0 = 3'd0;
     localparam logic [2:0] T1 = 3'd1;
     localparam logic [2:0] T2 = 3'd2;
