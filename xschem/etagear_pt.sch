@@ -465,6 +465,57 @@ C {lab_pin.sym} 3260 760 0 0 {name=l321 lab=k9b}
 T {b2t to b3t and b2b to b3b on the edge of S3,
 which closes only in phases where S8 and S9
 are closed too; same reason as RF4B} 2920 800 0 0 0.2 0.2 {}
+T {Isolation of the refill NMOS: one box per source rail, because parallel boxes on one node stopped the solver at ff_hot} -300 880 0 0 0.3 0.3 {}
+C {sg13g2_pr/isolbox.sym} 0 980 0 0 {name=DR1
+model=isolbox
+l=8u
+w=30u
+spiceprefix=X
+}
+C {lab_pin.sym} 0 920 0 0 {name=lr1 lab=vdbl}
+C {lab_pin.sym} 0 980 0 1 {name=lr2 lab=vdbl}
+C {lab_pin.sym} 0 1040 0 0 {name=lr3 lab=vss}
+T {RF3, RF6, RF11} -40 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 300 980 0 0 {name=DR2
+model=isolbox
+l=8u
+w=10u
+spiceprefix=X
+}
+C {lab_pin.sym} 300 920 0 0 {name=lr4 lab=b1b}
+C {lab_pin.sym} 300 980 0 1 {name=lr5 lab=b1b}
+C {lab_pin.sym} 300 1040 0 0 {name=lr6 lab=vss}
+T {RF2} 260 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 600 980 0 0 {name=DR3
+model=isolbox
+l=8u
+w=10u
+spiceprefix=X
+}
+C {lab_pin.sym} 600 920 0 0 {name=lr7 lab=vtri}
+C {lab_pin.sym} 600 980 0 1 {name=lr8 lab=vtri}
+C {lab_pin.sym} 600 1040 0 0 {name=lr9 lab=vss}
+T {RF5} 560 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 900 980 0 0 {name=DR4
+model=isolbox
+l=8u
+w=40u
+spiceprefix=X
+}
+C {lab_pin.sym} 900 920 0 0 {name=lr10 lab=b2t}
+C {lab_pin.sym} 900 980 0 1 {name=lr11 lab=b2t}
+C {lab_pin.sym} 900 1040 0 0 {name=lr12 lab=vss}
+T {RF4, RF8, RF4B, RF8B} 860 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 1200 980 0 0 {name=DR5
+model=isolbox
+l=8u
+w=30u
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 920 0 0 {name=lr13 lab=b2b}
+C {lab_pin.sym} 1200 980 0 1 {name=lr14 lab=b2b}
+C {lab_pin.sym} 1200 1040 0 0 {name=lr15 lab=vss}
+T {RF9, RF10, RF9B} 1160 1060 0 0 0.2 0.2 {}
 T {Bootstrap capacitors, 40 pF each: a 600u gate takes about 3 pC,
 so a rail droops under 0.1 V a pulse between refills} -300 1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CB1T

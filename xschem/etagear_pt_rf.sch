@@ -10,7 +10,9 @@ etagear_pt_rf.sch   bootstrap rail refill between two rails
 T {MR joins rail bt to rail bs while the switch between their nodes is closed.
 The rising gate of that switch (kick) lifts g about 1.8 V above bs through CC.
 R1 returns g to bs between pulses. MK holds g at bs whenever bt sits a
-threshold above bs, so a kick never joins two rails whose nodes differ.} -320 -250 0 0 0.25 0.25 {}
+threshold above bs, so a kick never joins two rails whose nodes differ.
+MR and MK sit in the isolation box of their source rail bs, one box for
+every refill cell on that rail, drawn in etagear_pt.} -320 -250 0 0 0.25 0.25 {}
 N -300 60 -200 60 {lab=kick}
 N -300 -40 -260 -40 {lab=g}
 N -260 -40 80 -40 {lab=g}
@@ -28,10 +30,6 @@ N -40 40 -10 40 {lab=bs}
 N -10 40 -10 100 {lab=bs}
 N -260 20 -260 100 {lab=bs}
 N -260 100 300 100 {lab=bs}
-N 220 160 250 160 {lab=bs}
-N 250 160 250 100 {lab=bs}
-N 220 220 220 240 {lab=vss}
-N 220 240 300 240 {lab=vss}
 C {ipin.sym} -300 60 0 0 {name=p1 lab=kick}
 C {iopin.sym} -300 -40 0 1 {name=p2 lab=g}
 C {iopin.sym} 300 100 0 0 {name=p3 lab=bs}
@@ -74,13 +72,6 @@ spiceprefix=X
 }
 T {keeper, 1 um unless the kick
 may come while the nodes differ} -40 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 220 160 0 0 {name=D1
-model=isolbox
-l=8u
-w=10u
-spiceprefix=X
-}
-T {p-well and deep n-well on bs} 280 190 0 0 0.2 0.2 {}
 N -320 60 -300 60 {lab=kick}
 N -320 60 -320 120 {lab=kick}
 C {capa.sym} -320 150 0 0 {name=CPC
