@@ -391,3 +391,91 @@ lists each failing case with its fix and the run or test that covers it.
      - high
      - Gate drive keeps a floor from vdd, and a starved output still gets rising comparisons.
      - function row at ss_cold
+
+7. Review of the second repairs
+===============================
+
+The repairs of section 6 were read, as they stood before they were merged,
+by a reviewer with no part in them: the ratio logic and benches on the main
+line, and candidate versions of the driver, the doubler and the power train.
+It worked cases by hand and in short runs of its own (the non-overlap bench
+at ss_cold, an operating point of the power-train bench, Icarus runs of the
+ratio logic) and read the candidates' own start-up record. The table below
+lists each fault it could show, with its outcome in this release. Faults W1
+to W6, W11 and W13 are faults of the candidate blocks, which were not merged
+in this release (failure note 8.8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Start-up at ss_cold and 1.8 V still stalls with the candidate doubler: pulses fire on every clock from 0.75 us, yet Vout stays at 0.525 V from 1.5 to 4.5 us with vdbl at 1.17 V, because the bootstrap rails never charge (b1t stays on n1t). The doubler_start row passes (1.504 V) only because its bench holds Vout from a source.
+     - high
+     - None in this release. Doubler start-up must be judged in the converter at ss_cold and 1.8 V.
+     - startup row at ss_cold
+   * - W2
+     - The candidate doubler releases its vdbl hold (XM9) on en, so vdbl falls to 0.745 V during the 0.72 us start-up scan, below vdd, and the hold PMOS's source junction is forward-biased by 0.33 V.
+     - high
+     - None in this release; the hold must be released by vdbl itself rising above vdd.
+     - startup row; doubler bench
+   * - W3
+     - The candidate doubler's second stage has its p-well on vdbl and its deep n-well on vtri; power-up leaves vtri at 0 V with vdbl at vdd, so the box is forward-biased by up to 1.05 V for 0.76 us.
+     - high
+     - None in this release; vtri must be precharged to vdbl while en is low.
+     - startup row
+   * - W4
+     - The non-overlap gap measured at the switches fails at ss_cold with the candidate driver: -0.97 ns (S1 and S3, S2 and S3), and -0.81 ns with the candidate power train, because a 1 um pull-down of the ground channel cannot hold S3's gate when n1b steps 1.1 V.
+     - high
+     - None in this release; the ground channels' pull-down must hold the gate within 0.1 V through the drain step.
+     - nonoverlap_gap row
+   * - W5
+     - Bottom plates sit below vss through every idle period: at the end of phase 2, S3 and S5 open together and the charge of the opening switches lands on a few pF of parasitics, taking n1b to -0.225 V until the next pulse (-0.254 V minimum in 1/2 at 2.4 V).
+     - high
+     - None in this release; the ground switches must open after the floating ones.
+     - converter_flying_nodes row
+   * - W6
+     - Energy a pulse counted at the supplies, with the doubler's 50 % overhead, is about 28 pJ with the candidate power train's 19.4 pJ of drive, and 2/5 at 2.8 V then stays near 53 %.
+     - medium
+     - Counted at the supplies by the supply-split record (make losses).
+     - efficiency row; losses record
+   * - W7
+     - Starvation does not speed up a falling step: a fall from 3.0 to 2.4 V lands 109 to 419 ns after the step, starved or not, and the fall testbench only checks the ratio at the end of each case.
+     - low
+     - None in this release.
+     - logic_fall row (ratio at the end of each case only)
+   * - W8
+     - Each ratio change blanks eight clocks of pulses under hold (80 ns), 32 mV of droop at 2 mA, three times in the fall from 3.4 to 2.0 V.
+     - low
+     - None in this release.
+     - vinstep rows
+   * - W9
+     - The start-up scan takes 715 ns to its first pulse at 1.8 and 2.0 V, against 0.5 us in the plan.
+     - low
+     - None in this release.
+     - startup row
+   * - W10
+     - The start states named doubler nodes that the candidate doubler no longer has.
+     - low
+     - The candidate was not merged; the start states name the merged doubler's nodes.
+     - startup and converter benches
+   * - W11
+     - The candidate power train's capacitor-coupled level shifters have a second DC state with their switch closed (gs5 at 3.17 V with g5 low in an operating point at tt).
+     - low
+     - None in this release.
+     - pt bench
+   * - W12
+     - A comment in the ratio logic still placed the 1/2 to 2/5 boundary above the headroom rule after the boundary was moved back.
+     - low
+     - Removed.
+     - the source
+   * - W13
+     - In the candidate power train, b1t is fed only from b2t, which is fed from vtop, which is fed from b1b, so the first floating rail waits on the drive it has to build.
+     - high
+     - None in this release; the first floating rail must be fed from vdbl while its terminal sits at vss.
+     - startup row

@@ -854,3 +854,38 @@ waits for its second rising sample, and it reaches 1.32 V already at about
 Icarus gives no edge to a reset that starts low, so the first case of the
 logic testbench ran with the logic unreset. The reset now starts high and
 falls in every case.
+
+9. Release history
+==================
+
+9.1 First circuit
+-----------------
+
+The whole converter on first-cut transistors (835 MOS) regulated in 1/2 at
+2.4 V and tt, stopped in the solver at its first ratio change and could not
+start from empty capacitors. Its review is section 4 of the etagear design
+review.
+
+9.2 Redrawn converter
+---------------------
+
+Every leaf cell was redrawn in xschem with gate drive on demand, and the
+converter benches came back into CI at 400 MOS. The last release of this
+circuit added a Vout precharge from vdd for start-up, level shifters inside
+their switches' isolation boxes, a driver whose phases keep their gap at
+its pins at every corner, a 200 pF input bypass and the jump to 2/3 of 7.39.
+At tt it started from empty capacitors and regulated at every input
+voltage (53.7, 66.5, 53.9 and 60.8 % at 2.0, 2.4, 2.8 and 3.4 V). The ratio
+walk, efficiency at 2.0 and 2.8 V, the thin-oxide limit on the bottom plates
+and the ss_cold corner stayed open. Its review is section 6 of the etagear
+design review.
+
+9.3 Second review repairs
+-------------------------
+
+This release steps the ratio one ratio a decision (8.3, 8.4), reads every
+bench window from the record (8.1), shares one isolation box per refill
+rail (8.2), adds the supply split as a make target, the Icarus testbench of
+the ratio logic as a row, and the lowest flying node of the converter
+bench as rows at -0.1 V. Candidate versions of the driver, the doubler and
+the power train were built and reviewed but not merged (8.8).
