@@ -889,3 +889,61 @@ rail (8.2), adds the supply split as a make target, the Icarus testbench of
 the ratio logic as a row, and the lowest flying node of the converter
 bench as rows at -0.1 V. Candidate versions of the driver, the doubler and
 the power train were built and reviewed but not merged (8.8).
+
+8.7 Candidate driver and doubler
+--------------------------------
+
+A candidate doubler with thin-oxide pump stages, each in an isolation box
+spanning one vdd (one stage cell placed twice), lifted vdbl to 1.504, 1.631
+and 1.752 V at ss_cold, tt and ff_hot with Vout held at 0.52 V and a pulse on
+every clock, and held 2.007, 2.117 and 2.221 V under load at Vout 1.0 V. Its
+own losses were about 57 % at tt (16.2 pJ from vdd and 9.2 pJ from Vout to
+deliver 16.2 pJ), probably from the thin-oxide switches conducting both ways
+through the slow plate edges. Its vdbl hold released on en let vdbl fall
+below vdd during the start-up scan, and its second stage's box was
+forward-biased at power-up (design review W2, W3).
+
+The candidate non-overlap bench drove the real power train and measured
+each switch's gate against the lower of its channel nodes (closed above
+0.5 V for sg13_hv and 0.35 V for sg13_lv, about 1 % of the on current at
+ff_hot). With the driver of this release the gap at the switches was
+-0.97, -0.71 and -0.98 ns at ss_cold, tt and ff_hot. A floating switch opens
+about 1 ns after its pin while S3 and S6 close within 0.2 to 0.4 ns of
+theirs, S3's own drain-to-gate coupling kicks g3 to about 0.37 V when n1b
+rises 1.1 V, and S1 opens 0.5 to 0.8 ns after S2 because its source falls
+with C1. The attempts were: ground-channel PMOS 8 to 2 um (gap 0.33 ns,
+overlap 2.58 ns at ss_cold); ground-channel NMOS length 0.4 to 0.13 um
+(overlap 0.14 ns at ss_cold), 2 um wide (overlap 0.17 ns, n1b -0.24 V) and
+4 um wide (overlap 0 at ss_cold but 5.2 ns at ff_hot, n1b -0.31 V); a longer
+window-start delay (pulses broke at ss_cold); a longer reset window of the
+fire latch, 2 um (gap 0.65 ns at ss_cold but half pulses of 0.27 ns) and
+1.5 um (new overlaps of about 12 ns at tt). The fire latch also explains the
+start-up deadlock at ss_cold on the driver side: with a pulse on every
+clock, fire falls only to 0.21 V for about 0.4 ns, so the phase latch and
+the pump never toggle. None of this is merged (8.9).
+
+8.8 Candidate power train
+-------------------------
+
+A candidate power train moved the bootstrap rails from vtri to vdbl
+references through a new rail vtop (Vout plus vdbl), widened S8 and S9 to
+400 um for C3's recharge in 2/3, S2 and S7 to 450 um and S12 to 600 um, and
+gave every flying node and rail a 20 Mohm leak and each level shifter a
+2 Mohm hold, so that an operating point of the power-train bench converged
+at every corner (through gmin stepping). Its drive energy fell from 28.5 to
+19.4 pJ a pulse and its vtri charge from 5.72 to 1.75 pC, with the largest
+output resistance 20.9, 20.2 and 23.3 ohm at tt, ss_cold and ff_hot. In the
+converter at tt, 2.4 V and 2 mA, efficiency fell from 66.5 to 63.7 %: the
+lower drive raised the 1/2 resistance from 9.9 to 12.2 ohm, pulses came
+about 20 % more often, and the power drawn from vin beyond the ideal rose
+from about 0.12 to 0.34 mW, which was not traced. With the candidate driver
+and doubler as well, a converter run at tt gave 50.9 % at 2.4 and 3.4 V and
+stopped in the solver at 2.0 V, in n1t's box at 1.757 us.
+
+8.9 Candidates not merged
+-------------------------
+
+The candidates of 8.7 and 8.8 made the converter less efficient than the
+release they were to replace, and the start-up deadlock at ss_cold and the
+gap at the switches stayed open with them. They are not merged, and the
+blocks of this release are those of 9.2 with the refill boxes of 8.2.
