@@ -1,6 +1,6 @@
-etagear_drv non-overlap, pattern change, delay and energy
+etagear_drv non-overlap at the power switches, pattern change and energy
 * ----------------------------------------------------------------------------
-* nonoverlap.sp   switch driver gap, overlap, delay and energy
+* nonoverlap.sp   switch gap, overlap, delay and energy
 * ----------------------------------------------------------------------------
 
 .csparam vddc = {vdd}
@@ -20,10 +20,26 @@ etagear_drv non-overlap, pattern change, delay and energy
 * ----------------------------------------------------------------------------
 vsup    vdd      0        {vdd}
 vlog    vlogic   0        {vdd}
-vdbls   vdbl_src 0        2.2
+
+* vdbl and vtri at the doubler's loaded levels of each corner
+vdbls   vdbl_src 0        {vdd + 0.9}
 rdbl    vdbl_src vdbl_c   10
 cdbl    vdbl_c   0        100p
 vdblp   vdbl_c   vdbl     0
+vtris   vtri_src 0        {2 * vdd + 0.75}
+rtri    vtri_src vtri_c   10
+ctri    vtri_c   0        15p
+vtrip   vtri_c   vtri     0
+
+* input 2.4 V in 1/2, 2.8 V in 2/5, through 0.2 ohm and 1 nH
+vvin    vin_src  0        pwl(0 2.4 440n 2.4 480n 2.8)
+rvin    vin_src  vin_l    0.2
+lvin    vin_l    vin      1n
+
+* output held at 1.0 V with the on-chip and load capacitance
+vvout   vout_src 0        1.0
+rvout   vout_src vout     1
+cvout   vout     0        5n
 vclk    clk_src  0        pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rclk    clk_src  clk      50
 ven     en_src   0        pwl(0 0 20n 0 20.1n {vdd})
@@ -77,97 +93,94 @@ xp2_10   p2_10 vlogic bit r=1 a=0 b=0
 xp2_12   p2_12 vlogic bit r=0 a=0 b=0
 
 * ----------------------------------------------------------------------------
-* Driver and its loads
+* Driver and power train
 * ----------------------------------------------------------------------------
 xdrv clk en dp hold half p1_3 p2_3 p1_4 p2_4 p1_5 p2_5 p1_6 p2_6 p1_7 p2_7
 +    p1_8 p2_8 p1_10 p2_10 p2_12 g1 g1n g3 g4 g4n g5 g5n g6 g7 g7n g8 g8n
 +    g10 g10n g11 g12 pump clkc vdd vdbl 0 etagear_drv
+cpump   pump     0        250f
+xpt  vin vout vdbl vtri 0 g1 g1n g3 g4 g4n g5 g5n g6 g7 g7n g8 g8n g10 g10n
++    g11 g12 etagear_pt
 
-* level-shifter coupling caps at vdbl levels, thin-oxide S3, S6 and S11 at
-* vdd levels, thick-oxide S12 at vdbl levels
-cg1    g1    0  0.5p
-cg1n   g1n   0  0.5p
-cg3    g3    0  0.4p
-cg4    g4    0  0.5p
-cg4n   g4n   0  0.5p
-cg5    g5    0  0.5p
-cg5n   g5n   0  0.5p
-cg6    g6    0  0.4p
-cg7    g7    0  0.5p
-cg7n   g7n   0  0.5p
-cg8    g8    0  0.5p
-cg8n   g8n   0  0.5p
-cg10   g10   0  0.5p
-cg10n  g10n  0  0.5p
-cg11   g11   0  0.6p
-cg12   g12   0  1.5p
-cpump  pump  0  250f
-cclkc  clkc  0  20f
+* comparator clock load
+cclkc   clkc     0        20f
+
+* Start from the 1/2 levels at 1.0 V: C1, C2 and C3 hold 1 V with their
+* bottom plates on vss, rails one vdbl step above their node.
+.ic v(xpt.n1t)=1 v(xpt.n1b)=0 v(xpt.n2t)=1 v(xpt.n2b)=0 v(xpt.n3t)=1 v(xpt.n3b)=0
++   v(xpt.b1t)={vdd + 1.9} v(xpt.b1b)={vdd + 0.9} v(xpt.b2t)={vdd + 1.9}
++   v(xpt.b2b)={vdd + 0.9} v(xpt.b3t)={vdd + 1.9} v(xpt.b3b)={vdd + 0.9}
 
 .control
 set num_threads=1
 save v(g1) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g10) v(g11) v(g12) v(dp) v(vdbl)
-save i(vsup) i(vdblp) v(xdrv.fire)
+save v(xpt.gs1) v(xpt.gs2) v(xpt.gs4) v(xpt.gs5) v(xpt.gs7) v(xpt.gs8) v(xpt.gs9)
+save v(xpt.gs10) v(vin) v(vout) v(xpt.n1t) v(xpt.n1b) v(xpt.n2t) v(xpt.n2b)
+save v(xpt.n3t) v(xpt.n3b) v(vtri) i(vsup) i(vdblp) i(vtrip) v(xdrv.fire)
 tran 100p 810n
-let vh = 1.1
-let vl = vddc / 2
 let tpat = 491.2e-9
 
 * ----------------------------------------------------------------------------
-* Channel states
+* Switch drive
 * ----------------------------------------------------------------------------
-* Gates at vdbl levels count as closed above 1.1 V, and the thin-oxide
-* ground switches (S3, S6, S11) above half of vdd.
-let on1 = v(g1) gt vh
-let on3 = v(g3) gt vl
-let on4 = v(g4) gt vh
-let on5 = v(g5) gt vh
-let on6 = v(g6) gt vl
-let on7 = v(g7) gt vh
-let on8 = v(g8) gt vh
-let on10 = v(g10) gt vh
-let on11 = v(g11) gt vl
-let on12 = v(g12) gt vh
+* Each switch's drive is its gate minus the lower of its two channel
+* terminals. A switch counts as closed above 0.5 V (sg13_hv) or 0.35 V
+* (sg13_lv, S3, S6 and S11), where it carries about 1% of its on current at
+* ff_hot, the corner with the lowest thresholds.
+let vh = 0.5
+let vl = 0.35
+let low1 = 0.5 * (v(vin) + v(xpt.n1t) - abs(v(vin) - v(xpt.n1t)))
+let low2 = 0.5 * (v(vout) + v(xpt.n1b) - abs(v(vout) - v(xpt.n1b)))
+let low4 = 0.5 * (v(xpt.n1t) + v(xpt.n2t) - abs(v(xpt.n1t) - v(xpt.n2t)))
+let low5 = 0.5 * (v(xpt.n2t) + v(vout) - abs(v(xpt.n2t) - v(vout)))
+let low7 = 0.5 * (v(vout) + v(xpt.n2b) - abs(v(vout) - v(xpt.n2b)))
+let low8 = 0.5 * (v(xpt.n2t) + v(xpt.n3t) - abs(v(xpt.n2t) - v(xpt.n3t)))
+let low10 = 0.5 * (v(xpt.n3t) + v(xpt.n2b) - abs(v(xpt.n3t) - v(xpt.n2b)))
+let low12 = 0.5 * (v(xpt.n1b) + v(xpt.n2b) - abs(v(xpt.n1b) - v(xpt.n2b)))
+let low3 = 0.5 * (v(xpt.n1b) - abs(v(xpt.n1b)))
+let low6 = 0.5 * (v(xpt.n2b) - abs(v(xpt.n2b)))
+let low11 = 0.5 * (v(xpt.n3b) - abs(v(xpt.n3b)))
+let n1 = (v(xpt.gs1) - low1) / vh
+let n2 = (v(xpt.gs2) - low2) / vh
+let n4 = (v(xpt.gs4) - low4) / vh
+let n5 = (v(xpt.gs5) - low5) / vh
+let n7 = (v(xpt.gs7) - low7) / vh
+let n8 = (v(xpt.gs8) - low8) / vh
+let n10 = (v(xpt.gs10) - low10) / vh
+let n12 = (v(g12) - low12) / vh
+let n3 = (v(g3) - low3) / vl
+let n6 = (v(g6) - low6) / vl
+let n11 = (v(g11) - low11) / vl
+foreach channel 1 2 3 4 5 6 7 8 10 11 12
+  let on$channel = n$channel gt 1
+end
 
-* pulsed channels of each phase, 1/2 before the change and 2/5 after it
+* pulsed switches of each phase, 1/2 before the change and 2/5 after it
 let before = time lt tpat
 let after = 1 - before
-let ph1a = on1 or on7
-let ph2a = on3 or on5 or on6
-let ph1b = on1 or on5 or on10 or on11
-let ph2b = on3 or on4 or on7 or on8
-let ph1 = before * ph1a + after * ph1b
-let ph2 = before * ph2a + after * ph2b
-let phany = (ph1 + ph2) gt 0.5
-
-* the same phases as analog levels, each gate over its own threshold, so
-* that edges interpolate between samples
-let n1 = v(g1) / vh
-let n3 = v(g3) / vl
-let n4 = v(g4) / vh
-let n5 = v(g5) / vh
-let n6 = v(g6) / vl
-let n7 = v(g7) / vh
-let n8 = v(g8) / vh
-let n10 = v(g10) / vh
-let n11 = v(g11) / vl
-let m17 = 0.5 * (n1 + n7 + abs(n1 - n7))
+let m12 = 0.5 * (n1 + n2 + abs(n1 - n2))
+let m127 = 0.5 * (m12 + n7 + abs(m12 - n7))
 let m35 = 0.5 * (n3 + n5 + abs(n3 - n5))
 let m356 = 0.5 * (m35 + n6 + abs(m35 - n6))
-let m15 = 0.5 * (n1 + n5 + abs(n1 - n5))
+let m125 = 0.5 * (m12 + n5 + abs(m12 - n5))
 let m1011 = 0.5 * (n10 + n11 + abs(n10 - n11))
-let m151011 = 0.5 * (m15 + m1011 + abs(m15 - m1011))
+let m1251011 = 0.5 * (m125 + m1011 + abs(m125 - m1011))
 let m34 = 0.5 * (n3 + n4 + abs(n3 - n4))
 let m78 = 0.5 * (n7 + n8 + abs(n7 - n8))
 let m3478 = 0.5 * (m34 + m78 + abs(m34 - m78))
-let level1 = before * m17 + after * m151011
+let level1 = before * m127 + after * m1251011
 let level2 = before * m356 + after * m3478
+let ph1 = level1 gt 1
+let ph2 = level2 gt 1
+let phany = (ph1 + ph2) gt 0.5
 
 * ----------------------------------------------------------------------------
 * Gap between phases
 * ----------------------------------------------------------------------------
-* Each fall of one phase is paired with the next rise of the other. Counts
-* come from the vectors, so no measurement runs past the last edge.
+* Each fall of one phase is paired with the first rise of the other that
+* comes later than 3 ns before it, so a rise inside the falling pulse gives
+* a negative gap. No pulse is shorter than 3 ns. Counts come from the
+* vectors, so no measurement runs past the last edge.
 let points = length(time)
 let high1 = level1 gt 1
 let high2 = level2 gt 1
@@ -179,8 +192,7 @@ let falls1 = floor(mean(early1 gt late1) * (points - 1) + 0.5)
 let falls2 = floor(mean(early2 gt late2) * (points - 1) + 0.5)
 
 * Each rise is interpolated from the samples around it, because meas with
-* td= returned -inf on a rise one sample after td. A rise that straddles
-* the fall gives a negative gap.
+* td= returned -inf on a rise one sample after td.
 let t_early = time[0, points - 2]
 let t_late = time[1, points - 1]
 let up1 = late1 gt early1
@@ -196,7 +208,7 @@ while edge le falls1
   let tfall = -1
   meas tran tfall when level1=1 fall=$&edge
   if tfall > 0
-    let pick = (t_late gt tfall) * up2
+    let pick = (t_late gt tfall - 3e-9) * up2
     let t_first = vecmin(t_late + 1 - pick)
     if t_first < 1
       let step = pick * (t_late lt t_first + 1e-15)
@@ -218,7 +230,7 @@ while edge le falls2
   let tfall = -1
   meas tran tfall when level2=1 fall=$&edge
   if tfall > 0
-    let pick = (t_late gt tfall) * up1
+    let pick = (t_late gt tfall - 3e-9) * up1
     let t_first = vecmin(t_late + 1 - pick)
     if t_first < 1
       let step = pick * (t_late lt t_first + 1e-15)
@@ -244,9 +256,9 @@ end
 * ----------------------------------------------------------------------------
 * Overlap on shared nodes
 * ----------------------------------------------------------------------------
-* A pair of channels that share a node may be closed together only where a
+* A pair of switches that share a node may be closed together only where a
 * pattern closes both in the same phase. Around a change either pattern's
-* rule applies, so only a channel turning on against one turning off counts.
+* rule applies, so only a switch turning on against one turning off counts.
 let seg_r = time lt 41.2e-9
 let seg_ra = (time ge 41.2e-9) and (time lt 61.2e-9)
 let seg_a = (time ge 61.2e-9) and (time lt tpat)
@@ -258,6 +270,10 @@ let bad_b = 1 - seg_ab - seg_b
 let bad_ab = 1 - seg_ra - seg_a - seg_ab - seg_b
 let bad_none = time ge 0
 let cross = on1 * on3 * bad_r
+let cross = cross + on2 * on3 * bad_none
+let cross = cross + on2 * on5 * bad_b
+let cross = cross + on2 * on7 * bad_a
+let cross = cross + on2 * on12 * bad_none
 let cross = cross + on1 * on4 * bad_a
 let cross = cross + on1 * on5 * bad_b
 let cross = cross + on1 * on7 * bad_a
@@ -286,18 +302,195 @@ if overlap ge 0
   echo "overlap_max_ns = $&overlap_ns"
 end
 
+* where the overlap lies, pair by pair
+let part = on1 * on3 * bad_r
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_1_3_ns = $&part_ns"
+end
+let part = on2 * on3 * bad_none
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_2_3_ns = $&part_ns"
+end
+let part = on2 * on5 * bad_b
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_2_5_ns = $&part_ns"
+end
+let part = on2 * on7 * bad_a
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_2_7_ns = $&part_ns"
+end
+let part = on2 * on12 * bad_none
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_2_12_ns = $&part_ns"
+end
+let part = on1 * on4 * bad_a
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_1_4_ns = $&part_ns"
+end
+let part = on1 * on5 * bad_b
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_1_5_ns = $&part_ns"
+end
+let part = on1 * on7 * bad_a
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_1_7_ns = $&part_ns"
+end
+let part = on1 * on12 * bad_none
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_1_12_ns = $&part_ns"
+end
+let part = on3 * on12 * bad_none
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_3_12_ns = $&part_ns"
+end
+let part = on4 * on5 * bad_a
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_4_5_ns = $&part_ns"
+end
+let part = on4 * on8 * bad_ab
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_4_8_ns = $&part_ns"
+end
+let part = on5 * on7 * bad_none
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_5_7_ns = $&part_ns"
+end
+let part = on5 * on8 * bad_a
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_5_8_ns = $&part_ns"
+end
+let part = on6 * on7 * bad_none
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_6_7_ns = $&part_ns"
+end
+let part = on6 * on8 * bad_a
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_6_8_ns = $&part_ns"
+end
+let part = on6 * on10 * bad_r
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_6_10_ns = $&part_ns"
+end
+let part = on6 * on12 * bad_none
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_6_12_ns = $&part_ns"
+end
+let part = on7 * on8 * bad_ab
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_7_8_ns = $&part_ns"
+end
+let part = on7 * on10 * bad_none
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_7_10_ns = $&part_ns"
+end
+let part = on7 * on12 * bad_none
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_7_12_ns = $&part_ns"
+end
+let part = on8 * on10 * bad_none
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_8_10_ns = $&part_ns"
+end
+let part = on8 * on11 * bad_none
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_8_11_ns = $&part_ns"
+end
+let part = on8 * on12 * bad_none
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_8_12_ns = $&part_ns"
+end
+let part = on10 * on12 * bad_none
+let part_t = -1
+meas tran part_t integ part from=30n to=810n
+if part_t > 0
+  let part_ns = part_t * 1e9
+  echo "overlap_10_12_ns = $&part_ns"
+end
+
 * ----------------------------------------------------------------------------
 * Channels that pulse
 * ----------------------------------------------------------------------------
-* A level shifter that loses to its gating cell leaves its channel stuck and
-* still passes both rows above. Every channel of the pattern must close at
+* A level shifter that loses to its gating cell leaves its switch stuck and
+* still passes both rows above. Every switch of the pattern must close at
 * least five times in cycles 18 to 37 (1/2) and 52 to 63 (2/5).
 let window12 = (time ge 181.05e-9) and (time lt 381.05e-9)
 let window25 = (time ge 521.05e-9) and (time lt 641.05e-9)
 let mask12 = window12[1, points - 1]
 let mask25 = window25[1, points - 1]
 let stuck = 0
-foreach channel 1 3 4 5 6 7 8
+foreach channel 1 2 3 5 6 7
   let closes = -1
   let state = on$channel
   let present = state[1, points - 1]
@@ -307,7 +500,7 @@ foreach channel 1 3 4 5 6 7 8
     let stuck = stuck + 1
   end
 end
-foreach channel 1 3 4 5 7 8 10 11
+foreach channel 1 2 3 4 5 7 8 10 11
   let closes = -1
   let state = on$channel
   let present = state[1, points - 1]
@@ -344,45 +537,6 @@ if fails = 0
 end
 
 * ----------------------------------------------------------------------------
-* Ground switches open last
-* ----------------------------------------------------------------------------
-* The power train's level shifters delay the floating switches by 0.4 to
-* 0.6 ns, so a ground gate must fall at least 0.6 ns after the last floating
-* gate of its phase. Three pulses of each case: 1/2 phase 2, 2/5 phase 1 and
-* 2/5 phase 2.
-let float2a = on4 or on5 or on8
-let ground2a = on3 and on6
-let float1b = on1 or on5 or on10
-let ground1b = on11
-let float2b = on4 or on7 or on8
-let ground2b = on3
-let lag = 1
-let lags = 0
-foreach case 2a 2a 2a 1b 1b 1b 2b 2b 2b
-  let tstart = 181.05e-9 + 40e-9 * (lags % 3)
-  if lags ge 3
-    let tstart = tstart + 340e-9
-  end
-  let tground = -1
-  let tfloat = -1
-  meas tran tground when ground$case=0.5 fall=1 td=$&tstart
-  if tground > 0
-    let tback = tground - 4e-9
-    meas tran tfloat when float$case=0.5 fall=1 td=$&tback
-    if tfloat > 0
-      if tground - tfloat < lag
-        let lag = tground - tfloat
-      end
-      let lags = lags + 1
-    end
-  end
-end
-if lags = 9
-  let lag_ns = lag * 1e9
-  echo "ground_lag_ns = $&lag_ns"
-end
-
-* ----------------------------------------------------------------------------
 * Delay, pulse widths and the late decision
 * ----------------------------------------------------------------------------
 let tdp = -1
@@ -392,15 +546,15 @@ meas tran tgate when phany=0.5 rise=1 td=150n
 if tdp > 0
   if tgate > tdp
     let delay_ns = (tgate - tdp) * 1e9
-    echo "dp_to_gate_ns = $&delay_ns"
+    echo "dp_to_switch_ns = $&delay_ns"
   end
 end
 
 let tup = -1
 let tdown = -1
-meas tran tup when v(g1)=vh rise=1 td=300n
+meas tran tup when n1=1 rise=1 td=300n
 if tup > 0
-  meas tran tdown when v(g1)=vh fall=1 td=$&tup
+  meas tran tdown when n1=1 fall=1 td=$&tup
   if tdown > tup
     let full_ns = (tdown - tup) * 1e9
     echo "conduct_full_ns = $&full_ns"
@@ -408,9 +562,9 @@ if tup > 0
 end
 let tup = -1
 let tdown = -1
-meas tran tup when v(g1)=vh rise=1 td=690n
+meas tran tup when n1=1 rise=1 td=690n
 if tup > 0
-  meas tran tdown when v(g1)=vh fall=1 td=$&tup
+  meas tran tdown when n1=1 fall=1 td=$&tup
   if tdown > tup
     let half_ns = (tdown - tup) * 1e9
     echo "conduct_half_ns = $&half_ns"
@@ -434,21 +588,36 @@ if idle < 0
 end
 
 * cycles 18 to 37: twenty pulses, ten of each phase
-let power_vdd = -vddc * i(vsup)
-let power_vdbl = v(vdbl) * i(vdblp)
-let energy_vdd = -1
-let energy_vdbl = -1
-meas tran energy_vdd integ power_vdd from=181.05n to=381.05n
-meas tran energy_vdbl integ power_vdbl from=181.05n to=381.05n
-if energy_vdd > 0
-  if energy_vdbl > 0
-    let e_vdd_pj = energy_vdd / 20 * 1e12
-    let e_vdbl_pj = energy_vdbl / 20 * 1e12
-    let e_pulse_pj = e_vdd_pj + e_vdbl_pj
-    echo "e_vdd_pj = $&e_vdd_pj"
-    echo "e_vdbl_pj = $&e_vdbl_pj"
-    echo "e_pulse_pj = $&e_pulse_pj"
+let power_drv = -vddc * i(vsup)
+let power_dbl = v(vdbl) * i(vdblp)
+let power_tri = v(vtri) * i(vtrip)
+let energy_drv = -1
+let energy_dbl = -1
+let energy_tri = -1
+meas tran energy_drv integ power_drv from=181.05n to=381.05n
+meas tran energy_dbl integ power_dbl from=181.05n to=381.05n
+meas tran energy_tri integ power_tri from=181.05n to=381.05n
+if energy_drv > 0
+  if energy_dbl > 0
+    if energy_tri > 0
+      let e_vdd_pj = energy_drv / 20 * 1e12
+      let e_vdbl_pj = energy_dbl / 20 * 1e12
+      let e_vtri_pj = energy_tri / 20 * 1e12
+      echo "e_vdd_pj = $&e_vdd_pj"
+      echo "e_vdbl_pj = $&e_vdbl_pj"
+      echo "e_vtri_pj = $&e_vtri_pj"
+    end
   end
 end
+
+* ----------------------------------------------------------------------------
+* Bottom plates
+* ----------------------------------------------------------------------------
+let low_n1b = vecmin(v(xpt.n1b))
+let low_n2b = vecmin(v(xpt.n2b))
+let low_n3b = vecmin(v(xpt.n3b))
+echo "n1b_min_v = $&low_n1b"
+echo "n2b_min_v = $&low_n2b"
+echo "n3b_min_v = $&low_n3b"
 .endc
 .end
