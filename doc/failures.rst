@@ -947,3 +947,14 @@ The candidates of 8.7 and 8.8 made the converter less efficient than the
 release they were to replace, and the start-up deadlock at ss_cold and the
 gap at the switches stayed open with them. They are not merged, and the
 blocks of this release are those of 9.2 with the refill boxes of 8.2.
+
+8.10 Gap at the switches with the driver of this release
+--------------------------------------------------------
+
+The non-overlap bench of 8.7 is merged, so the nonoverlap rows now read the
+gap at the power switches. With the driver of this release the gap is
+-1.82, -1.69 and -2.93 ns at tt, ss_cold and ff_hot, and the largest overlap
+of two switches through the pattern change 16.3, 4.2 and 41.7 ns (S1 against
+S3 at ff_hot, where the kick on g3 holds S3 above its 0.35 V level), in the
+bench's runs of this release. The pin gap of 0.36 ns that the rows passed
+before hid this. Not fixed: the attempts of 8.7 did not close it.
