@@ -803,12 +803,14 @@ RF11) each carried an isolation box of their own on vdbl, four on b2t and
 three on b2b. The same run with the refill cells' boxes removed ran past the
 stop to its end at 2.9 us, and so did a run with one box for each source
 node (vdbl, b2t and b2b), of the summed area, in place of the cells' own.
-The stop is therefore numerical: parallel copies of the kit's box model on
-one node, whose diodes carry 500 kohm series resistors to capacitance-free
-internal nodes, fail to converge at a sharp edge elsewhere in the circuit.
-It is also what the layout will draw, one deep n-well for every refill
-device on the same source. The refill cells now share one box per source
-node.
+The refill cells now share one box per source node, which is also what the
+layout will draw (one deep n-well for every refill device on one source).
+That did not end such stops: in the sign-off run of this release the
+converter at ss_cold and 3.4 V stopped at 0.566 us, during the start-up
+scan, in the merged box on vdbl (XDR1), where the last release had run to
+its end. The box models stop the solver while reverse-biased, at sharp
+edges elsewhere in the circuit, and moving or merging them only moves the
+stop. Not fixed.
 
 8.3 Jump to 2/3 taken back
 --------------------------
