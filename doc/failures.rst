@@ -960,3 +960,19 @@ of two switches through the pattern change 16.3, 4.2 and 41.7 ns (S1 against
 S3 at ff_hot, where the kick on g3 holds S3 above its 0.35 V level), in the
 bench's runs of this release. The pin gap of 0.36 ns that the rows passed
 before hid this. Not fixed: the attempts of 8.7 did not close it.
+
+8.11 Second candidate power train
+---------------------------------
+
+A second candidate kept the top rails on vtri and the bottom rails on vdbl
+with no refill between a top and a bottom rail, and one isolation box per
+refill source node. In the converter at tt and 2 mA it gave 64.3 % at 2.4 V
+and 55.2 % at 2.0 V (66.3 and 53.6 % for this release), with 40.2 and
+32.7 pJ a pulse beyond load and headroom, its largest output resistance
+18.1 and 19.7 ohm at tt and ff_hot. Merging the two boxes on n2b (XDI7 and
+XDI10) made the operating point at ss_cold unsolvable, and separate they
+converged. The candidate also found that RF8, RF8B and RF9B, as in this
+release, have their drains 0.5 Vout below their p-well in 2/3 and 2/5, a
+forward-biased junction, and that n1b falls 0.5 to 0.63 V below vss in the
+power-train bench's 1/3 run at 3.6 V. Neither is fixed in this release, and
+the candidate is not merged (8.9).
