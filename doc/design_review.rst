@@ -329,12 +329,12 @@ lists each failing case with its fix and the run or test that covers it.
    * - F10
      - The kit's isolation-box model is made for reverse bias only and stops the solver once a deep-n-well junction is forward-biased by about 0.16 V at 100 C. The walk's stops at n1b (-0.255 V at tt) are such junctions, which on silicon inject into the substrate.
      - high
-     - Every junction is held reverse-biased with 0.1 V of margin: the flying-node rows are tightened to -0.1 V and the converter bench reports its own lowest flying node.
+     - The flying-node rows are tightened to -0.1 V and the converter bench reports its own lowest flying node. Not met in this release: the overlap at the switches (F13) leaves bottom plates down to -0.24 V.
      - vinstep_flying_nodes, converter_flying_nodes and converter_flying_nodes_mismatch rows at every corner
    * - F11
      - The power-train bench at ff_hot has no operating point (singular matrices at floating bootstrap nodes), and the converter at ff_hot and 2.0 V stops in an idle gap with every saved node flat.
      - high
-     - Every floating node of the bootstrap network gets a DC path. The idle stop is traced in failure note 8.2.
+     - A candidate power train with a DC path on every floating node converged at every corner but was not merged (failure notes 8.8, 8.9). The idle stop is traced in failure note 8.2, and one box per refill rail moved it rather than ended it.
      - pt bench at every corner; converter rows at ff_hot
    * - F12
      - A falling decision went straight to 2/3 from any input voltage, which puts 1.39 V on the thin-oxide drains at 2.4 V and drives n1b below vss when entered from 2/5.
@@ -344,13 +344,13 @@ lists each failing case with its fix and the run or test that covers it.
    * - F13
      - The non-overlap gap was measured at the driver's pins. A floating switch opens 0.8 to 1.3 ns after its pin, so the 0.36 ns pin gap is an overlap at the switches, and bottom plates dip to -0.18 V in steady dwells.
      - high
-     - The gap is measured at the power switches, gate minus source through shifter and gate load, and each phase starts from the switch that opens last.
+     - The gap is measured at the power switches, gate against channel through shifter and gate load, and misses at every corner (failure note 8.10). Starting each phase from the switch that opens last is not built; the attempts on a candidate driver are in failure note 8.7.
      - nonoverlap_gap row at every corner
    * - F14
      - Start-up at ss_cold deadlocks at the precharge follower's 0.52 V, because the doubler's switches get only vdd of swing and vdbl sits below vdd.
      - high
-     - The doubler lifts vdbl from Vout at the follower's level with pulses on every clock.
-     - doubler_start row; startup row at every corner
+     - Not fixed. A candidate thin-oxide doubler lifted vdbl to 1.504 V at ss_cold with Vout held at 0.52 V, but the converter still stalled, because with a pulse on every clock the fire latch never lets the pump toggle (failure note 8.7).
+     - startup row at every corner
    * - F15
      - At 2.8 V the converter ran in 2/5, which delivers about 38 pC a pulse, so the fixed cost of each pulse outweighed the saved headroom (53.9 %).
      - medium
@@ -359,17 +359,17 @@ lists each failing case with its fix and the run or test that covers it.
    * - F16
      - 2/3 pulses delivered half their ideal charge because C3 recharged through about 30 ohm.
      - medium
-     - S8 and S9 are sized for C3's recharge.
+     - Not merged: a candidate power train with 400 um S8 and S9 gave 55.2 % at 2.0 V against 53.6 % (failure note 8.11).
      - efficiency row at 2.0 V; pt bench
    * - F17
      - Each pulse drew 4 to 5 pC from vtri, 14 to 17 pJ of the 28 pJ a pulse.
      - medium
-     - The refill network draws less from vtri, and switches closed in both phases of a ratio are not reopened with every pulse where the drive allows it.
+     - Not merged: candidates cut the vtri charge from 5.7 to 1.75 pC a pulse, but the weaker drive raised the pulse rate and lost efficiency (failure notes 8.8, 8.11). The supply split is now a make target: 35.0 pJ a pulse at tt and 2.4 V.
      - losses record (make losses); efficiency row
    * - F18
      - The etagear_pt and etagear_dbl schematics were not drawings: label islands, an unconnected gate column, filled symbols and a doubler stage drawn twice.
      - low
-     - Both are redrawn with wired refills, outlined symbols and one doubler stage cell; the switch table is in the README.
+     - Redrawn in the candidate blocks, which were not merged, so the release keeps the old sheets. The switch states are in the README.
      - the schematics, rendered and read
    * - F19
      - Generated netlists were committed in simulations/.
@@ -384,12 +384,12 @@ lists each failing case with its fix and the run or test that covers it.
    * - F21
      - The README read as a run log.
      - low
-     - The README is in datasheet order, and release history is in the failure notes.
+     - The README is in datasheet order, and release history is in the failure notes (section 9).
      - the README
    * - F22
      - At ss_cold a sag of Vout was never recovered: vdbl follows Vout, and the starved logic probed only the falling tap.
      - high
-     - Gate drive keeps a floor from vdd, and a starved output still gets rising comparisons.
+     - A starved output now gets rising comparisons (failure note 8.4). The gate-drive floor is not built, and the walk at ss_cold still collapses to about 0.38 V.
      - function row at ss_cold
 
 7. Review of the second repairs

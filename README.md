@@ -1,8 +1,8 @@
 # etagear
 
-etagear is a fully integrated switched-capacitor step-down converter on IHP SG13G2. It regulates a 1.00 V rail at up to 2 mA from any input between 1.8 and 3.6 V. The power train is a two-stage folding Dickson converter with a 2/x subconverter (Sarafianos et al., A-SSCC 2015, Sec. II), which gives the ratios 2/3, 1/2, 2/5 and 1/3. Regulation is hysteretic pulse skipping at 100 MHz, and a ratio logic that moves at clk/16 picks the ratio from a divided Vin.
+etagear is a fully integrated switched-capacitor step-down converter on IHP SG13G2. It regulates a 1.00 V rail at up to 2 mA from any input between 1.8 and 3.6 V, with efficiency counted from both the input and the 1.2 V always-on rail. The power train is a two-stage folding Dickson converter with a 2/x subconverter (Sarafianos et al., A-SSCC 2015, Sec. II), which gives the ratios 2/3, 1/2, 2/5 and 1/3 and so covers the input range in steps of about half the output voltage. Regulation is hysteretic pulse skipping at 100 MHz: a StrongARM comparator samples Vout on every clock, and each low sample fires one pulse of the power train's two-phase sequence. A ratio logic clocked at clk/16 reads a divided Vin through a second comparator and picks the ratio.
 
-This release adds a Vout precharge from vdd for start-up, level shifters inside their switches' isolation boxes, a driver whose phases keep their gap at every corner, a 200 pF input bypass and a ratio logic that drops to 2/3 in two steps after a large fall of Vin. At tt the converter starts from empty capacitors and regulates at every input voltage. The ratio walk, efficiency at 2.0 and 2.8 V, the thin-oxide limit on the bottom plates and the ss_cold corner are still open (section 3.4).
+All figures in this document come from ngspice simulations of the leaf cells' schematic netlists with the kit's models. No layout and no model exists yet. Each table names the run that made its figures.
 
 ## 1. Block diagram
 
@@ -11,7 +11,7 @@ This release adds a Vout precharge from vdd for start-up, level shifters inside 
              |                                                         |
    +---------+------------------------------------------------+        |
    |  etagear_pt   C1 C2 (Dickson)  C3 (2/x)  S1..S12, Cin     |--------+---- etagear_dec
-   |  8 level shifters, 9 rail refills, bootstrap rails        |        |
+   |  8 level shifters, rail refills, bootstrap rails          |        |
    +----^-----------------^----------------^-------------------+        |
         | g1..g12, gXn    | vdbl           | vtri                       |
    +----+---------+   +---+----------------+---+                        |
@@ -35,11 +35,11 @@ This release adds a Vout precharge from vdd for start-up, level shifters inside 
                             +-------------+
 ```
 
-## 2. Ports
+## 2. Pins
 
-The top level (spice/etagear.spice) has these ports, in this order.
+The top level (spice/etagear.spice) has the pins below, in this order.
 
-| Port | Direction | Range | Function |
+| Pin | Direction | Range | Function |
 |---|---|---|---|
 | vin | supply | 1.8 to 3.6 V | converter input |
 | vout | output | 1.00 V, 0 to 2 mA | regulated rail, 2 nF external load |
@@ -52,90 +52,153 @@ The top level (spice/etagear.spice) has these ports, in this order.
 | vtrim3..vtrim0 | input | | Vin comparator threshold, code 8 nominal |
 | ratio1, ratio0 | output | | 00 = 2/3, 01 = 1/2, 10 = 2/5, 11 = 1/3 |
 
-## 3. Results
+## 3. Operation
 
-Every figure below comes from the schematic netlists of the leaf cells (no layout exists yet), simulated in ngspice with the kit's models, at the corner named, in CI's sign-off run of this release on a clean clone, unless a paragraph names another run. No figure comes from the model, which does not exist yet.
+### 3.1 Conversion ratios
 
-### 3.1 Converter
+The ratio logic keeps the ratio whose band holds the present Vin. The thresholds are set by the tap of the Vin divider that the logic selects, and each boundary has 30 mV of hysteresis. The 1/2 to 2/5 boundary lies where the two ratios give the same efficiency at 2 mA rather than at the least headroom, because every pulse costs about the same energy in either ratio and 2/5 delivers far less charge a pulse just above its headroom limit. Half pulses are used in the upper part of the 1/2 and 2/5 bands and always in 2/3.
 
-The table below gives the converter bench at tt (1.20 V, 27 C), trim codes 8 (untrimmed). Each input voltage runs in the ratio the logic picks from the divided Vin.
-
-| Figure | Limit | 2.0 V (2/3) | 2.4 V (1/2) | 2.8 V (2/5) | 3.4 V (1/3) |
-|---|---|---|---|---|---|
-| Efficiency at 2 mA, 1 us window | at least 55 % | 53.7 % | 66.5 % | 53.9 % | 60.8 % |
-| Average Vout at 0.2 mA | 0.970 to 1.030 V | 1.000 V | 1.005 V | 0.997 V | 1.000 V |
-| Average Vout at 2 mA | 0.970 to 1.030 V | 0.995 V | 1.000 V | 0.993 V | 0.996 V |
-| Untrimmed error at 1 mA | reported | -1.0 mV | -2.2 mV | -5.0 mV | -0.9 mV |
-| Ripple at 2 mA | at most 50 mV | 20.9 mV | 29.3 mV | 15.2 mV | 22.7 mV |
-| Undershoot, 0.2 to 2 mA in 10 ns | at most 60 mV | 13.8 mV | 16.5 mV | 11.0 mV | 14.0 mV |
-
-At ss_cold the converter regulates at all four input voltages: efficiency 55.9, 66.5, 57.0 and 63.3 %, Vout 0.996 to 1.000 V at 2 mA and ripple 15.5 to 26.8 mV. At ff_hot it regulates at 2.4 V (62.2 %, 0.998 V, ripple 27.0 mV). The runs at 2.0 and 3.4 V stop in the solver at 2.87 and 3.06 us, in the deep-n-well diode of the isolation box of the refill cell RF3, and the run at 2.8 V fires fewer than two pulses in its 0.25 us window at 1 mA, so it gives no figure. Of the three mismatch samples at tt and 2.4 V, the first gives 66.4 % and Vout 1.007 / 1.003 V at 0.2 / 2 mA and the third 65.9 % and 1.015 / 1.011 V. The second stops in the solver at 2.20 us, in the same diode of RF3, and gives no figure.
-
-The loss at tt, 2.4 V and 2 mA beyond the load's power and the headroom of 1/2 is 0.46 mW, against the budget of 0.4 mW, or 28 pJ a pulse at 16.5 pulses a microsecond. The split below comes from a copy of the converter deck with zero-volt sources in the top level's supply branches, run by hand on this release's netlists (tt, 2.4 V, 2 mA from 0.6 us, averaged over 17 whole pulse periods from 0.97 to 2.00 us). It is not part of CI. Over that window the efficiency is 69.9 %, while the converter bench's own window, which starts 0.3 us after its load step and corrects for the stored energy, gives 66.5 %, or 0.61 mW beyond load and headroom. The difference between the two windows is not traced.
-
-| Consumer | Current | Power | A pulse |
+| Boundary | Vin rising, to the lower ratio | Vin falling, to the higher ratio | Half pulses |
 |---|---|---|---|
-| doubler, from vdd (vdbl and vtri) | 240.6 uA | 0.289 mW | 17.5 pJ |
-| driver core, from vdd | 36.7 uA | 0.044 mW | 2.7 pJ |
-| Vout comparator | 5.2 uA | 0.006 mW | 0.4 pJ |
-| Vin comparator and logic outputs | 0.6 uA | 0.001 mW | 0.04 pJ |
-| vin beyond half the load (bottom plates, junctions, refills) | 51.9 uA | 0.124 mW | 7.5 pJ |
-| total | | 0.464 mW | 28.1 pJ |
+| 2/3 and 1/2 | 2.210 V | 2.180 V | always in 2/3 |
+| 1/2 and 2/5 | 2.900 V | 2.870 V | above 2.500 V in 1/2 |
+| 2/5 and 1/3 | 3.300 V | 3.270 V | above 3.125 V in 2/5 |
 
-The doubler delivers 37.0 uA of vdbl to the power train and 42.4 uA to the driver, and 68.1 uA of vtri to the power train, whose refills feed the floating switches' rails. In 2/3 at 2.0 V the pulses come 29 a microsecond and the doubler draws 449 uA from vdd (the same kind of deck at 2.0 V, run on the netlists of an earlier commit of this release, before the start-up follower and the 200 pF bypass), so the gate-drive rails, not the switches' conduction, set the efficiency there.
+A step toward less headroom (Vin rising) needs two agreeing samples of the rising threshold. A step toward more headroom is taken on one sample of the falling threshold that finds Vin below it, one ratio at a time. While the output is starved (a pulse request on 16 consecutive clocks) the logic samples the falling threshold on every decision instead of every other, and still samples the rising one, so a sag is recovered whichever way Vin moved. A new pattern reaches the switches only under hold, eight clocks after the decision, on a clock that fires no pulse, and the first pulse after a change is a phase-2 half pulse.
 
-The ratio walk at tt holds and regulates 1/2 at 2.4 V, 2/5 at 3.0 V and 1/3 at 3.4 V (Vout 1.002, 0.996 and 0.995 V over the dwell windows). After the fall to 2.0 V the logic steps to 2/5 and then straight to 2/3, the first 2/3 pulses drive n1b to -0.255 V, and the run stops in the solver at n1b at 4.42 us, so the walk gives no figure (design failures, section 7.41). Up to that stop vin stays within 98.8 mV of its source and the highest bottom plate is 1.43 V, above the 1.32 V that the thin-oxide ground switches may see. At ss_cold the walk runs to its end, holds only 1/2, and collapses in 2/5 (0.92 V in the 3.0 V dwell, 0.35 V after); its lowest flying node is -0.293 V, its highest bottom plate 1.45 V and vin stays within 74.8 mV of its source. At ff_hot the walk holds the first three dwells (Vout 0.999, 0.992 and 0.993 V) and stops the same way at 4.44 us, with its lowest flying node at -0.290 V, its highest bottom plate at 1.45 V and vin within 91.5 mV of its source up to the stop.
+### 3.2 Switch states
 
-Start-up from empty capacitors at 0.2 mA settles in 2.43 us at tt (vdbl last, Vout within 2 % at 1.85 us). At ss_cold Vout stops at 0.52 V, where the doubler cannot lift vdbl above 0.95 V under the driver's load, and at ff_hot the run stops in the solver at 0.38 us (design failures, section 7.27). The quiescent current at tt and 2.4 V is 31.3 uA (limit 40 uA): 2.5 uA steady from vin, 11.1 uA steady from vdd, a pulse term of 1.2 uA for the 1 uA output bleed, and 16.4 uA in the logic's gate-level netlist, clocked alone.
+The table below gives the phase in which each power switch is closed in each ratio (1, 2, both, or open). While en is low, S3 and S6 are closed and every other switch is open.
 
-### 3.2 Blocks
-
-The table below gives the block benches at the three corners (tt / ss_cold / ff_hot).
-
-| Bench | Figure | Row | tt | ss_cold | ff_hot |
+| Switch | Device | 1/3 | 1/2 | 2/5 | 2/3 |
 |---|---|---|---|---|---|
-| cmp | trim step, average over 16 codes | 3.5 to 8.5 mV | 5.93 | 4.30 | 7.43 |
-| cmp | smallest trim step | at least 3.0 mV | 5.18 | 3.91 | 6.05 |
-| cmp | offset at code 8 | within 3 mV | -0.93 | -1.42 | -0.54 |
-| cmp | decision at 5 mV overdrive | at most 1.5 ns | 0.56 | 0.82 | 0.47 |
-| vdiv | highest thin-oxide voltage at 3.6 V | at most 1.32 V | 1.194 | 1.183 | 1.203 |
-| vdiv | largest ratio error of the 8 settings | at most 0.3 % | 0.037 | 0.069 | 0.108 |
-| vdiv | trip shift by the comparator's kickback | within 10 mV | -1.0 | -3.0 | 0.0 |
-| vdiv | sense node settling to 0.05 % | at most 140 ns | 86.6 | 121.3 | 54.6 |
-| nonoverlap | smallest gap between phases | at least 0.3 ns | 0.36 | 0.73 | 0.33 |
-| nonoverlap | overlap with a pattern change under hold | 0 ns | 0 | 0 | 0 |
-| doubler | vdbl under load | 1.8 to 2.4 V | 2.13 | 2.00 | 2.25 |
-| pt | largest open-loop output resistance | at most 25 ohm | 17.7 | 18.3 | no figure |
+| S1, S2 | sg13_hv, floating | 1 | 1 | 1 | 1 |
+| S3 | sg13_lv, ground | 2 | 2 | 2 | open |
+| S4 | sg13_hv, floating | 2 | both | 2 | both |
+| S5 | sg13_hv, floating | 1 | 2 | 1 | 2 |
+| S6 | sg13_lv, ground | 1 | 2 | open | open |
+| S7 | sg13_hv, floating | 2 | 1 | 2 | 1 |
+| S8, S9 | sg13_hv, floating | both | both | 2 | 1 |
+| S10 | sg13_hv, floating | open | open | 1 | 2 |
+| S11 | sg13_lv, ground | open | open | 1 | 2 |
+| S12 | sg13_hv, ground side | open | open | open | 2 |
 
-The power-train bench at ff_hot stops in the solver at its first step, in the deep-n-well diode of RF3's isolation box, the same diode as the converter runs at ff_hot. Full pulses conduct 7.8 / 7.3 / 7.9 ns and half pulses 3.5 / 3.1 / 3.2 ns in the nonoverlap bench, and the driver draws 22.9 / 23.1 / 23.9 pJ a pulse with the bench's loads. The gap is now taken from analog phase levels interpolated on both edges. The two-level measure of the last release printed 0.49 ns at tt where the gap was 0.03 ns (design failures, section 7.36).
+### 3.3 Pulse timing
 
-### 3.3 Simulation cost
+Every rising clock edge samples Vout. A low sample fires one pulse that conducts until shortly before the next edge, in the next phase of the two-phase sequence. Full pulses are used in the lower part of each band and whenever the output is starved, half pulses in the upper part. Between the phases the driver leaves a gap at the power switches themselves, from the opening switch's gate-source voltage falling through its off level to the closing switch's rising through it, and each phase starts from the switch that opens last. The gate-drive rails vdbl and vtri and the bootstrap rails are pumped by the pulses, so an idle clock costs only the comparators and the logic.
+
+### 3.4 Enable and start-up
+
+While en is low the logic is held in reset, S3 and S6 hold the bottom plates of C1 and C2 at vss, and vdbl is held at vdd. At enable a follower from vdd charges Vout to about 0.6 V, so the doubler starts from Vout plus vdd, and the logic scans the falling thresholds from the 1/3 end. Pulses then fire on every clock until Vout reaches the reference.
+
+## 4. Characteristics
+
+### 4.1 Converter
+
+The table below gives the converter bench at the three corners, trim code 8 (untrimmed), 2 nF and the programmed load, from the sign-off run of this release (`make signoff`, schematic netlists). Each input voltage runs in the ratio that the logic picks. A dash means the run gave no figure, for the reason in section 6.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Efficiency at 2 mA, 1 us window, % | at least 55 | 53.6 / 66.3 / 53.9 / 60.7 | 55.7 / 66.2 / 56.7 / – | – / – / 47.3 / 55.4 |
+| Average Vout at 0.2 mA, V | 0.970 to 1.030 | 1.000 / 1.005 / 0.997 / 1.000 | 1.002 / 1.006 / 1.000 / – | – / – / 0.995 / 0.998 |
+| Average Vout at 2 mA, V | 0.970 to 1.030 | 0.995 / 1.000 / 0.993 / 0.996 | 0.996 / 1.000 / 0.995 / – | – / – / 0.990 / 0.995 |
+| Untrimmed error at 1 mA, mV | reported | -1.1 / -1.0 / -4.3 / -0.5 | 0.0 / -0.1 / -2.7 / – | – / – / -6.8 / -3.2 |
+| Ripple at 2 mA, mV | at most 50 | 21.2 / 28.6 / 14.7 / 22.5 | 21.0 / 24.0 / 15.4 / – | – / – / 13.4 / 22.0 |
+| Undershoot, 0.2 to 2 mA in 10 ns, mV | at most 60 | 14.5 / 17.2 / 10.7 / 11.6 | 13.9 / 16.8 / 11.6 / – | – / – / 10.5 / 12.4 |
+| Lowest flying node, V | at least -0.1 | -0.107 / -0.156 / -0.121 / -0.189 | -0.122 / -0.236 / -0.172 / – | – / – / 0.990LY / -0.152 |
+
+Each cell gives the figures at 2.0, 2.4, 2.8 and 3.4 V, in the ratios 2/3, 1/2, 2/5 and 1/3. The runs without a figure stopped in the solver, named in the kit's isolation-box model of the refill cells on vdbl (XDR1): ss_cold at 3.4 V at 0.566 us, ff_hot at 2.0 V at 5.66 us and ff_hot at 2.4 V at 3.00 us (failure note 8.2). Of the three mismatch samples at tt and 2.4 V, the first gives Vout 1.007 and 1.003 V at 0.2 and 2 mA (66.2 %) and the third 1.015 and 1.011 V (65.7 %). The second stopped in the solver at 1.415 us in the same box. The quiescent current at tt and 2.4 V is 30.8 uA (limit 40 uA): 14.9 uA for the converter deck (2.5 uA steady from vin, 11.1 uA steady from vdd, and the pulse term for the 1 uA output bleed) and 15.9 uA for the logic's gate-level netlist, clocked alone.
+
+
+### 4.2 Ratio walk and start-up
+
+The walk starts in 2/5 at 3.0 V and 2 mA, falls to 2.4 V, and then steps to 3.0, 3.4 and 2.0 V. Each dwell is judged from 1 us after a rising step and 0.6 us after a falling one. Start-up runs from empty capacitors at the corner's own input and 0.2 mA.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Dwells holding their ratio and regulating (2.4, 3.0, 3.4, 2.0 V) | 4 | – | 0 | – |
+| Lowest flying node through the walk, V | at least -0.1 | – | -0.239 | – |
+| Highest bottom plate (thin-oxide drain), V | at most 1.32 | – | 1.362 | – |
+| vin at the pin against its source, mV | at most 100 | – | 73.0 | – |
+| Start-up settling from enable, us | at most 3.0 | – | – | – |
+
+At ss_cold the logic chose the right ratio in every dwell (1/2, 2/5, 1/3, 2/3), but Vout sagged to 0.80 V after the fall from 3.0 to 2.4 V and collapsed to about 0.37 to 0.39 V for the rest of the walk, the second stable state of design-review finding F22. The walks at tt and ff_hot reached the bench's 45-minute limit in the sign-off run, with other simulations sharing the cores, and gave no figure. Start-up gave no figure at any corner: at tt the run stopped in the solver at 1.508 us with Vout at 0.914 V (the same bench with the refill cells' own boxes of the last release settled in 2.43 us), at ss_cold Vout stayed at 0.524 V, and at ff_hot the run stopped in the solver at 0.38 us.
+
+
+### 4.3 Blocks
+
+The table below gives the block benches at the three corners.
+
+| Bench | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| cmp | trim step, average over 16 codes, mV | 3.5 to 8.5 | 5.93 | 4.30 | 7.43 |
+| cmp | smallest trim step, mV | at least 3.0 | 5.18 | 3.91 | 6.05 |
+| cmp | offset at code 8, mV | within 3 | -0.93 | -1.42 | -0.54 |
+| cmp | decision at 5 mV overdrive, ns | at most 1.5 | 0.56 | 0.82 | 0.47 |
+| vdiv | highest thin-oxide voltage at 3.6 V, V | at most 1.32 | 1.194 | 1.183 | 1.203 |
+| vdiv | largest ratio error of the 8 settings, % | at most 0.3 | 0.037 | 0.069 | 0.108 |
+| vdiv | trip shift by the comparator's kickback, mV | within 10 | -1.0 | -3.0 | 0.0 |
+| vdiv | sense node settling to 0.05 %, ns | at most 140 | 86.6 | 121.3 | 54.6 |
+| nonoverlap | smallest gap at the power switches, ns | at least 0.3 | -1.82 | -1.69 | -2.93 |
+| nonoverlap | largest overlap at the switches, pattern changed during pulses, ns | 0 | 16.3 | 4.2 | 41.7 |
+| doubler | vdbl under load, V | 1.8 to 2.4 | 2.13 | 2.00 | 2.25 |
+| pt | largest open-loop output resistance, ohm | at most 25 | PTTT | PTSS | PTFF |
+| logic_fall | failed checks of the ratio logic (Icarus) | 0 | 0 | | |
+
+The nonoverlap figures come from the bench's runs at each corner on this release's netlists, because the bench was changed to measure at the switches while the sign-off run was under way. With that bench a full pulse conducts 8.78 ns and a half pulse 4.58 ns at tt, measured at the switches. The driver draws 2.2 pJ a pulse from vdd, and the driver and power train 7.1 pJ from vdbl and 15.8 pJ from vtri, with vdbl and vtri held by sources at their loaded levels.
+
+
+### 4.4 Supply split
+
+The split below comes from `make losses` (tt, 2.4 V, 2 mA from 0.6 us, averaged over whole periods of the phase-1 pulses from 0.9 us to the last such pulse before 2.08 us). It runs the converter deck on a copy of the top level with a zero-volt source in each block's pins on vin, vdd, vdbl and vtri. The overhead is the power drawn from vin and vdd beyond the ideal input of the ratio in use.
+
+| Consumer | Rail | Current, uA | Power, uW |
+|---|---|---|---|
+| power train | vin | 1102.3 | 2639.5 |
+| Vin divider | vin | 2.5 | 6.1 |
+| doubler | vdd | 239.2 | 286.8 |
+| driver | vdd | 36.4 | 43.6 |
+| Vout comparator | vdd | 5.2 | 6.2 |
+| Vin comparator | vdd | 0.35 | 0.42 |
+| kit inverters of the logic | vdd | 0.21 | 0.25 |
+| power train, from the doubler | vdbl | 36.1 | 76.0 |
+| driver, from the doubler | vdbl | 42.0 | 88.8 |
+| power train, from the doubler | vtri | 67.0 | 202.0 |
+
+The load takes 2011 uW and the headroom of 1/2 costs 388 uW. The overhead beyond them is 583 uW, against the plan's 400 uW, at 16.7 pulses a microsecond, or 35.0 pJ a pulse against 20 pJ. The doubler's 287 uW from vdd is the largest part, and most of what it delivers goes to vtri for the floating switches' rails. The gate-level logic's own 15.9 uW (quiescent bench) is not in this deck, which co-simulates the logic.
+
+
+## 5. Simulation cost
 
 Each converter bench holds 400 MOS instances, counted by `make count` with the transistors inside kit cells: power train 84, driver 190, two comparators 56, doubler 20, divider 7, decoupling 1, and 42 in the 21 kit inverters behind the co-simulated logic. The quiescent figure runs the kit cells of the gate-level logic in a deck of their own (logic_current.sp), so no converter deck carries them.
 
-In CI's run, with eight runs side by side on 8 cores, the four converter runs at tt took 14.5 to 18.7 minutes each for 5.75 simulated microseconds, 2.5 to 3.3 CPU-minutes a microsecond against the budget of 3 (2.53, 2.75, 2.86 and 3.25 at 2.4, 2.0, 3.4 and 2.8 V, read from the run folders' file times). The light-load phase grew from 1.05 to 3.2 us so that its average spans three whole pulse periods. CI's wall time is in section 3.4.
+In the sign-off run of this release the converter runs shared the 8 cores with up to ten other simulations. The mismatch samples 1 and 3 at tt, which ran at about 90 % of a core each, took 22.7 and 22.8 minutes for 5.95 simulated microseconds, about 3.4 CPU-minutes a microsecond against the budget of 3 (the last release measured 2.5 to 3.3 for 5.75 us in CI). The converter runs at tt took 34 to 41 minutes of wall time at about 60 % of a core. The walk of 6.0 us at tt and ff_hot did not finish inside its 45-minute limit there. The whole sign-off run took about 105 minutes with the other simulations beside it, and CI's own wall time is not in this document.
 
-### 3.4 State of the rows
 
-The table below gives every locked row and the project's own rows with their state after CI's sign-off run of this release on a clean clone (61 minutes on 8 cores, against the budget of 60: the etagear configuration's benches took 56 minutes and the power train's 4). Both configurations end in SIGNOFF OPEN with the pending list of this release; the power train's needed one row more than the run's commit carried (see below), and with it that configuration was run through signoff again. Rows marked pending are in signoff/pending with their figures and reasons.
+## 6. State of the rows
+
+The table below gives every locked row and the project's own rows with their state after the sign-off run of this release. Rows marked pending are in signoff/pending with their figures and reasons.
 
 | Row | State | Figure or reason |
 |---|---|---|
-| efficiency | pending | met at tt at 2.4 and 3.4 V (66.5, 60.8 %) and missed at 2.0 and 2.8 V (53.7, 53.9 %); met at ss_cold at all four; ff_hot gives a figure only at 2.4 V (62.2 %) |
-| vout_light, vout_full, ripple, undershoot, untrimmed_error | pending | met wherever measured; three ff_hot runs give no figure |
+| efficiency | pending | missed at tt at 2.0 and 2.8 V and at ff_hot at 2.8 V; three runs give no figure (solver stops) |
+| vout_light, vout_full, ripple, undershoot | pending | met wherever measured; three runs give no figure |
 | vout_light_mismatch, vout_full_mismatch | pending | samples 1 and 3 met; sample 2 stops in the solver |
-| startup | pending | met at tt (2.43 us); ss_cold stops at 0.52 V, ff_hot stops in the solver |
-| quiescent | met | 31.3 uA at tt and 2.4 V |
-| function_tt, function | pending | the walk at tt stops in the solver after the jump to 2/3 (section 3.1) |
-| vinstep_flying_nodes, vinstep_input_spike | pending | no figure at tt; met at ss_cold (-0.293 V, 74.8 mV); ff_hot stops as tt |
-| vinstep_bottom_plates | pending | 1.43 to 1.45 V against 1.32 V, tt and ff_hot up to their stops |
-| block rows (cmp, vdiv, nonoverlap, doubler) | met | section 3.2 |
+| startup | pending | no corner gives a figure (section 4.2) |
+| quiescent | met | 30.8 uA at tt and 2.4 V |
+| function_tt, function | pending | no figure at tt and ff_hot; ss_cold collapses after the fall to 2.4 V |
+| vinstep_flying_nodes, vinstep_bottom_plates | pending | missed at ss_cold (-0.239 V, 1.362 V); no figure at tt and ff_hot |
+| vinstep_input_spike | pending | met at ss_cold (73.0 mV); no figure at tt and ff_hot |
+| converter_flying_nodes, converter_flying_nodes_mismatch | pending | missed wherever measured but ff_hot at 2.8 V |
+| nonoverlap_gap, nonoverlap_pattern_change | pending | missed at every corner, measured at the switches |
+| cmp, vdiv, doubler rows, logic_fall | met | section 4.3 |
 | model_agreement, logic_bench, logic_reset, flow rows | pending | model, logic bench and flow not built yet |
-| pt_output_resistance (etagear_pt) | pending | not laid out; the schematic gives 17.7 and 18.3 ohm at tt and ss_cold, and the bench at ff_hot stops in the solver at its first step, in RF3's isolation box |
+| pt_output_resistance (etagear_pt) | pending | not laid out; PTSTATE |
 
-## 4. Use
 
-The project needs the sign-off tool `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending).
+## 7. Use
+
+The project needs the sign-off tool `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending).
 
 Run the converter at the typical corner (all four input voltages and the three mismatch samples):
 
@@ -145,10 +208,21 @@ Pass the tests (unit tests of the measurement code, then the whole sign-off of e
 
     make check
 
-Other targets: `make netlist` (xschem netlists of the leaf cells), `make rtl` (the logic's co-simulation library and its gate-level netlist), `make sim BENCH=name CORNER=corner`, `make signoff`, `make test` (unit tests only), `make count` (MOS instances of the converter benches).
+The other targets are listed below.
 
-## 5. Tools and packages
+| Target | Result |
+|---|---|
+| make netlist | xschem netlists of the leaf cells in build/netlist |
+| make rtl | the logic's co-simulation library and its gate-level netlist |
+| make sim BENCH=name CORNER=corner | one bench at one corner |
+| make signoff | the sign-off of every configuration in signoff/ |
+| make test | unit tests only |
+| make count | MOS instances of one converter bench |
+| make logic_fall | the Icarus testbench of the ratio logic |
+| make losses CORNER=tt VIN=2.4 | the supply split of section 4.4 |
 
-The flow uses xschem, ngspice 45 with Verilator (`ngspice vlnggen`), Yosys with read_slang, the IHP SG13G2 kit under PDK_ROOT, Python 3 with NumPy and pytest, make and g++. `.ci/run` installs make, g++ and rsync from Debian where they are missing and the Python packages from requirements.txt.
+## 8. Tools and packages
+
+The flow uses xschem, ngspice 45 with Verilator (`ngspice vlnggen`), Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under PDK_ROOT, Python 3 with NumPy and pytest, make and g++. `.ci/run` installs make, g++, rsync and Icarus Verilog from Debian where they are missing, and the Python packages from requirements.txt.
 
 The ratio logic runs in the converter benches through ngspice's d_cosim on a Verilator build, because the Icarus build (ivlng) stalled in this ngspice as soon as five or more of the logic's outputs changed at once (etagear design failures, section 1.1). Each of its outputs reaches the analog blocks through a kit inverter (sg13g2_inv_1), except the ratio pins, which only the bench reads. The quiescent figure adds the supply current of the logic's synthesised gate-level netlist, run on its own with the same clock, to that of the converter bench, so that no converter deck carries the 1200 transistors of the gate-level logic.
