@@ -808,9 +808,14 @@ layout will draw (one deep n-well for every refill device on one source).
 That did not end such stops: in the sign-off run of this release the
 converter at ss_cold and 3.4 V stopped at 0.566 us, during the start-up
 scan, in the merged box on vdbl (XDR1), where the last release had run to
-its end. The box models stop the solver while reverse-biased, at sharp
-edges elsewhere in the circuit, and moving or merging them only moves the
-stop. Not fixed.
+its end, and so did ff_hot at 2.4 V (3.00 us), the second mismatch sample
+(1.415 us) and the power-train bench at ff_hot (0.45 ps). The start-up at tt
+stopped at 1.508 us, while the same bench on the refill cells' own boxes
+settled in 2.43 us. The box models stop the solver while reverse-biased, at
+sharp edges elsewhere in the circuit, and moving or merging them only moves
+the stop. Not fixed; the merge was found to cost the start-up at tt only
+after the sign-off run of this release had begun, and it is kept so that
+the release's figures are those of one run.
 
 8.3 Jump to 2/3 taken back
 --------------------------

@@ -14,14 +14,13 @@ the load current), averaged over whole periods of the phase-1 pulses, and is
 also given per pulse of either phase.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from etagear import measure, post
-from etagear.quiescent import KIT_CELLS, deck_text, run_deck
+from etagear.quiescent import deck_text, run_deck, run_folder
 
 TOP = "spice/etagear.spice"
 PROBED_NETS = ("vin", "vdd", "vdbl", "vtri")
@@ -115,16 +114,11 @@ def split(record, probes):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        kit_cells = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+        folder, header, netlist, kit_cells = run_folder()
     except KeyError as error:
         print(f"losses: {error.args[0]} is not set", file=sys.stderr)
         return 2
     root = Path.cwd()
-    spiceinit = kit_cells.parents[3] / "libs.tech/ngspice/.spiceinit"
-    (folder / ".spiceinit").write_text(spiceinit.read_text())
     try:
         probed, probes = probe_top((root / TOP).read_text())
         (folder / "etagear_probed.spice").write_text(probed)

@@ -52,18 +52,28 @@ def logic_current(log):
     raise measure.MeasureError("the logic deck printed no logic_ua")
 
 
+def run_folder():
+    """The run folder, signoff's header and netlist and the kit's cell SPICE.
+
+    The kit's .spiceinit is copied into the folder, so the decks run there
+    load the kit's device models. A missing variable raises KeyError.
+    """
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    kit_cells = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+    spiceinit = kit_cells.parents[3] / "libs.tech/ngspice/.spiceinit"
+    (folder / ".spiceinit").write_text(spiceinit.read_text())
+    return folder, header, netlist, kit_cells
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        kit_cells = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+        folder, header, netlist, kit_cells = run_folder()
     except KeyError as error:
         print(f"quiescent: {error.args[0]} is not set", file=sys.stderr)
         return 2
     root = Path.cwd()
-    spiceinit = kit_cells.parents[3] / "libs.tech/ngspice/.spiceinit"
-    (folder / ".spiceinit").write_text(spiceinit.read_text())
     try:
         run_deck(folder, "quiescent.sp", deck_text(root / "benches/quiescent.sp", header, netlist, root, kit_cells))
         figures = post.quiescent(post.read_record(folder / "quiescent.txt"))

@@ -1,8 +1,8 @@
 # etagear
 
-etagear is a fully integrated switched-capacitor step-down converter on IHP SG13G2. It regulates a 1.00 V rail at up to 2 mA from any input between 1.8 and 3.6 V, with efficiency counted from both the input and the 1.2 V always-on rail. The power train is a two-stage folding Dickson converter with a 2/x subconverter (Sarafianos et al., A-SSCC 2015, Sec. II), which gives the ratios 2/3, 1/2, 2/5 and 1/3 and so covers the input range in steps of about half the output voltage. Regulation is hysteretic pulse skipping at 100 MHz: a StrongARM comparator samples Vout on every clock, and each low sample fires one pulse of the power train's two-phase sequence. A ratio logic clocked at clk/16 reads a divided Vin through a second comparator and picks the ratio.
+etagear is a fully integrated switched-capacitor step-down converter on IHP SG13G2. It regulates a 1.00 V rail at up to 2 mA from any input between 1.8 and 3.6 V, with efficiency counted from both the input and the always-on controller rail. The power train is a two-stage folding Dickson converter with a 2/x subconverter (Sarafianos et al., A-SSCC 2015, Sec. II), which gives the ratios 2/3, 1/2, 2/5 and 1/3 and so covers the input range in steps of about half the output voltage. Regulation is hysteretic pulse skipping at 100 MHz: a StrongARM comparator samples Vout on every clock, and each low sample fires one pulse of the power train's two-phase sequence. A ratio logic clocked at clk/16 reads a divided Vin through a second comparator and picks the ratio.
 
-All figures in this document come from ngspice simulations of the leaf cells' schematic netlists with the kit's models. No layout and no model exists yet. Each table names the run that made its figures.
+All figures in this document come from ngspice simulations of the leaf cells' schematic netlists with the kit's models. No layout and no model exist yet. Each table names the run that made its figures.
 
 ## 1. Block diagram
 
@@ -56,12 +56,12 @@ The top level (spice/etagear.spice) has the pins below, in this order.
 
 ### 3.1 Conversion ratios
 
-The ratio logic keeps the ratio whose band holds the present Vin. The thresholds are set by the tap of the Vin divider that the logic selects, and each boundary has 30 mV of hysteresis. The 1/2 to 2/5 boundary lies where the two ratios give the same efficiency at 2 mA rather than at the least headroom, because every pulse costs about the same energy in either ratio and 2/5 delivers far less charge a pulse just above its headroom limit. Half pulses are used in the upper part of the 1/2 and 2/5 bands and always in 2/3.
+The ratio logic keeps the ratio with the least headroom that still leaves 90 mV at the falling threshold (Vin times the conversion ratio equal to 1.09 V). The thresholds are set by the tap of the Vin divider that the logic selects, and each boundary has 30 mV of hysteresis. Every tested input (2.0, 2.4, 2.8, 3.0 and 3.4 V) lies at least 45 mV from every threshold. Half pulses are used in the upper part of the 1/2 and 2/5 bands and always in 2/3.
 
 | Boundary | Vin rising, to the lower ratio | Vin falling, to the higher ratio | Half pulses |
 |---|---|---|---|
 | 2/3 and 1/2 | 2.210 V | 2.180 V | always in 2/3 |
-| 1/2 and 2/5 | 2.900 V | 2.870 V | above 2.500 V in 1/2 |
+| 1/2 and 2/5 | 2.755 V | 2.725 V | above 2.500 V in 1/2 |
 | 2/5 and 1/3 | 3.300 V | 3.270 V | above 3.125 V in 2/5 |
 
 A step toward less headroom (Vin rising) needs two agreeing samples of the rising threshold. A step toward more headroom is taken on one sample of the falling threshold that finds Vin below it, one ratio at a time. While the output is starved (a pulse request on 16 consecutive clocks) the logic samples the falling threshold on every decision instead of every other, and still samples the rising one, so a sag is recovered whichever way Vin moved. A new pattern reaches the switches only under hold, eight clocks after the decision, on a clock that fires no pulse, and the first pulse after a change is a phase-2 half pulse.
@@ -85,7 +85,7 @@ The table below gives the phase in which each power switch is closed in each rat
 
 ### 3.3 Pulse timing
 
-Every rising clock edge samples Vout. A low sample fires one pulse that conducts until shortly before the next edge, in the next phase of the two-phase sequence. Full pulses are used in the lower part of each band and whenever the output is starved, half pulses in the upper part. Between the phases the driver leaves a gap at the power switches themselves, from the opening switch's gate-source voltage falling through its off level to the closing switch's rising through it, and each phase starts from the switch that opens last. The gate-drive rails vdbl and vtri and the bootstrap rails are pumped by the pulses, so an idle clock costs only the comparators and the logic.
+Every rising clock edge samples Vout. A low sample fires one pulse that conducts until shortly before the next edge, in the next phase of the two-phase sequence. Full pulses are used in the lower part of each band and whenever the output is starved, half pulses in the upper part. The driver leaves a gap of about 0.35 ns between the phases at its pins. At the power switches themselves, where the gap is measured from the opening switch's gate-source voltage falling through its off level to the closing switch's rising through it, the phases still overlap (section 4.3), because a floating switch opens about 1 ns after its pin. The gate-drive rails vdbl and vtri and the bootstrap rails are pumped by the pulses, so an idle clock costs only the comparators and the logic.
 
 ### 3.4 Enable and start-up
 
@@ -95,7 +95,7 @@ While en is low the logic is held in reset, S3 and S6 hold the bottom plates of 
 
 ### 4.1 Converter
 
-The table below gives the converter bench at the three corners, trim code 8 (untrimmed), 2 nF and the programmed load, from the sign-off run of this release (`make signoff`, schematic netlists). Each input voltage runs in the ratio that the logic picks. A dash means the run gave no figure, for the reason in section 6.
+The table below gives the converter bench at the three corners, trim code 8 (untrimmed), 2 nF and the programmed load, from the sign-off run of this release (`make signoff`, schematic netlists). Each input voltage runs in the ratio that the logic picks. A dash means the run gave no figure, for the reason given below the table.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -105,7 +105,7 @@ The table below gives the converter bench at the three corners, trim code 8 (unt
 | Untrimmed error at 1 mA, mV | reported | -1.1 / -1.0 / -4.3 / -0.5 | 0.0 / -0.1 / -2.7 / – | – / – / -6.8 / -3.2 |
 | Ripple at 2 mA, mV | at most 50 | 21.2 / 28.6 / 14.7 / 22.5 | 21.0 / 24.0 / 15.4 / – | – / – / 13.4 / 22.0 |
 | Undershoot, 0.2 to 2 mA in 10 ns, mV | at most 60 | 14.5 / 17.2 / 10.7 / 11.6 | 13.9 / 16.8 / 11.6 / – | – / – / 10.5 / 12.4 |
-| Lowest flying node, V | at least -0.1 | -0.107 / -0.156 / -0.121 / -0.189 | -0.122 / -0.236 / -0.172 / – | – / – / 0.990LY / -0.152 |
+| Lowest flying node, V | at least -0.1 | -0.107 / -0.156 / -0.121 / -0.189 | -0.122 / -0.236 / -0.172 / – | – / – / -0.071 / -0.152 |
 
 Each cell gives the figures at 2.0, 2.4, 2.8 and 3.4 V, in the ratios 2/3, 1/2, 2/5 and 1/3. The runs without a figure stopped in the solver, named in the kit's isolation-box model of the refill cells on vdbl (XDR1): ss_cold at 3.4 V at 0.566 us, ff_hot at 2.0 V at 5.66 us and ff_hot at 2.4 V at 3.00 us (failure note 8.2). Of the three mismatch samples at tt and 2.4 V, the first gives Vout 1.007 and 1.003 V at 0.2 and 2 mA (66.2 %) and the third 1.015 and 1.011 V (65.7 %). The second stopped in the solver at 1.415 us in the same box. The quiescent current at tt and 2.4 V is 30.8 uA (limit 40 uA): 14.9 uA for the converter deck (2.5 uA steady from vin, 11.1 uA steady from vdd, and the pulse term for the 1 uA output bleed) and 15.9 uA for the logic's gate-level netlist, clocked alone.
 
@@ -142,7 +142,7 @@ The table below gives the block benches at the three corners.
 | nonoverlap | smallest gap at the power switches, ns | at least 0.3 | -1.82 | -1.69 | -2.93 |
 | nonoverlap | largest overlap at the switches, pattern changed during pulses, ns | 0 | 16.3 | 4.2 | 41.7 |
 | doubler | vdbl under load, V | 1.8 to 2.4 | 2.13 | 2.00 | 2.25 |
-| pt | largest open-loop output resistance, ohm | at most 25 | PTTT | PTSS | PTFF |
+| pt | largest open-loop output resistance, ohm | at most 25 | 17.7 | 18.3 | – |
 | logic_fall | failed checks of the ratio logic (Icarus) | 0 | 0 | | |
 
 The nonoverlap figures come from the bench's runs at each corner on this release's netlists, because the bench was changed to measure at the switches while the sign-off run was under way. With that bench a full pulse conducts 8.78 ns and a half pulse 4.58 ns at tt, measured at the switches. The driver draws 2.2 pJ a pulse from vdd, and the driver and power train 7.1 pJ from vdbl and 15.8 pJ from vtri, with vdbl and vtri held by sources at their loaded levels.
@@ -193,7 +193,7 @@ The table below gives every locked row and the project's own rows with their sta
 | nonoverlap_gap, nonoverlap_pattern_change | pending | missed at every corner, measured at the switches |
 | cmp, vdiv, doubler rows, logic_fall | met | section 4.3 |
 | model_agreement, logic_bench, logic_reset, flow rows | pending | model, logic bench and flow not built yet |
-| pt_output_resistance (etagear_pt) | pending | not laid out; PTSTATE |
+| pt_output_resistance (etagear_pt) | pending | not laid out; the schematic gives 17.7 and 18.3 ohm at tt and ss_cold, and the bench at ff_hot stops in the solver at its first step in XDR1 |
 
 
 ## 7. Use
