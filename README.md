@@ -172,8 +172,7 @@ The load takes 2011 uW and the headroom of 1/2 costs 388 uW. The overhead beyond
 
 Each converter bench holds 400 MOS instances, counted by `make count` with the transistors inside kit cells: power train 84, driver 190, two comparators 56, doubler 20, divider 7, decoupling 1, and 42 in the 21 kit inverters behind the co-simulated logic. The quiescent figure runs the kit cells of the gate-level logic in a deck of their own (logic_current.sp), so no converter deck carries them.
 
-In the sign-off run of this release the converter runs shared the 8 cores with up to ten other simulations. The mismatch samples 1 and 3 at tt, which ran at about 90 % of a core each, took 22.7 and 22.8 minutes for 5.95 simulated microseconds, about 3.4 CPU-minutes a microsecond against the budget of 3 (the last release measured 2.5 to 3.3 for 5.75 us in CI). The converter runs at tt took 34 to 41 minutes of wall time at about 60 % of a core. The walk of 6.0 us at tt and ff_hot did not finish inside its 45-minute limit there. The whole sign-off run took about 105 minutes with the other simulations beside it, and CI's own wall time is not in this document.
-
+In a run of .ci/run on a fresh clone of this release, with eight simulations side by side on 8 cores, the converter runs at tt took 24.1, 26.4, 30.1 and 27.0 minutes at 2.4, 2.0, 2.8 and 3.4 V for 5.95 simulated microseconds at about 92 % of a core, 3.7 to 4.7 CPU-minutes a microsecond against the budget of 3 (read from the run folders' file times). The last release measured 2.5 to 3.3 for 5.75 us in the same way. The walk of 6.0 us did not finish inside its 45-minute limit at tt and ff_hot in the sign-off run, which shared the cores with other simulations and took 98 minutes in all.
 
 ## 6. State of the rows
 
