@@ -100,3 +100,22 @@ check: test signoff
 
 logic_fall:
 	$(PYTHON) tests/logic/run_fall_tb.py
+
+# ----------------------------------------------------------------------------
+# Block benches at crossed corners, a record outside CI
+# ----------------------------------------------------------------------------
+
+CROSSED_CORNERS := ss_hot ss_cold_high ff_hot_low ff_cold ff_wcs ss_bcs
+CROSSED_BENCHES := cmp vdiv pt
+CROSSED         ?= $(BUILD)/crossed
+JOBS            ?= 3
+
+.PHONY: crossed
+
+# one run folder per bench and corner, at most JOBS simulations at once
+crossed: netlist
+	@mkdir -p $(CROSSED)
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo $$bench $$corner; done; done | \
+	  xargs -P $(JOBS) -L 1 sh -c 'signoff sim signoff/records/crossed.toml $$0 --corner $$1 \
+	    --out $(CROSSED)/$${0}_$$1 > $(CROSSED)/$${0}_$$1.log 2>&1 || \
+	    { echo "$$0 at $$1 failed, see $(CROSSED)/$${0}_$$1.log"; exit 1; }'

@@ -4,7 +4,7 @@ etagear_dbl rails under pulsed gate-charge load and at idle
 * ----------------------------------------------------------------------------
 
 .csparam vddc = {vdd}
-.ic v(vdbl)={vdd} v(vtri)={vdd} v(xdbl.top_a)=1.0 v(xdbl.top_b)={vdd + 1.0}
+.ic v(vdbl)={vdd} v(vtri)={vdd} v(xdbl.vlo)=1.0 v(xdbl.top_a)=1.0 v(xdbl.top_b)={vdd + 1.0}
 .ic v(xdbl.top_c)={vdd + 1.0} v(xdbl.top_d)={vdd + 1.0}
 
 * ----------------------------------------------------------------------------
@@ -17,6 +17,8 @@ rvout   vout_src vout     1
 cvout   vout     0        5n
 ven     en_src   0        {vdd}
 ren     en_src   en       1k
+vboost  boost_src 0       0
+rboost  boost_src boost   1k
 
 * pump toggles at 18 MHz, one edge a pulse
 vpump   pump_src 0        pulse(0 {vdd} 10n 200p 200p 55.4n 111.1n)
@@ -30,7 +32,7 @@ rpump   pump_src pump     50
 idbl    vdbl     0        pulse(0 5m 10.3n 100p 100p 0.9n 55.55n)
 itri    vtri     0        pulse(0 2m 10.3n 100p 100p 0.9n 55.55n)
 
-xdbl vout vdbl vtri pump en vdd 0 etagear_dbl
+xdbl vout vdbl vtri pump en boost vdd 0 etagear_dbl
 
 .control
 set num_threads=1
@@ -97,6 +99,24 @@ if qidle_vdd < 1
     let idle_ua = -(qidle_vdd + qidle_vout) / 1u * 1e6
     echo "idle_ua = $&idle_ua"
   end
+end
+destroy all
+
+* ----------------------------------------------------------------------------
+* Start-up feed, boost high, Vout at the follower's level
+* ----------------------------------------------------------------------------
+* A pulse on every clock toggles pump every 10 ns and draws the gate charge
+* of every pulse, while Vout sits at 0.52 V.
+alter vvout dc = 0.52
+alter vboost dc = $&vddc
+alter @vpump[pulse] = [ 0 $&vddc 10n 200p 200p 9.8n 20n ]
+alter @idbl[pulse] = [ 0 5m 10.3n 100p 100p 0.9n 10n ]
+alter @itri[pulse] = [ 0 2m 10.3n 100p 100p 0.9n 10n ]
+tran 200p 2u
+let start = -1
+meas tran start avg v(vdbl) from=1.5u to=2u
+if start > 0
+  echo "vdbl_start_v = $&start"
 end
 .endc
 

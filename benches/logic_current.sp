@@ -15,7 +15,7 @@ ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 vvin vinhi 0 0
 vreq req 0 0
 
-xlogic clk en vinhi req ratio1 ratio0 half hold vclk
+xlogic clk en vinhi req ratio1 ratio0 half hold boost vclk
 + vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1
 + p1_3 p2_3 r12_23 p2_4 r13_25 p1_6 p2_6 p1_8 p2_8 p1_10 r23
 + vdd 0 etagear_logic

@@ -168,7 +168,11 @@ echo "ron_leg_max_pct = $&ron_leg_max_pct"
 * Vin rises by 1 mV a decision through the 3.300 V threshold, with the
 * comparator clocked as the logic clocks it (two clocks in sixteen). The
 * shift is what the kickback leaves after the reference leg has taken the
-* same kick, against a second comparator on ideal sources.
+* same kick, against a second comparator on ideal sources. The trip is read
+* to 1 mV, so the ramp takes a tighter reltol. At 1e-3 the shift moved by
+* several millivolts with the time points, and some corners stopped in the
+* solver at a decision.
+option reltol=1e-4
 alter vsel1 dc = 0
 alter vsel2 dc = 0
 alter vsel3 dc = 0

@@ -479,3 +479,30 @@ in this release (failure note 8.8).
      - high
      - None in this release; the first floating rail must be fed from vdbl while its terminal sits at vss.
      - startup row
+
+8. Faults found after the second repairs
+========================================
+
+The table below lists faults found in this release's own runs after the
+review of section 7, with their outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - From enable, Vout stalled at 0.52 to 0.77 V at ss_cold and at ff with vdd at 1.20 V or below, because gate drive was built on the unrisen Vout.
+     - high
+     - The doubler pumps from vdd while boost is high (failure note 10.1).
+     - startup rows, doubler_start
+   * - X2
+     - The pin table gave no sense for the trim codes, so a user could correct the wrong way and double the error.
+     - low
+     - Each trim row states its sense.
+     - README section 2
+

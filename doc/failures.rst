@@ -9,8 +9,9 @@ etagear design failures
 Each entry names what failed, its cause and the fix. Sections 1 to 6 were
 met on the first circuit. Its leaf cells were then redrawn (section 7), so a
 fix that names a device size describes that first circuit. Section 8 holds
-the repairs of the second review of the redrawn converter, and section 9 the
-release history that the README no longer carries.
+the repairs of the second review of the redrawn converter, section 9 the
+release history that the README no longer carries, and section 10 the
+start-up stall and the crossed corners.
 
 1. Logic co-simulation
 ======================
@@ -981,3 +982,177 @@ release, have their drains 0.5 Vout below their p-well in 2/3 and 2/5, a
 forward-biased junction, and that n1b falls 0.5 to 0.63 V below vss in the
 power-train bench's 1/3 run at 3.6 V. Neither is fixed in this release, and
 the candidate is not merged (8.9).
+
+
+10. Start-up stall and crossed corners
+======================================
+
+10.1 Gate drive built on a Vout that had not risen
+--------------------------------------------------
+
+From enable with empty capacitors the converter stalled below regulation at
+ss_cold (0.524 V) and at ff with vdd at 1.20 V or below: 0.771 V at ff,
+1.20 V and 27 C, and 0.539 V at ff, 1.08 V and 100 C, while the logic asked
+for a pulse on every clock. vdbl is the pump's Vout plus vdd, vtri one vdd
+above it, and every bootstrap rail a step of vdbl above its node, so with
+Vout at the follower's 0.5 to 0.6 V and vdd low the floating switches
+closed only partly (S1's rail sat 1.16 V above n1t at ff, 1.20 V and
+27 C) and Vout never rose far enough to strengthen them. The converter
+bench hid this, because it starts from the pre-charged steady state.
+
+In a scratch copy of the start-up deck at ff, 1.20 V and 27 C with the
+doubler's low side moved from Vout to vdd, Vout reached 1.0 V by 1.35 us.
+The doubler now takes its low side from vlo, which two thin-oxide PMOS
+switches connect to vdd while the ratio logic's boost output is high and
+to Vout otherwise. boost is high from reset to the end of the first window
+of 16 clocks that holds a clock without a request, and again after a window
+with a request on each, so a sag is recovered on the same stronger drive. In the doubler bench with
+boost high, Vout held at 0.52 V and a pulse's gate charge on every clock,
+vdbl reached only 1.389 V at ss_cold with the thick-oxide pump switches
+(2.104 V at tt). The pump switches M5 to M8 are now thin oxide, each
+spanning one vdd, at 20 and 40 um: 2.00, 2.27 and 2.52 V at ss_cold, tt and
+ff_hot (row doubler_start), with vdbl at Vout 1.0 V unchanged (2.02, 2.14,
+2.26 V). At 40 and 80 um they gave 2.03 V at ss_cold but raised the doubler's
+overhead at tt from 18.8 to 27.5 %, because both halves conduct across the
+plate edges. At 20 and 40 um it is 20.5 %.
+
+10.2 Boxes forward-biased at enable
+-----------------------------------
+
+The start-up deck set vtri and the pump's top plates to 0 V with vdbl at vdd,
+which forward-biased the box of the vtri stage (p-well on vdbl, deep n-well
+on vtri) until the first pulses and pulled vdbl down to 0.72 to 0.84 V,
+below its hold at vdd. With vlo on vdd from reset, the pump's NMOS wells,
+first tied to vlo, and their box were forward-biased too, and a 0.3 us run
+of the deck took over 4 minutes. vtri's reservoir now sits between vtri and
+vdbl, so vtri follows vdbl, and the deck gives each pump capacitor's top
+plate the level of its bottom plate, since an empty capacitor has no voltage
+across it (0.3 us in 59 s). vdbl still sags about 0.2 V below vdd while the
+bootstrap rails charge from it in reset, so the pump's NMOS wells and their
+box went back onto Vout, the lowest of their nodes, where the box stays
+reverse-biased.
+
+A start from power-up was also tried: every node at 0 V, vin and vdd ramped
+in 100 ns, en at 200 ns. Its operating point needed gmin stepping and the
+first time step then failed in the merged refill box on vdbl (XDR1), and
+with uic the run did not pass its first time point in 10 minutes. The deck
+stays on the empty start at fixed supplies.
+
+10.3 Divider reference leg at the crossed corners
+-------------------------------------------------
+
+The vdiv bench at the crossed corners (make crossed) missed its kickback row
+at ss with bcs passives (-13.0 mV, limit 10 mV), stopped in the solver at
+ss and 100 C, and at ff and -20 C the comparator had tripped before its
+first decision. The reference leg balanced the kickback with 7 fF of MIM,
+which follows the capacitor corner, while the sense side's matching
+capacitance is the rhigh string's own. The leg is now rhigh alone, 1.24 um
+by 142.4 um (167 kohm and 11.6 fF at its end, as the sense node at 3.300 V),
+and the shift is within 4 mV at all nine corners. The trip ramp runs at
+reltol 1e-4, because at 1e-3 the shift moved by several millivolts with the
+time points and some corners stopped in the solver at a decision.
+
+10.4 Power train at the crossed corners
+---------------------------------------
+
+The pt bench stops in the solver in XDR1 at five of the six crossed corners
+(make crossed), and at ss, 1.08 V and 100 C with wcs passives its 2/3 step
+gives 26.3 ohm against the 25 ohm row. Not fixed in this release; the row
+stands in the pending list.
+
+10.5 Isolation-box diodes stopping the solver at 100 C
+------------------------------------------------------
+
+With the start-up mended, the start-up at ff_hot and 3.6 V regulated from
+1.0 us and then stopped at 1.405 us, and the one at ss, 1.08 V and 100 C at
+2.216 us, both in an idle gap on a clock edge, in the substrate diode of the
+merged refill box on vdbl (XDR1), reverse-biased by 2.3 V. The same run
+stopped at the same instant with XDR1 split into three boxes and with twice
+the Newton iterations (itl4 40). With XDR1 replaced by its 20 fF it passed
+that point and stopped at 3.285 us in the next box (XDR2), and with the
+trapezoidal method at 2.815 us. At gmin 1e-10 it ran to its end and held
+Vout at 1.000 V. Every sign-off simulation now runs at gmin 1e-10, which
+puts 0.1 nS across every junction, 0.1 nA at 1 V, so it hides only leakage
+below that.
+
+In the sign-off run of this release seven runs still stopped, each a few
+picoseconds after a rising clock edge, named in XDR1: the converter at tt and
+3.4 V at 0.245 us, ss_cold at 2.4 and 3.4 V, ff_hot at 2.4 and 2.8 V, and the
+start-up at ss_cold at 2.906 us (after Vout had settled at 1.000 V) and at ff,
+1.20 V and 27 C at 1.525 us. At tt and 3.4 V the last accepted point, 2 ps
+after the edge, moved Vout by 7 mV, vdd by 27 mV and g1 to -0.83 V, which no
+current in the circuit can do in 2 ps, so the stop follows a bad point and
+XDR1 is a bystander. In scratch copies of that deck the stop stayed at the
+same instant with the box diode's recombination term, knee current,
+breakdown or edge diode taken out, and moved to the load's current probe
+without its series resistance. rshunt at 1e12 ohm moved the stop of ff_hot
+at 2.8 V from 0.115 to 3.155 us and of the start-up at ss_cold from 2.906 to
+3.396 us; the default vntol and abstol, in place of the benches' 1e-4 V and
+1e-9 A, moved ff_hot at 2.4 V from 3.295 to 1.105 us and the start-up at ff,
+1.20 V and 27 C from 1.525 to 1.435 us. Neither ended the stops, and the
+benches keep their options. The stops stand in the pending list.
+
+10.6 Phase latch stuck on back-to-back pulses at ss_cold
+--------------------------------------------------------
+
+At ss_cold a start-up asks for a pulse on every clock, and the phase never
+moved: fire dipped for about 0.5 ns to 0.21 to 0.28 V after each clock edge,
+the phase latch stayed near mid-rail and f2 stayed high, so one phase stayed
+closed and Vout sat at 0.524 V. early came from a slow ramp (a 0.15 by 1 um
+PMOS), so the reset PMOS lost gate drive while the set stack was already
+half on, and fire_n reached only 0.71 V. The nonoverlap bench missed it,
+because no figure counted toggles (a rerun of that driver at ss_cold missed
+2 of 24) and its dp came 0.65 ns after clk against 0.48 ns in the
+converter. Widening the reset PMOS to 8 um with early slowed to a 2 um
+length made it worse in a scratch run, because early then never rose inside
+the set window and no pulse fired.
+
+early now comes from a slow stage on clkc (4 um NMOS) and a full inverter, so
+the reset devices keep their whole gate drive until early switches, about
+1 ns after clk at tt, and hold enters through a NOR into late_n. fire stays
+low for 0.74 to 1.9 ns between back-to-back pulses at all 12 crossings of
+tt, ss and ff with 1.08 and 1.32 V and -20 and 100 C, and the nonoverlap
+bench, which now has a start-up run with vdbl at 0.95 V and counts missed
+toggles over 48 pulses, gives none at any of them. A 0.5 um slow stage also
+fixed the toggling but widened the overlap at the switches at tt from 16.3
+to 17.0 ns. Full pulses are shorter, 8.42 against 8.78 ns at tt and 7.53 ns
+at ss_cold. The floating channels and S12 are now gated by precharged cells
+that fire releases (etagear_drv_dyn, 5 MOS against 8), which took the driver
+from 190 to 175 MOS. Driving the floating level shifters straight from the
+windows would have saved 22 MOS, but at ss_cold S1, S5 and S7 then stayed
+closed, because an unselected channel was opened only while fire was low.
+
+
+10.7 Start-up at 3.6 V at the crossed corners
+---------------------------------------------
+
+Scratch start-up runs of this release's netlists (schematic, signoff sim on a
+copy of the start-up bench, 0.2 mA, gmin 1e-10) settled at tt, ss_cold and
+ff_hot, at ss with 1.20 V and 27 C and with 1.08 V and 100 C at 2.4 V, and
+at ss with 1.20 V and 27 C at 3.6 V (1.52 to 2.50 us). Three crossings at
+3.6 V did not: at ss, 1.08 V and 100 C the run stopped in the solver at
+1.28 us at n2b, with the bottom plates of C1 and C2 driven below vss (n1b at
+-0.11 V) by the overlap at the switches; at ff, 1.20 V and 27 C it stopped at
+1.215 us in XDR1 even at gmin 1e-10; at ff, 1.08 V and 100 C Vout held at
+0.985 V with pulses on about two of three clocks at 0.2 mA, boost toggling
+and vdbl wandering between 1.92 and 2.01 V, so it gave no settling time. Not
+fixed in this release; each stands in the pending list.
+
+10.8 Ground switch still closed at ff, 1.08 V and 100 C
+-------------------------------------------------------
+
+With this release's driver, the start-up at ff, 1.08 V, 100 C and 2.4 V
+(row startup_ff_low_vdd_final) held Vout at 0.862 V with a pulse on every
+clock and the phase alternating. A scratch copy of the run with the gates
+saved shows why: g3 starts to fall at the clock edge and reaches only
+0.24 V when g1 rises 3 ns later, and the rise of n1b kicks it back to
+0.40 V, so the thin-oxide S3 still conducts while S1 closes, and n1b is held
+near 0.92 V in phase 1 instead of riding on Vout plus the charge of C1.
+g3's pull-down is a 1 by 0.4 um NMOS, weak on purpose so that S3 opens after
+the floating switches of its own phase, and at ff and 100 C the next phase's
+floating switches close before it has finished. In a scratch run with the
+last release's driver and this release's doubler the same crossing settled
+in 1.35 us; its full pulse at tt was 8.78 ns against 8.42 ns now. Not fixed in
+this release: the phases must start from the switch that opens last, the
+open rows nonoverlap_gap and nonoverlap_pattern_change. The row stands in
+the pending list with 0.862 V.

@@ -220,13 +220,18 @@ START_TOLERANCE = 0.02
 FINAL_WINDOW = 1.5e-6
 FINAL_BAND = (0.97, 1.03)
 
+# gate-drive rails against the node each one drives from
+RAIL_SPANS = (("v(xdut.vtri)", "v(vout)"), ("v(xdut.xpt.b1t)", "v(xdut.xpt.n1t)"),
+              ("v(xdut.xpt.b2t)", "v(xdut.xpt.n2t)"), ("v(xdut.xpt.b1b)", "v(xdut.xpt.n1b)"))
+
 
 def startup(record):
-    """Settling from enable of vout and vdbl.
+    """Final levels and settling from enable of vout and vdbl.
 
     The final value is the average of the last 1.5 us, about two and a half
-    pulse periods at 0.2 mA, and must itself lie within 0.97 to 1.03 V, so a
-    start-up that stalls short of regulation can't pass by settling early.
+    pulse periods at 0.2 mA. A run whose final Vout lies outside 0.97 to
+    1.03 V has stalled short of regulation: it gives its final levels and no
+    settling time, so it can't pass by settling early.
     """
     time = column(record, "time")
     vout = column(record, "v(vout)")
@@ -238,18 +243,24 @@ def startup(record):
     end = time[-1]
     final = measure.average(time, vout, end - FINAL_WINDOW, end)
     final_vdbl = measure.average(time, vdbl, end - FINAL_WINDOW, end)
+    figures = {"final_v": final, "vdbl_final_v": final_vdbl}
+    spans = [column(record, rail) - column(record, node) for rail, node in RAIL_SPANS]
+    figures["rail_span_max_v"] = float(max(np.max(span) for span in spans))
+    if not FINAL_BAND[0] <= final <= FINAL_BAND[1]:
+        print(f"startup: final vout {final:.4f} V lies outside {FINAL_BAND[0]} to {FINAL_BAND[1]} V, "
+              "no settling time", file=sys.stderr)
+        return figures
+
     edges = measure.crossings(time, column(record, "v(xdut.xdrv.fire)"), vdd / 2, rising=True)
     edges = edges[edges >= end - FINAL_WINDOW]
     if edges.size < 2:
         raise measure.MeasureError("fewer than two pulses in the final window")
     pulse_period = float(np.mean(np.diff(edges)))
-    figures = {"final_v": final, "vdbl_final_v": final_vdbl, "pulse_period_us": 1e6 * pulse_period}
+    figures["pulse_period_us"] = 1e6 * pulse_period
     settle_vout = measure.settling_time(time, vout, final, START_TOLERANCE, enable[0], pulse_period)
     settle_vdbl = measure.settling_time(time, vdbl, final_vdbl, START_TOLERANCE, enable[0], pulse_period)
     figures["settle_vout_us"] = 1e6 * settle_vout
     figures["settle_vdbl_us"] = 1e6 * settle_vdbl
-    if not FINAL_BAND[0] <= final <= FINAL_BAND[1]:
-        raise measure.MeasureError(f"final vout {final:.4f} V lies outside {FINAL_BAND[0]} to {FINAL_BAND[1]} V")
     figures["settle_us"] = 1e6 * max(settle_vout, settle_vdbl)
     return figures
 

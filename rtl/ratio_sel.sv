@@ -12,6 +12,7 @@ module ratio_sel (
     output logic [1:0]  ratio,
     output logic        half,
     output logic        hold,
+    output logic        boost,
     output logic        vclk,
     output logic [7:1]  vsel,
     output logic [10:0] bits
@@ -156,6 +157,34 @@ module ratio_sel (
             satisfied <= !req || hold;
         else
             satisfied <= satisfied || !req || hold;
+    end
+
+    // ------------------------------------------------------------------------
+    // Doubler feed
+    // ------------------------------------------------------------------------
+    // The doubler builds the gate drive on vdd while Vout has stayed below
+    // its threshold for a whole window: from enable to the end of the first
+    // window of 16 clocks that holds a clock without a request, and again
+    // after a window with a request on every clock. The window reads the
+    // request alone, held clocks included; through the start-up scan Vout
+    // is low, so every clock requests and the feed stays on vdd.
+
+    logic low_window;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            low_window <= 1'b1;
+        else if (count == 4'd0)
+            low_window <= req;
+        else
+            low_window <= low_window && req;
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            boost <= 1'b1;
+        else if (count == 4'd0)
+            boost <= low_window;
     end
 
     // ------------------------------------------------------------------------

@@ -8,12 +8,13 @@
 // through a kit inverter before it reaches an analog pin.
 module ratio_sel_cosim (
     input  logic [3:0]  inputs,
-    output logic [22:0] outputs
+    output logic [23:0] outputs
 );
 
     logic [1:0]  ratio;
     logic        half;
     logic        hold;
+    logic        boost;
     logic        vclk;
     logic [7:1]  vsel;
     logic [10:0] bits;
@@ -26,11 +27,12 @@ module ratio_sel_cosim (
         .ratio   (ratio),
         .half    (half),
         .hold    (hold),
+        .boost   (boost),
         .vclk    (vclk),
         .vsel    (vsel),
         .bits    (bits)
     );
 
-    assign outputs = ~{ratio, half, hold, vclk, vsel, bits};
+    assign outputs = ~{ratio, half, hold, boost, vclk, vsel, bits};
 
 endmodule

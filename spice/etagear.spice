@@ -14,7 +14,7 @@
 * ----------------------------------------------------------------------------
 
 xpt   vin vout vdbl vtri vss g1 g1n g3 g4 g4n g5 g5n g6 g7 g7n g8 g8n g10 g10n g11 g12 etagear_pt
-xdbl  vout vdbl vtri pump en vdd vss etagear_dbl
+xdbl  vout vdbl vtri pump en boost vdd vss etagear_dbl
 xdec  vout vss etagear_dec
 
 * ----------------------------------------------------------------------------
@@ -37,7 +37,7 @@ xdrv  clk en dp hold half
 xdiv  vin sense vref vrefs vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vss etagear_vdiv
 xcmpv sense vrefs vclk vtrim3 vtrim2 vtrim1 vtrim0 vinhi vinhib vdp vdn vdd vss etagear_cmp
 
-xlogic clk en vinhi req ratio1 ratio0 half hold vclk
+xlogic clk en vinhi req ratio1 ratio0 half hold boost vclk
 + vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1
 + p1_3 p2_3 r12_23 p2_4 r13_25 p1_6 p2_6 p1_8 p2_8 p1_10 r23
 + vdd vss etagear_logic

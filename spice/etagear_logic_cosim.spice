@@ -4,7 +4,7 @@
 * The deck defines the model ratio_sel_cosim (d_cosim on the Verilator build),
 * because only the deck knows the project's root for the compiled logic.
 
-.subckt etagear_logic clk en vinhi req ratio1 ratio0 half hold vclk
+.subckt etagear_logic clk en vinhi req ratio1 ratio0 half hold boost vclk
 + vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1
 + p1_3 p2_3 r12_23 p2_4 r13_25 p1_6 p2_6 p1_8 p2_8 p1_10 r23
 + vdd vss
@@ -13,24 +13,25 @@
 aadc [clk en vinhi req] [dclk den dvinhi dreq] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
-* logic, 23 inverted outputs, most significant first
+* logic, 24 inverted outputs, most significant first
 asel [dclk den dvinhi dreq]
-+ [do22 do21 do20 do19 do18 do17 do16 do15 do14 do13 do12 do11 do10 do9 do8 do7 do6 do5 do4 do3 do2 do1 do0] ratio_sel_cosim
++ [do23 do22 do21 do20 do19 do18 do17 do16 do15 do14 do13 do12 do11 do10 do9 do8 do7 do6 do5 do4 do3 do2 do1 do0] ratio_sel_cosim
 
 * The ratio pins feed only the bench, so they leave through the bridge
 * without a kit inverter, which keeps two transistors out of every run.
-aratio1 do22 dratio1 ratio_invert
-aratio0 do21 dratio0 ratio_invert
+aratio1 do23 dratio1 ratio_invert
+aratio0 do22 dratio0 ratio_invert
 .model ratio_invert d_inverter(rise_delay=10p fall_delay=10p)
 apin [dratio1 dratio0] [ratio1 ratio0] logic_out
 
 * output bridges into kit inverters
-aout [do20 do19 do18 do17 do16 do15 do14 do13 do12 do11 do10 do9 do8 do7 do6 do5 do4 do3 do2 do1 do0]
-+ [b20 b19 b18 b17 b16 b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] logic_out
+aout [do21 do20 do19 do18 do17 do16 do15 do14 do13 do12 do11 do10 do9 do8 do7 do6 do5 do4 do3 do2 do1 do0]
++ [b21 b20 b19 b18 b17 b16 b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
-xi20 half   b20  vdd vss sg13g2_inv_1
-xi19 hold   b19  vdd vss sg13g2_inv_1
+xi21 half   b21  vdd vss sg13g2_inv_1
+xi20 hold   b20  vdd vss sg13g2_inv_1
+xi19 boost  b19  vdd vss sg13g2_inv_1
 xi18 vclk   b18  vdd vss sg13g2_inv_1
 xi17 vsel7  b17  vdd vss sg13g2_inv_1
 xi16 vsel6  b16  vdd vss sg13g2_inv_1

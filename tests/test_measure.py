@@ -388,3 +388,60 @@ def test_load_sequence_rejects_a_second_step():
     edges = ((0.6e-6, 1e-3), (1.2e-6, 0.2e-3), (2.0e-6, 1e-3), (2.5e-6, 0.2e-3), (4.55e-6, 2e-3))
     with pytest.raises(measure.MeasureError):
         post.load_sequence({"v(iprog)": load_program(time, edges)}, time)
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def startup_record(path, vout_final, high_rail="b2t"):
+    # en rises at 20 ns; Vout and vdbl settle with a 0.4 us time constant,
+    # with a pulse every 0.5 us that lifts Vout by 10 mV and decays.
+    time = np.arange(0, 4.5e-6 + 1e-12, 1e-9)
+    start = np.clip(time - 20e-9, 0, None)
+    settle = 1 - np.exp(-start / 0.4e-6)
+    phase = np.mod(time, 0.5e-6)
+    sawtooth = 0.01 * (0.5 - phase / 0.5e-6)
+    vout = vout_final * settle + sawtooth * settle
+    vdbl = 1.2 + (vout_final + 0.9 - 1.2) * settle
+    fire = np.where(phase < 10e-9, 1.2, 0.0)
+    enable = np.where(time >= 20e-9, 1.2, 0.0)
+    # one rail spans 3.1 V above its node for 10 ns, the others 2.2 V
+    span = np.where((time > 1e-6) & (time < 1.01e-6), 3.1, 2.2)
+    nodes = {name: 0.5 * vout for name in ("n1t", "n2t", "n1b")}
+    spans = {rail: (span if rail == high_rail else 2.2) for rail in ("b1t", "b2t", "b1b", "vtri")}
+    rails = {"b1t": nodes["n1t"] + spans["b1t"], "b2t": nodes["n2t"] + spans["b2t"], "b1b": nodes["n1b"] + spans["b1b"]}
+    columns = {"time": time, "v(vout)": vout, "v(xdut.vdbl)": vdbl, "v(vdd)": np.full_like(time, 1.2),
+               "v(en)": enable, "v(xdut.xdrv.fire)": fire, "v(xdut.vtri)": vout + spans["vtri"]}
+    columns.update({f"v(xdut.xpt.{name})": value for name, value in {**nodes, **rails}.items()})
+    write_record(path, columns)
+    return post.read_record(path)
+
+
+def test_startup_settles_from_enable(tmp_path):
+    figures = post.startup(startup_record(tmp_path / "startup.txt", 1.0))
+    assert figures["final_v"] == pytest.approx(1.0, abs=2e-3)
+    assert figures["pulse_period_us"] == pytest.approx(0.5, rel=1e-3)
+    # within 2 % of 1.0 V on a one-period average: 0.4 us * ln(50), about 1.6 us
+    assert 1.3 < figures["settle_us"] < 2.0
+    assert figures["rail_span_max_v"] == pytest.approx(3.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("high_rail", ["vtri", "b1b"])
+def test_startup_rail_span_takes_the_highest_rail(tmp_path, high_rail):
+    figures = post.startup(startup_record(tmp_path / "startup.txt", 1.0, high_rail))
+    assert figures["rail_span_max_v"] == pytest.approx(3.1, abs=1e-6)
+
+
+def test_startup_stalled_gives_final_level_and_no_settling(tmp_path, capsys):
+    figures = post.startup(startup_record(tmp_path / "startup.txt", 0.52))
+    assert figures["final_v"] == pytest.approx(0.52, abs=2e-3)
+    assert "settle_us" not in figures
+    assert "no settling time" in capsys.readouterr().err
+
+
+def test_startup_without_enable_fails(tmp_path):
+    record = startup_record(tmp_path / "startup.txt", 1.0)
+    record["v(en)"] = np.zeros_like(record["time"])
+    with pytest.raises(measure.MeasureError):
+        post.startup(record)

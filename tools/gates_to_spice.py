@@ -15,7 +15,7 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = ("clk en vinhi req ratio1 ratio0 half hold vclk vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 "
+PORTS = ("clk en vinhi req ratio1 ratio0 half hold boost vclk vsel7 vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 "
          "p1_3 p2_3 r12_23 p2_4 r13_25 p1_6 p2_6 p1_8 p2_8 p1_10 r23 vdd vss").split()
 
 RENAMED = {"rst_n": "en", "vin_hi": "vinhi"}

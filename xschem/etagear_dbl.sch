@@ -8,7 +8,8 @@ B 4 -120 -320 3000 700 {fill=false}
 T {etagear_dbl.sch   gate-drive rails pumped on demand} -80 -300 0 0 0.5 0.5 {}
 T {------------------------------------------------------------------------} -80 -265 0 0 0.3 0.3 {}
 T {plate drivers} 220 -10 0 0 0.3 0.3 {}
-T {doubler to vdbl (vout + vdd)} 640 -130 0 0 0.3 0.3 {}
+T {doubler to vdbl (vlo + vdd)} 640 -130 0 0 0.3 0.3 {}
+T {feed} 200 -300 0 0 0.3 0.3 {}
 T {vdbl hold} 1330 -280 0 0 0.3 0.3 {}
 T {second stage to vtri (vdbl + vdd)} 1840 -130 0 0 0.3 0.3 {}
 
@@ -98,19 +99,26 @@ C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=CB model=cap_cmim w=100u l=100u m=
 T {150 pF: the driver, the refills and the vtri stage
 draw about 20 pC a pulse from vdbl} 720 330 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 180 0 0 {name=M5 w=40u l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 60 0 0 {name=M6 w=80u l=0.4u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 180 0 0 {name=M7 w=40u l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 60 0 0 {name=M8 w=80u l=0.4u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {vdd of gate drive, well on vout} 560 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 180 0 0 {name=M5 w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 60 0 0 {name=M6 w=40u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 180 0 0 {name=M7 w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 60 0 0 {name=M8 w=40u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {thin oxide in the box of vlo: each device spans
+one vdd, and at ss_cold the pump must lift vdbl
+with a pulse on every clock. 20 um: wider ones
+conduct across more of each plate edge} 640 -250 0 0 0.2 0.2 {}
 T {well on vdbl} 840 100 0 0 0.2 0.2 {}
 
-N 0 20 700 20 {lab=vout}
-N 700 20 1000 20 {lab=vout}
-N 700 20 700 150 {lab=vout}
-N 700 150 700 180 {lab=vout}
-N 1000 20 1000 150 {lab=vout}
-N 1000 150 1000 180 {lab=vout}
+N 0 20 60 20 {lab=vout}
+C {lab_pin.sym} 60 20 0 1 {name=l54 lab=vout}
+N 540 20 700 20 {lab=vlo}
+N 700 20 1000 20 {lab=vlo}
+N 700 20 700 150 {lab=vlo}
+N 700 180 730 180 {lab=vout}
+C {lab_pin.sym} 730 180 0 1 {name=l65 lab=vout}
+N 1000 20 1000 150 {lab=vlo}
+N 1000 180 1030 180 {lab=vout}
+C {lab_pin.sym} 1030 180 0 1 {name=l66 lab=vout}
 N 700 210 700 240 {lab=top_a}
 N 700 240 700 270 {lab=top_a}
 N 700 240 800 240 {lab=top_a}
@@ -142,7 +150,9 @@ C {sg13g2_pr/isolbox.sym} 850 420 0 0 {name=D1 l=30u w=20u model=isolbox spicepr
 C {lab_pin.sym} 850 360 0 0 {name=l13 lab=vout}
 C {lab_pin.sym} 850 420 0 1 {name=l14 lab=vdbl}
 C {lab_pin.sym} 850 480 0 0 {name=l15 lab=vss}
-T {isolated p-well of M5, M7} 870 380 0 0 0.2 0.2 {}
+T {isolated p-well of M5, M7 on vout, the lowest
+of their nodes, so the box stays reverse-biased
+while vlo sits on vdd} 870 380 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CRES model=cap_cmim w=100u l=100u m=7 spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 0 {name=l16 lab=vss}
@@ -275,8 +285,9 @@ C {lab_pin.sym} 2050 480 0 0 {name=l30 lab=vss}
 T {isolated p-well of M14, M16} 2070 380 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 2500 0 0 0 {name=CTRI model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {lab_pin.sym} 2500 30 0 0 {name=l31 lab=vss}
-T {reservoir 15 pF, bottom plate on vss} 2420 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2500 30 0 0 {name=l31 lab=vdbl}
+T {reservoir 15 pF on vdbl: vtri rises with vdbl at
+power-up, so the box of M14, M16 stays reverse-biased} 2420 60 0 0 0.2 0.2 {}
 C {lab_wire.sym} 400 280 0 0 {name=l32 lab=bottom_a}
 C {lab_wire.sym} 560 300 0 0 {name=l33 lab=bottom_b}
 C {lab_wire.sym} 750 240 0 0 {name=l34 lab=top_a}
@@ -285,3 +296,34 @@ C {lab_wire.sym} 1600 280 0 0 {name=l36 lab=bottom_c}
 C {lab_wire.sym} 1760 300 0 0 {name=l37 lab=bottom_d}
 C {lab_wire.sym} 1950 240 0 0 {name=l38 lab=top_c}
 C {lab_wire.sym} 2250 240 0 0 {name=l39 lab=top_d}
+
+C {ipin.sym} 0 -175 0 0 {name=p9 lab=boost}
+N 0 -175 140 -175 {lab=boost}
+N 140 -220 140 -130 {lab=boost}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -220 0 0 {name=MIP w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -130 0 0 {name=MIN w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -250 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 180 -220 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 180 -130 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 180 -100 0 1 {name=l58 lab=vss}
+N 180 -190 180 -160 {lab=boost_n}
+N 180 -175 320 -175 {lab=boost_n}
+C {lab_wire.sym} 260 -175 0 0 {name=l59 lab=boost_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -175 0 0 {name=MFV w=100u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 -205 0 1 {name=l60 lab=vdd}
+N 360 -205 360 -175 {lab=vdd}
+N 360 -145 360 -40 {lab=vlo}
+N 360 -40 480 -40 {lab=vlo}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -90 0 0 {name=MFO w=100u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -120 0 1 {name=l61 lab=vout}
+C {lab_pin.sym} 480 -90 0 1 {name=l62 lab=vdd}
+C {lab_pin.sym} 440 -90 0 0 {name=l63 lab=boost}
+N 480 -60 480 -40 {lab=vlo}
+N 480 -40 540 -40 {lab=vlo}
+N 540 -40 540 20 {lab=vlo}
+C {lab_wire.sym} 540 -10 0 0 {name=l64 lab=vlo}
+T {vdd while boost is high: from enable and after
+a sag the pump runs on vdd, so the gate drive
+does not wait for the Vout it has to build} 220 -380 0 0 0.2 0.2 {}
+T {100 um each: a few ohm in series with M5, M7} 380 -250 0 0 0.2 0.2 {}
+T {well on vdd, the highest of vout and vlo} 500 -120 0 0 0.2 0.2 {}

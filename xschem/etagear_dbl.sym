@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -10 100 160 {}
-T {@symname} -90 165 0 0 0.3 0.3 {}
+B 4 -100 -10 100 180 {}
+T {@symname} -90 185 0 0 0.3 0.3 {}
 B 5 117.5 7.5 122.5 12.5 {name=vout dir=inout}
 L 4 100 10 120 10 {}
 T {vout} 95 4 0 1 0.2 0.2 {}
@@ -24,9 +24,12 @@ T {pump} 95 64 0 1 0.2 0.2 {}
 B 5 117.5 87.5 122.5 92.5 {name=en dir=in}
 L 4 100 90 120 90 {}
 T {en} 95 84 0 1 0.2 0.2 {}
-B 5 117.5 107.5 122.5 112.5 {name=vdd dir=inout}
+B 5 117.5 107.5 122.5 112.5 {name=boost dir=in}
 L 4 100 110 120 110 {}
-T {vdd} 95 104 0 1 0.2 0.2 {}
-B 5 117.5 127.5 122.5 132.5 {name=vss dir=inout}
+T {boost} 95 104 0 1 0.2 0.2 {}
+B 5 117.5 127.5 122.5 132.5 {name=vdd dir=inout}
 L 4 100 130 120 130 {}
-T {vss} 95 124 0 1 0.2 0.2 {}
+T {vdd} 95 124 0 1 0.2 0.2 {}
+B 5 117.5 147.5 122.5 152.5 {name=vss dir=inout}
+L 4 100 150 120 150 {}
+T {vss} 95 144 0 1 0.2 0.2 {}

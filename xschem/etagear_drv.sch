@@ -13,33 +13,44 @@ T {pulse latch} -440 -800 0 0 0.4 0.4 {}
 T {non-overlap core} 360 -800 0 0 0.4 0.4 {}
 T {half-mode reset
 while clk is low} 160 -840 0 0 0.22 0.22 {}
-T {0.5 / 0.4 um: the pulse
-ends 1 ns after clk falls,
-3.5 ns half pulses} 150 -630 0 0 0.2 0.2 {}
+T {0.5 / 0.3 um: the pulse
+ends about 1 ns after
+clk falls} 150 -630 0 0 0.2 0.2 {}
 T {phase toggle} -280 -300 0 0 0.4 0.4 {}
 T {pattern gating} 1300 -1060 0 0 0.4 0.4 {}
 T {channels} 1840 -1320 0 0 0.4 0.4 {}
-T {fire_n is reset for the first 0.4 ns after clk rises (clkn and early
-both low), so a full pulse ends at the next rising clk whatever dp does.
-dp then sets it while early is high and late_n still high, about 1 ns
-after clk at tt, unless hold is high. In half mode fire_n is also reset
-while clk is low. A late dp therefore starts nothing.} -1600 -120 0 0 0.3 0.3 {}
+T {fire_n is reset from clk rising until early rises (clkn and early both
+low), so a full pulse ends at the next rising clk whatever dp does. dp then
+sets it while early is high and late_n still high, unless hold is high, so
+a late dp starts nothing. In half mode fire_n is also reset while clk is low.
+early comes from a slow stage and a full inverter, so the reset devices keep
+their whole gate drive until early switches and never fight the set stack.
+Between two pulses fire then stays low for at least 0.7 ns at every
+corner (1.1 ns at tt, 1.5 ns at ss_cold), which the phase latch needs to
+flip pump. A slow ramp on early left 0.5 ns of contention at ss_cold, and the
+phase latch never flipped between back-to-back pulses.} -1600 -120 0 0 0.3 0.3 {}
 T {fire_n clears the windows f1 and f2 at once. Their start waits for
 late_fire_n, a few hundred ps, which with the slower turn-on of the
-channels gives the gap between phases. Each NOR3 drives the seven
-gating cells of its window directly, and f1_n for channel 1 follows f1.} 200 200 0 0 0.3 0.3 {}
+channels gives the gap between phases. Each NOR3 drives the gating
+cells of its window directly, and f1_n for channel 1 follows f1. The
+floating channels and channel 12 are gated by precharged cells that
+fire releases (etagear_drv_dyn). S3 and S6 keep static cells, because
+they stay closed between pulses in reset.} 200 200 0 0 0.3 0.3 {}
 T {m takes the next phase during each window (f1 clears it, f2 sets
 it, hold clears it). The transmission gate copies m into phase only
 while fire is low, so phase never moves inside a pulse. After hold
 the first pulse is a phase-2 pulse.} 200 320 0 0 0.3 0.3 {}
-T {L = 1 um: early
-rises after 0.4 ns} -1060 -620 0 0 0.22 0.22 {}
-T {L = 2 um NMOS: late_n
-falls after about 1 ns} -860 -620 0 0 0.22 0.22 {}
+T {L = 4 um NMOS: early
+rises 1.0 ns after clk} -1060 -620 0 0 0.22 0.22 {}
+T {full inverter:
+sharp early} -900 -680 0 0 0.22 0.22 {}
+T {L = 2 um NMOS: late_n falls
+0.6 ns after early; hold
+keeps it low} -720 -720 0 0 0.22 0.22 {}
 T {3 um: reset completes
-inside 0.4 ns at ss_cold} -340 -760 0 0 0.22 0.22 {}
+in 0.2 ns at ss_cold} -340 -760 0 0 0.22 0.22 {}
 T {2 um each, sets
-through four} -340 -320 0 0 0.22 0.22 {}
+through three} -340 -320 0 0 0.22 0.22 {}
 T {pulls fire off
 while en is low} -240 -680 0 0 0.22 0.22 {}
 T {weak keeper,
@@ -57,32 +68,50 @@ T {keeper,
 L = 1 um} 860 -220 0 0 0.22 0.22 {}
 T {wire load
 estimate} 1060 -640 0 0 0.22 0.22 {}
+T {inv_2: also releases
+six precharged gates} 120 -440 0 0 0.22 0.22 {}
+T {precharged gate of
+channel 12, sized as
+etagear_drv_dyn} 1620 700 0 0 0.22 0.22 {}
 T {wire load
 estimate} 1060 -340 0 0 0.22 0.22 {}
 N -1600 -800 -1440 -800 {lab=clk}
 N -1360 -800 -1330 -800 {lab=clkn}
 N -1330 -800 -1300 -800 {lab=clkn}
 N -1220 -800 -1140 -800 {lab=clkc}
-N -1330 -800 -1330 -500 {lab=clkn}
-N -1330 -500 -1160 -500 {lab=clkn}
-N -1160 -500 -1160 -560 {lab=clkn}
-N -1160 -560 -1120 -560 {lab=clkn}
-N -1160 -500 -1160 -440 {lab=clkn}
-N -1160 -440 -1120 -440 {lab=clkn}
-N -1080 -530 -1080 -500 {lab=early}
-N -1080 -500 -1080 -470 {lab=early}
+N -1200 -500 -1160 -500 {lab=clkc}
+N -1160 -500 -1160 -560 {lab=clkc}
+N -1160 -560 -1120 -560 {lab=clkc}
+N -1160 -500 -1160 -440 {lab=clkc}
+N -1160 -440 -1120 -440 {lab=clkc}
+N -1080 -530 -1080 -500 {lab=early_n}
+N -1080 -500 -1080 -470 {lab=early_n}
 N -1080 -560 -1040 -560 {lab=vdd}
 N -1080 -440 -1040 -440 {lab=vss}
-N -1080 -500 -960 -500 {lab=early}
-N -960 -500 -960 -560 {lab=early}
-N -960 -560 -920 -560 {lab=early}
-N -960 -500 -960 -440 {lab=early}
-N -960 -440 -920 -440 {lab=early}
-N -880 -530 -880 -500 {lab=late_n}
-N -880 -500 -880 -470 {lab=late_n}
-N -880 -500 -760 -500 {lab=late_n}
+N -1080 -500 -960 -500 {lab=early_n}
+N -960 -500 -960 -560 {lab=early_n}
+N -960 -560 -920 -560 {lab=early_n}
+N -960 -500 -960 -440 {lab=early_n}
+N -960 -440 -920 -440 {lab=early_n}
+N -880 -530 -880 -500 {lab=early}
+N -880 -500 -880 -470 {lab=early}
+N -880 -500 -840 -500 {lab=early}
 N -880 -560 -840 -560 {lab=vdd}
 N -880 -440 -840 -440 {lab=vss}
+N -800 -620 -780 -620 {lab=early}
+N -800 -540 -780 -540 {lab=hold}
+N -800 -440 -780 -440 {lab=early}
+N -740 -590 -740 -570 {lab=nl}
+N -740 -510 -740 -490 {lab=late_n}
+N -740 -490 -740 -470 {lab=late_n}
+N -740 -490 -580 -490 {lab=late_n}
+N -580 -490 -580 -470 {lab=late_n}
+N -580 -490 -540 -490 {lab=late_n}
+N -650 -440 -620 -440 {lab=hold}
+N -740 -620 -710 -620 {lab=vdd}
+N -740 -540 -710 -540 {lab=vdd}
+N -740 -440 -710 -440 {lab=vss}
+N -580 -440 -550 -440 {lab=vss}
 N -1600 -700 -600 -700 {lab=half}
 N -520 -700 -480 -700 {lab=half_n}
 N -460 -700 -420 -700 {lab=clkn}
@@ -97,15 +126,11 @@ N -380 -410 -380 -390 {lab=ns1}
 N -380 -360 -340 -360 {lab=vss}
 N -380 -330 -380 -310 {lab=ns2}
 N -380 -280 -340 -280 {lab=vss}
-N -380 -250 -380 -230 {lab=ns3}
-N -380 -200 -340 -200 {lab=vss}
 N -1600 -300 -480 -300 {lab=dp}
 N -480 -300 -480 -440 {lab=dp}
 N -480 -440 -420 -440 {lab=dp}
 N -460 -360 -420 -360 {lab=early}
 N -460 -280 -420 -280 {lab=late_n}
-N -1600 -200 -600 -200 {lab=hold}
-N -520 -200 -420 -200 {lab=hold_n}
 N -1600 -900 -260 -900 {lab=en}
 N -260 -900 -260 -600 {lab=en}
 N -260 -600 -220 -600 {lab=en}
@@ -226,18 +251,29 @@ N 1340 -670 1340 -630 {lab=p2_4}
 N 1340 -630 1420 -630 {lab=p2_4}
 N 1380 -670 1420 -670 {lab=f1}
 N 1380 -590 1420 -590 {lab=f2}
-N 1250 -440 1420 -440 {lab=p1_5}
-N 1250 -420 1420 -420 {lab=p2_5}
-N 1380 -400 1420 -400 {lab=f1}
-N 1380 -380 1420 -380 {lab=f2}
+N 1380 -750 1420 -750 {lab=fire}
+N 1250 -440 1400 -440 {lab=p1_5}
+N 1400 -440 1400 -460 {lab=p1_5}
+N 1400 -460 1420 -460 {lab=p1_5}
+N 1250 -420 1340 -420 {lab=p2_5}
+N 1340 -420 1340 -380 {lab=p2_5}
+N 1340 -380 1420 -380 {lab=p2_5}
+N 1380 -420 1420 -420 {lab=f1}
+N 1380 -340 1420 -340 {lab=f2}
+N 1380 -500 1420 -500 {lab=fire}
 N 1250 -190 1420 -190 {lab=p1_6}
 N 1250 -170 1420 -170 {lab=p2_6}
 N 1380 -150 1420 -150 {lab=f1}
 N 1380 -130 1420 -130 {lab=f2}
-N 1250 60 1420 60 {lab=p1_7}
-N 1250 80 1420 80 {lab=p2_7}
-N 1380 100 1420 100 {lab=f1}
-N 1380 120 1420 120 {lab=f2}
+N 1250 60 1400 60 {lab=p1_7}
+N 1400 60 1400 40 {lab=p1_7}
+N 1400 40 1420 40 {lab=p1_7}
+N 1250 80 1340 80 {lab=p2_7}
+N 1340 80 1340 120 {lab=p2_7}
+N 1340 120 1420 120 {lab=p2_7}
+N 1380 80 1420 80 {lab=f1}
+N 1380 160 1420 160 {lab=f2}
+N 1380 0 1420 0 {lab=fire}
 N 1250 310 1400 310 {lab=p1_8}
 N 1400 310 1400 290 {lab=p1_8}
 N 1400 290 1420 290 {lab=p1_8}
@@ -246,12 +282,26 @@ N 1340 330 1340 370 {lab=p2_8}
 N 1340 370 1420 370 {lab=p2_8}
 N 1380 330 1420 330 {lab=f1}
 N 1380 410 1420 410 {lab=f2}
-N 1250 560 1420 560 {lab=p1_10}
-N 1250 580 1420 580 {lab=p2_10}
-N 1380 600 1420 600 {lab=f1}
-N 1380 620 1420 620 {lab=f2}
-N 1250 830 1440 830 {lab=p2_12}
-N 1400 870 1440 870 {lab=f2}
+N 1380 250 1420 250 {lab=fire}
+N 1250 560 1400 560 {lab=p1_10}
+N 1400 560 1400 540 {lab=p1_10}
+N 1400 540 1420 540 {lab=p1_10}
+N 1250 580 1340 580 {lab=p2_10}
+N 1340 580 1340 620 {lab=p2_10}
+N 1340 620 1420 620 {lab=p2_10}
+N 1380 580 1420 580 {lab=f1}
+N 1380 660 1420 660 {lab=f2}
+N 1380 500 1420 500 {lab=fire}
+N 1250 830 1480 830 {lab=p2_12}
+N 1480 830 1480 880 {lab=p2_12}
+N 1480 880 1540 880 {lab=p2_12}
+N 1500 970 1540 970 {lab=f2}
+N 1500 760 1540 760 {lab=fire}
+N 1580 790 1580 850 {lab=x12}
+N 1580 910 1580 940 {lab=n12}
+N 1580 760 1620 760 {lab=vdd}
+N 1580 880 1620 880 {lab=vss}
+N 1580 970 1620 970 {lab=vss}
 N 1760 -1150 1820 -1150 {lab=f1_n}
 N 1580 -900 1820 -900 {lab=x3}
 N 1580 -650 1820 -650 {lab=x4}
@@ -261,7 +311,7 @@ N 1580 100 1820 100 {lab=x7}
 N 1580 350 1820 350 {lab=x8}
 N 1580 600 1700 600 {lab=x10}
 N 1700 600 1820 600 {lab=x10}
-N 1560 850 1820 850 {lab=x12}
+N 1580 850 1820 850 {lab=x12}
 N 1980 -1150 2200 -1150 {lab=g1}
 N 1980 -1110 2200 -1110 {lab=g1n}
 N 1980 -900 2200 -900 {lab=g3}
@@ -326,17 +376,18 @@ C {lab_pin.sym} 2120 -1260 0 0 {name=l2 lab=pump}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -1400 -800 0 0 {name=xck1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -1260 -800 0 0 {name=xck2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -1140 -800 2 0 {name=l3 lab=clkc}
+C {lab_pin.sym} -1200 -500 0 0 {name=l155 lab=clkc}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -560 0 0 {name=MPB1
-l=1u
-w=0.15u
+l=0.13u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -440 0 0 {name=MNB1
-l=0.13u
-w=0.3u
+l=4u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -348,15 +399,15 @@ C {lab_pin.sym} -1040 -560 2 0 {name=l6 lab=vdd}
 C {lab_pin.sym} -1040 -440 2 0 {name=l7 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 -560 0 0 {name=MPB2
 l=0.13u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 -440 0 0 {name=MNB2
-l=2u
-w=0.15u
+l=0.13u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -366,13 +417,57 @@ C {lab_pin.sym} -880 -590 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} -880 -410 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} -840 -560 2 0 {name=l10 lab=vdd}
 C {lab_pin.sym} -840 -440 2 0 {name=l11 lab=vss}
-C {lab_pin.sym} -760 -500 2 0 {name=l12 lab=late_n}
+C {lab_pin.sym} -840 -500 2 0 {name=l12 lab=early}
+C {sg13g2_pr/sg13_lv_pmos.sym} -760 -620 0 0 {name=MPB3
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} -760 -540 0 0 {name=MPB4
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -760 -440 0 0 {name=MNB3
+l=2u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -440 0 0 {name=MNB4
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -740 -650 0 0 {name=l156 lab=vdd}
+C {lab_pin.sym} -740 -410 0 0 {name=l157 lab=vss}
+C {lab_pin.sym} -580 -410 0 0 {name=l158 lab=vss}
+C {lab_pin.sym} -710 -620 2 0 {name=l159 lab=vdd}
+C {lab_pin.sym} -710 -540 2 0 {name=l160 lab=vdd}
+C {lab_pin.sym} -710 -440 2 0 {name=l161 lab=vss}
+C {lab_pin.sym} -550 -440 2 0 {name=l162 lab=vss}
+C {lab_pin.sym} -800 -620 0 0 {name=l163 lab=early}
+C {lab_pin.sym} -800 -540 0 0 {name=l164 lab=hold}
+C {lab_pin.sym} -800 -440 0 0 {name=l165 lab=early}
+C {lab_pin.sym} -650 -440 0 0 {name=l166 lab=hold}
+C {lab_pin.sym} -540 -490 2 0 {name=l167 lab=late_n}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -560 -700 0 0 {name=xhalfn VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -480 -700 2 0 {name=l13 lab=half_n}
 C {lab_pin.sym} -460 -700 0 0 {name=l14 lab=clkn}
 C {lab_pin.sym} -460 -600 0 0 {name=l133 lab=early}
 C {lab_pin.sym} -1330 -800 3 0 {name=l134 lab=clkn}
-C {lab_pin.sym} -1080 -500 3 0 {name=l135 lab=early}
+C {lab_pin.sym} -1080 -500 3 0 {name=l135 lab=early_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -700 0 0 {name=MPR1
 l=0.13u
 w=3u
@@ -416,22 +511,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MNS4
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
 C {lab_pin.sym} -340 -440 2 0 {name=l18 lab=vss}
 C {lab_pin.sym} -340 -360 2 0 {name=l19 lab=vss}
 C {lab_pin.sym} -340 -280 2 0 {name=l20 lab=vss}
-C {lab_pin.sym} -340 -200 2 0 {name=l21 lab=vss}
-C {lab_pin.sym} -380 -170 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} -380 -250 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} -460 -360 0 0 {name=l23 lab=early}
 C {lab_pin.sym} -460 -280 0 0 {name=l24 lab=late_n}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -560 -200 0 0 {name=xholdn VDD=vdd VSS=vss prefix=sg13g2_ }
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -600 0 0 {name=MPE
 l=0.13u
 w=0.5u
@@ -463,7 +548,7 @@ C {lab_pin.sym} 20 -410 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 60 -600 2 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 60 -440 2 0 {name=l30 lab=vss}
 C {lab_pin.sym} 70 -500 3 0 {name=l31 lab=fire_n}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 160 -500 0 0 {name=xfire VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 160 -500 0 0 {name=xfire VDD=vdd VSS=vss prefix=sg13g2_ }
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 -760 0 0 {name=MPH1
 l=0.13u
 w=1u
@@ -473,7 +558,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 -660 0 0 {name=MPH2
-l=0.4u
+l=0.3u
 w=0.5u
 ng=1
 m=1
@@ -651,45 +736,79 @@ pump is x4 because it carries the doubler's 250 fF
 and must flip in the short fire-low gap
 of back-to-back pulses at ss_cold.} 980 10 0 0 0.2 0.2 {}
 C {xschem/etagear_drv_gate.sym} 1500 -900 0 0 {name=xg3}
-C {xschem/etagear_drv_aoi.sym} 1500 -650 0 0 {name=xg4}
-C {lab_pin.sym} 1500 -750 3 0 {name=l150 lab=vdd}
+C {xschem/etagear_drv_dyn.sym} 1500 -650 0 0 {name=xg4}
+C {lab_pin.sym} 1500 -790 3 0 {name=l150 lab=vdd}
+C {lab_pin.sym} 1380 -750 0 0 {name=l168 lab=fire}
 C {lab_pin.sym} 1500 -550 1 0 {name=l151 lab=vss}
 T {pulse windows only, so a switch closed in both phases
 still gets a level-shifter edge on every pulse} 1440 -530 0 0 0.2 0.2 {}
-C {xschem/etagear_drv_gate.sym} 1500 -400 0 0 {name=xg5}
+C {xschem/etagear_drv_dyn.sym} 1500 -400 0 0 {name=xg5}
+C {lab_pin.sym} 1380 -500 0 0 {name=l170 lab=fire}
 C {xschem/etagear_drv_gate.sym} 1500 -150 0 0 {name=xg6}
-C {xschem/etagear_drv_gate.sym} 1500 100 0 0 {name=xg7}
-C {xschem/etagear_drv_aoi.sym} 1500 350 0 0 {name=xg8}
-C {lab_pin.sym} 1500 250 3 0 {name=l152 lab=vdd}
+C {xschem/etagear_drv_dyn.sym} 1500 100 0 0 {name=xg7}
+C {lab_pin.sym} 1380 0 0 0 {name=l171 lab=fire}
+C {xschem/etagear_drv_dyn.sym} 1500 350 0 0 {name=xg8}
+C {lab_pin.sym} 1500 210 3 0 {name=l152 lab=vdd}
+C {lab_pin.sym} 1380 250 0 0 {name=l169 lab=fire}
 C {lab_pin.sym} 1500 450 1 0 {name=l153 lab=vss}
 T {pulse windows only, as ch4} 1440 470 0 0 0.2 0.2 {}
-C {xschem/etagear_drv_gate.sym} 1500 600 0 0 {name=xg10}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1500 850 0 0 {name=xg12 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {xschem/etagear_drv_dyn.sym} 1500 600 0 0 {name=xg10}
+C {lab_pin.sym} 1380 500 0 0 {name=l172 lab=fire}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 760 0 0 {name=MP12
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 880 0 0 {name=MN12A
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 970 0 0 {name=MN12B
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 730 0 0 {name=l173 lab=vdd}
+C {lab_pin.sym} 1620 760 2 0 {name=l174 lab=vdd}
+C {lab_pin.sym} 1620 880 2 0 {name=l175 lab=vss}
+C {lab_pin.sym} 1620 970 2 0 {name=l176 lab=vss}
+C {lab_pin.sym} 1580 1000 0 0 {name=l177 lab=vss}
+C {lab_pin.sym} 1500 760 0 0 {name=l178 lab=fire}
 C {lab_pin.sym} 1380 -900 0 0 {name=l76 lab=f1}
 C {lab_pin.sym} 1380 -880 0 0 {name=l77 lab=f2}
 C {lab_pin.sym} 1500 -980 3 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 1500 -820 1 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1380 -670 0 0 {name=l80 lab=f1}
 C {lab_pin.sym} 1380 -590 0 0 {name=l81 lab=f2}
-C {lab_pin.sym} 1380 -400 0 0 {name=l84 lab=f1}
-C {lab_pin.sym} 1380 -380 0 0 {name=l85 lab=f2}
-C {lab_pin.sym} 1500 -480 3 0 {name=l86 lab=vdd}
-C {lab_pin.sym} 1500 -320 1 0 {name=l87 lab=vss}
+C {lab_pin.sym} 1380 -420 0 0 {name=l84 lab=f1}
+C {lab_pin.sym} 1380 -340 0 0 {name=l85 lab=f2}
+C {lab_pin.sym} 1500 -540 3 0 {name=l86 lab=vdd}
+C {lab_pin.sym} 1500 -300 1 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1380 -150 0 0 {name=l88 lab=f1}
 C {lab_pin.sym} 1380 -130 0 0 {name=l89 lab=f2}
 C {lab_pin.sym} 1500 -230 3 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 1500 -70 1 0 {name=l91 lab=vss}
-C {lab_pin.sym} 1380 100 0 0 {name=l92 lab=f1}
-C {lab_pin.sym} 1380 120 0 0 {name=l93 lab=f2}
-C {lab_pin.sym} 1500 20 3 0 {name=l94 lab=vdd}
-C {lab_pin.sym} 1500 180 1 0 {name=l95 lab=vss}
+C {lab_pin.sym} 1380 80 0 0 {name=l92 lab=f1}
+C {lab_pin.sym} 1380 160 0 0 {name=l93 lab=f2}
+C {lab_pin.sym} 1500 -40 3 0 {name=l94 lab=vdd}
+C {lab_pin.sym} 1500 200 1 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1380 330 0 0 {name=l96 lab=f1}
 C {lab_pin.sym} 1380 410 0 0 {name=l97 lab=f2}
-C {lab_pin.sym} 1380 600 0 0 {name=l100 lab=f1}
-C {lab_pin.sym} 1380 620 0 0 {name=l101 lab=f2}
-C {lab_pin.sym} 1500 520 3 0 {name=l102 lab=vdd}
-C {lab_pin.sym} 1500 680 1 0 {name=l103 lab=vss}
-C {lab_pin.sym} 1400 870 0 0 {name=l104 lab=f2}
+C {lab_pin.sym} 1380 580 0 0 {name=l100 lab=f1}
+C {lab_pin.sym} 1380 660 0 0 {name=l101 lab=f2}
+C {lab_pin.sym} 1500 460 3 0 {name=l102 lab=vdd}
+C {lab_pin.sym} 1500 700 1 0 {name=l103 lab=vss}
+C {lab_pin.sym} 1500 970 0 0 {name=l104 lab=f2}
 C {lab_pin.sym} 1760 -1150 0 0 {name=l105 lab=f1_n}
 C {xschem/etagear_drv_ch.sym} 1900 -1130 0 0 {name=xc1 wna=6u wnb=4u wpl=0.8u wnm=4u wpm=9u wn=12u ngn=4 wp=28u ngp=7 wnc=8u ngnc=2 wpc=28u ngpc=7}
 C {xschem/etagear_drv_gnd.sym} 1900 -880 0 0 {name=xc3 wn=1u lno=0.4u wp=8u ngp=2}

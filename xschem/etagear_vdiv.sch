@@ -24,9 +24,9 @@ C {iopin.sym} 100 1300 0 1 {name=p10 lab=vss}
 C {ipin.sym} 100 -200 0 0 {name=p11 lab=vref}
 C {opin.sym} 1560 -60 0 0 {name=p12 lab=vrefs}
 T {reference leg} 1160 -230 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 1100 -140 0 0 {name=R9 model=rhigh w=0.5u l=61.7u b=0 m=1 body=vss spiceprefix=X}
-T {200 kohm, near the sense node's source resistance, so the Vin} 1160 -165 0 0 0.2 0.2 {}
-T {comparator's kickback lands alike on both inputs} 1160 -145 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1100 -140 0 0 {name=R9 model=rhigh w=1.24u l=142.4u b=0 m=1 body=vss spiceprefix=X}
+T {167 kohm and 11.6 fF at its end, as R8 against R7 at 3.300 V, so the Vin} 1160 -165 0 0 0.2 0.2 {}
+T {comparator's kickback lands alike on both inputs at every corner} 1160 -145 0 0 0.2 0.2 {}
 N 100 -200 1100 -200 {lab=vref}
 N 1100 -200 1100 -170 {lab=vref}
 N 1100 -110 1100 -60 {lab=vrefs}
@@ -35,10 +35,6 @@ N 1400 -60 1560 -60 {lab=vrefs}
 C {capa.sym} 1400 -30 0 0 {name=CW2 value=10f}
 C {lab_pin.sym} 1400 0 0 0 {name=l9 lab=vss}
 T {wire load, estimate} 1460 -15 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1250 -30 0 0 {name=CM model=cap_cmim w=2.2u l=2.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1250 0 0 0 {name=l10 lab=vss}
-T {7 fF for the string's end capacitance,} 1150 30 0 0 0.2 0.2 {}
-T {so both inputs dip alike} 1150 50 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rhigh.sym} 700 0 0 0 {name=R8 model=rhigh w=0.5u l=169.9u b=0 m=1 body=vss spiceprefix=X}
 T {vin to sense, 551 kohm, so the string is 1.02 Mohm} 860 -25 0 0 0.2 0.2 {}

@@ -73,6 +73,7 @@ module ratio_sel_fall_tb;
     logic [1:0]  ratio;
     logic        half;
     logic        hold;
+    logic        boost;
     logic        vclk;
     logic [7:1]  vsel;
     logic [10:0] bits;
@@ -85,6 +86,7 @@ module ratio_sel_fall_tb;
         .ratio  (ratio),
         .half   (half),
         .hold   (hold),
+        .boost  (boost),
         .vclk   (vclk),
         .vsel   (vsel),
         .bits   (bits)

@@ -5,27 +5,23 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------------------------
-etagear_drv_aoi   pulse-window gating of one channel
+etagear_drv_dyn   window gating of one floating channel
 ------------------------------------------------------------------------------} -300 -560 0 0 0.4 0.4 {}
+T {precharge} 80 -400 0 0 0.4 0.4 {}
+T {pull-down} 300 -100 0 0 0.4 0.4 {}
 T {x = not (p1 f1 + p2 f2), so the channel closes only inside the windows
-of its phases, also when it is set in both, and its level shifter gets an
-edge on every pulse. The kit AOI22 sinks too little of the level shifter's
-source current to close the channel at ss_cold.} -300 340 0 0 0.3 0.3 {}
-T {2 um, lifts the
-level-shifter gate} 280 -330 0 0 0.25 0.25 {}
+of its phases, also when it is set in both. MP1 holds x high while fire is
+low and lets go before a window can open. Inside a pulse x of an unselected
+channel floats high for less than 10 ns, which the off stacks cannot
+discharge. The pattern bits are on top of the stacks, so a rising window
+cannot couple into a floating x.} -300 340 0 0 0.3 0.3 {}
+T {2 um, x rises when fire falls,
+as fast as the windows close} 60 -260 0 0 0.25 0.25 {}
 T {4 um stacks, sink the level
 shifter's source current} 280 60 0 0 0.25 0.25 {}
 N -300 -400 20 -400 {lab=vdd}
-N 20 -400 220 -400 {lab=vdd}
-N 20 -400 20 -330 {lab=vdd}
-N 220 -400 220 -330 {lab=vdd}
-N 20 -270 20 -230 {lab=n1}
-N 220 -270 220 -230 {lab=n1}
-N 20 -230 220 -230 {lab=n1}
-N 20 -230 20 -180 {lab=n1}
-N 220 -230 220 -180 {lab=n1}
-N 20 -120 20 -60 {lab=x}
-N 220 -120 220 -60 {lab=x}
+N 20 -400 20 -280 {lab=vdd}
+N 20 -220 20 -60 {lab=x}
 N 20 -60 220 -60 {lab=x}
 N 220 -60 400 -60 {lab=x}
 N 20 -60 20 0 {lab=x}
@@ -36,55 +32,25 @@ N 20 150 20 240 {lab=vss}
 N 220 150 220 240 {lab=vss}
 N -300 240 20 240 {lab=vss}
 N 20 240 220 240 {lab=vss}
-N -300 -300 -20 -300 {lab=p1}
-N -300 -150 -20 -150 {lab=p2}
+N -300 -250 -20 -250 {lab=fire}
 N -300 30 -20 30 {lab=p1}
 N -300 120 -20 120 {lab=f1}
-N 140 -300 180 -300 {lab=f1}
-N 140 -150 180 -150 {lab=f2}
 N 140 30 180 30 {lab=p2}
 N 140 120 180 120 {lab=f2}
-N 20 -300 60 -300 {lab=vdd}
-N 220 -300 260 -300 {lab=vdd}
-N 20 -150 60 -150 {lab=vdd}
-N 220 -150 260 -150 {lab=vdd}
+N 20 -250 60 -250 {lab=vdd}
 N 20 30 60 30 {lab=vss}
 N 220 30 260 30 {lab=vss}
 N 20 120 60 120 {lab=vss}
 N 220 120 260 120 {lab=vss}
-C {ipin.sym} -300 -300 0 0 {name=p1 lab=p1}
-C {ipin.sym} -300 -150 0 0 {name=p2 lab=p2}
+C {ipin.sym} -300 -250 0 0 {name=p8 lab=fire}
+C {ipin.sym} -300 30 0 0 {name=p1 lab=p1}
 C {ipin.sym} -300 120 0 0 {name=p3 lab=f1}
-C {lab_pin.sym} -300 30 0 0 {name=l13 lab=p1}
-C {ipin.sym} -300 180 0 0 {name=p4 lab=f2}
+C {ipin.sym} -300 180 0 0 {name=p2 lab=p2}
+C {ipin.sym} -300 210 0 0 {name=p4 lab=f2}
 C {opin.sym} 400 -60 0 0 {name=p5 lab=x}
 C {iopin.sym} -300 -400 2 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 240 2 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MP2
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MP3
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -150 0 0 {name=MP4
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=MP1
 l=0.13u
 w=2u
 ng=1
@@ -124,14 +90,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 140 -300 0 0 {name=l1 lab=f1}
-C {lab_pin.sym} 140 -150 0 0 {name=l2 lab=f2}
 C {lab_pin.sym} 140 30 0 0 {name=l3 lab=p2}
 C {lab_pin.sym} 140 120 0 0 {name=l4 lab=f2}
-C {lab_pin.sym} 60 -300 2 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 260 -300 2 0 {name=l6 lab=vdd}
-C {lab_pin.sym} 60 -150 2 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 260 -150 2 0 {name=l8 lab=vdd}
+C {lab_pin.sym} 60 -250 2 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 60 30 2 0 {name=l9 lab=vss}
 C {lab_pin.sym} 260 30 2 0 {name=l10 lab=vss}
 C {lab_pin.sym} 60 120 2 0 {name=l11 lab=vss}

@@ -16,12 +16,13 @@ All figures in this document come from ngspice simulations of the leaf cells' sc
         | g1..g12, gXn    | vdbl           | vtri                       |
    +----+---------+   +---+----------------+---+                        |
    | etagear_drv  |   | etagear_dbl            |<-----------------------+
-   | pulse latch, |   | vdbl = vout + vdd      |
+   | pulse latch, |   | vdbl = vlo + vdd       |
    | non-overlap, |   | vtri = vdbl + vdd      |
-   | 9 channels   |   | pumped once per pulse, |
-   |              |   | vout precharge at en   |
-   +--^---^---^---+   +---^--------------------+
-      |   |   |  pump ----+
+   | 9 channels   |   | vlo = vdd under boost, |
+   |              |   | else vout; pumped once |
+   |              |   | per pulse, precharge   |
+   +--^---^---^---+   +---^----------^---------+
+      |   |   |  pump ----+          +-- boost ------+
       |   |   +-- hold, half, channel bits ----------+
       |   | dp                                       |
    +--+---+------+   vref   +-------------+  vinhi +-+------------------+
@@ -48,8 +49,8 @@ The top level (spice/etagear.spice) has the pins below, in this order.
 | vref | analog input | 1.000 V | reference |
 | clk | input | 100 MHz | controller clock |
 | en | input | | low holds the converter off and the logic in reset |
-| trim3..trim0 | input | | Vout threshold, 6 mV a step, code 8 nominal |
-| vtrim3..vtrim0 | input | | Vin comparator threshold, code 8 nominal |
+| trim3..trim0 | input | | Vout threshold, 6 mV a step, code 8 nominal, a higher code lowers the threshold |
+| vtrim3..vtrim0 | input | | Vin comparator threshold, code 8 nominal, a higher code raises the Vin thresholds |
 | ratio1, ratio0 | output | | 00 = 2/3, 01 = 1/2, 10 = 2/5, 11 = 1/3 |
 
 ## 3. Operation
@@ -85,11 +86,15 @@ The table below gives the phase in which each power switch is closed in each rat
 
 ### 3.3 Pulse timing
 
-Every rising clock edge samples Vout. A low sample fires one pulse that conducts until shortly before the next edge, in the next phase of the two-phase sequence. Full pulses are used in the lower part of each band and whenever the output is starved, half pulses in the upper part. The driver leaves a gap of about 0.35 ns between the phases at its pins. At the power switches themselves, where the gap is measured from the opening switch's gate-source voltage falling through its off level to the closing switch's rising through it, the phases still overlap (section 4.3), because a floating switch opens about 1 ns after its pin. The gate-drive rails vdbl and vtri and the bootstrap rails are pumped by the pulses, so an idle clock costs only the comparators and the logic.
+Every rising clock edge samples Vout. A low sample fires one pulse that conducts until shortly before the next edge, in the next phase of the two-phase sequence. Full pulses are used in the lower part of each band and whenever the output is starved, half pulses in the upper part. Between two pulses on consecutive clocks fire stays low for at least 0.74 ns at every crossing of process, vdd and temperature, long enough for the phase latch and pump to flip. At the power switches themselves, where the gap is measured from the opening switch's gate-source voltage falling through its off level to the closing switch's rising through it, the phases still overlap (section 4.3), because a floating switch opens about 1 ns after its pin. The gate-drive rails vdbl and vtri and the bootstrap rails are pumped by the pulses, so an idle clock costs only the comparators and the logic.
 
 ### 3.4 Enable and start-up
 
-While en is low the logic is held in reset, S3 and S6 hold the bottom plates of C1 and C2 at vss, and vdbl is held at vdd. At enable a follower from vdd charges Vout to about 0.6 V, so the doubler starts from Vout plus vdd, and the logic scans the falling thresholds from the 1/3 end. Pulses then fire on every clock until Vout reaches the reference.
+While en is low the logic is held in reset, S3 and S6 hold the bottom plates of C1 and C2 at vss, and vdbl is held at vdd. At enable a follower from vdd charges Vout to about 0.5 to 0.9 V, and the logic scans the falling thresholds from the 1/3 end. Pulses then fire on every clock, and the phase alternates on every one of them.
+
+The logic holds boost high from reset to the end of the first window of 16 clocks that holds a clock on which Vout is above its threshold. While boost is high the doubler takes its low side (vlo) from vdd instead of Vout, so vdbl rises to about twice vdd and every gate-drive rail with it, whatever Vout is. Once Vout is up, vlo moves to Vout and vdbl settles at Vout plus vdd. boost rises again after a window of 16 clocks with a request on every one, so a sag is recovered on the same drive.
+
+At ff with vdd at 1.08 V and 100 C, Vout stalls at 0.862 V after enable (section 4.2): the ground switch S3 falls too slowly and still conducts when the next phase's S1 closes.
 
 ## 4. Characteristics
 
@@ -99,16 +104,15 @@ The table below gives the converter bench at the three corners, trim code 8 (unt
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Efficiency at 2 mA, 1 us window, % | at least 55 | 53.6 / 66.3 / 53.9 / 60.7 | 55.7 / 66.2 / 56.7 / – | – / – / 47.3 / 55.4 |
-| Average Vout at 0.2 mA, V | 0.970 to 1.030 | 1.000 / 1.005 / 0.997 / 1.000 | 1.002 / 1.006 / 1.000 / – | – / – / 0.995 / 0.998 |
-| Average Vout at 2 mA, V | 0.970 to 1.030 | 0.995 / 1.000 / 0.993 / 0.996 | 0.996 / 1.000 / 0.995 / – | – / – / 0.990 / 0.995 |
-| Untrimmed error at 1 mA, mV | reported | -1.1 / -1.0 / -4.3 / -0.5 | 0.0 / -0.1 / -2.7 / – | – / – / -6.8 / -3.2 |
-| Ripple at 2 mA, mV | at most 50 | 21.2 / 28.6 / 14.7 / 22.5 | 21.0 / 24.0 / 15.4 / – | – / – / 13.4 / 22.0 |
-| Undershoot, 0.2 to 2 mA in 10 ns, mV | at most 60 | 14.5 / 17.2 / 10.7 / 11.6 | 13.9 / 16.8 / 11.6 / – | – / – / 10.5 / 12.4 |
-| Lowest flying node, V | at least -0.1 | -0.107 / -0.156 / -0.121 / -0.189 | -0.122 / -0.236 / -0.172 / – | – / – / -0.071 / -0.152 |
+| Efficiency at 2 mA, 1 us window, % | at least 55 | 57.3 / 66.7 / 53.6 / – | 52.9 / – / 54.3 / – | 53.6 / – / – / 55.7 |
+| Average Vout at 0.2 mA, V | 0.970 to 1.030 | 1.003 / 1.006 / 0.998 / – | 1.002 / – / 1.000 / – | 1.000 / – / – / 0.998 |
+| Average Vout at 2 mA, V | 0.970 to 1.030 | 0.999 / 1.001 / 0.994 / – | 0.997 / – / 0.995 / – | 0.996 / – / – / 0.994 |
+| Untrimmed error at 1 mA, mV | reported | 1.5 / 0.3 / -3.8 / – | 1.5 / – / -2.2 / – | 0.2 / – / – / -3.7 |
+| Ripple at 2 mA, mV | at most 50 | 27.8 / 28.6 / 14.8 / – | 18.2 / – / 14.3 / – | 23.9 / – / – / 19.8 |
+| Undershoot, 0.2 to 2 mA in 10 ns, mV | at most 60 | 16.8 / 19.0 / 10.8 / – | 13.6 / – / 10.5 / – | 15.6 / – / – / 12.7 |
+| Lowest flying node, V | at least -0.1 | -0.122 / -0.113 / -0.099 / – | -0.137 / – / -0.113 / – | -0.085 / – / – / -0.108 |
 
-Each cell gives the figures at 2.0, 2.4, 2.8 and 3.4 V, in the ratios 2/3, 1/2, 2/5 and 1/3. The runs without a figure stopped in the solver, named in the kit's isolation-box model of the refill cells on vdbl (XDR1): ss_cold at 3.4 V at 0.566 us, ff_hot at 2.0 V at 5.66 us and ff_hot at 2.4 V at 3.00 us (failure note 8.2). Of the three mismatch samples at tt and 2.4 V, the first gives Vout 1.007 and 1.003 V at 0.2 and 2 mA (66.2 %) and the third 1.015 and 1.011 V (65.7 %). The second stopped in the solver at 1.415 us in the same box. The quiescent current at tt and 2.4 V is 30.8 uA (limit 40 uA): 14.9 uA for the converter deck (2.5 uA steady from vin, 11.1 uA steady from vdd, and the pulse term for the 1 uA output bleed) and 15.9 uA for the logic's gate-level netlist, clocked alone.
-
+Each cell gives the figures at 2.0, 2.4, 2.8 and 3.4 V, in the ratios 2/3, 1/2, 2/5 and 1/3. The runs without a figure stopped in the solver a few picoseconds after a clock edge, named in the kit's isolation-box model of the refill cells on vdbl (XDR1): tt at 3.4 V at 0.245 us, ss_cold at 2.4 V at 4.106 us and at 3.4 V at 1.726 us, ff_hot at 2.4 V at 3.295 us and at 2.8 V at 0.115 us (failure note 10.5). The converter bench starts from a pre-charged steady state, so its ss_cold figures hold from that state; from enable, the start-up run at ss_cold reached 1.000 V by 2.5 us (section 4.2). The three mismatch samples at tt and 2.4 V give Vout 1.013, 0.998 and 1.003 V at 0.2 mA and 1.009, 0.993 and 0.998 V at 2 mA, with 66.6, 66.9 and 66.8 % efficiency. The quiescent current at tt and 2.4 V is 37.6 uA (limit 40 uA): 17.1 uA for the converter deck (2.5 uA steady from vin, 13.3 uA steady from vdd, and the pulse term for the 1 uA output bleed) and 20.5 uA for the logic's gate-level netlist, clocked alone.
 
 ### 4.2 Ratio walk and start-up
 
@@ -116,18 +120,21 @@ The walk starts in 2/5 at 3.0 V and 2 mA, falls to 2.4 V, and then steps to 3.0,
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Dwells holding their ratio and regulating (2.4, 3.0, 3.4, 2.0 V) | 4 | – | 0 | – |
-| Lowest flying node through the walk, V | at least -0.1 | – | -0.239 | – |
-| Highest bottom plate (thin-oxide drain), V | at most 1.32 | – | 1.362 | – |
-| vin at the pin against its source, mV | at most 100 | – | 73.0 | – |
-| Start-up settling from enable, us | at most 3.0 | – | – | – |
+| Dwells holding their ratio and regulating (2.4, 3.0, 3.4, 2.0 V) | 4 | 4 | 3 | 4 |
+| Lowest Vout after the fall from 3.4 to 2.0 V, V | reported | 0.754 | 0.714 | 0.761 |
+| Lowest flying node through the walk, V | at least -0.1 | -0.181 | -0.270 | -0.129 |
+| Highest bottom plate (thin-oxide drain), V | at most 1.32 | 1.404 | 1.460 | 1.443 |
+| vin at the pin against its source, mV | at most 100 | 89.1 | 72.6 | 91.8 |
+| Start-up settling from enable, us | at most 3.0 | 2.44 | – | 2.50 |
+| Start-up final Vout, V | 0.970 to 1.030 | 1.003 | – | 0.997 |
+| Start-up final vdbl, V | reported | 2.13 | – | 2.21 |
+| Highest gate-drive rail above its node from enable, V | at most 3.3 | 2.06 | – | 2.38 |
 
-At ss_cold the logic chose the right ratio in every dwell (1/2, 2/5, 1/3, 2/3), but Vout sagged to 0.80 V after the fall from 3.0 to 2.4 V and collapsed to about 0.37 to 0.39 V for the rest of the walk, the second stable state of design-review finding F22. The walks at tt and ff_hot reached the bench's 45-minute limit in the sign-off run, with other simulations sharing the cores, and gave no figure. Start-up gave no figure at any corner: at tt the run stopped in the solver at 1.508 us with Vout at 0.914 V (the same bench with the refill cells' own boxes of the last release settled in 2.43 us), at ss_cold Vout stayed at 0.524 V, and at ff_hot the run stopped in the solver at 0.38 us.
-
+At ss_cold the logic chose the right ratio in every dwell (1/2, 2/5, 1/3, 2/3), but the 2/3 dwell after the fall from 3.4 to 2.0 V averaged 0.933 V, after a low of 0.714 V. The start-up at ss_cold reached 0.970 V at 2.0 us and 1.000 V by 2.5 us from enable, and then stopped in the solver at 2.906 us, in XDR1 as the converter runs above, so it gives no figure. At the two ff crossings of low vdd (2.4 V, 0.2 mA), the start-up at 1.20 V and 27 C reached 1.005 V by 1.5 us and stopped in the solver at 1.525 us, and the one at 1.08 V and 100 C stalled at 0.862 V with a pulse on every clock (failure note 10.8).
 
 ### 4.3 Blocks
 
-The table below gives the block benches at the three corners.
+The table below gives the block benches at the three corners, from the sign-off run of this release (schematic netlists).
 
 | Bench | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -137,42 +144,43 @@ The table below gives the block benches at the three corners.
 | cmp | decision at 5 mV overdrive, ns | at most 1.5 | 0.56 | 0.82 | 0.47 |
 | vdiv | highest thin-oxide voltage at 3.6 V, V | at most 1.32 | 1.194 | 1.183 | 1.203 |
 | vdiv | largest ratio error of the 8 settings, % | at most 0.3 | 0.037 | 0.069 | 0.108 |
-| vdiv | trip shift by the comparator's kickback, mV | within 10 | -1.0 | -3.0 | 0.0 |
-| vdiv | sense node settling to 0.05 %, ns | at most 140 | 86.6 | 121.3 | 54.6 |
-| nonoverlap | smallest gap at the power switches, ns | at least 0.3 | -1.82 | -1.69 | -2.93 |
-| nonoverlap | largest overlap at the switches, pattern changed during pulses, ns | 0 | 16.3 | 4.2 | 41.7 |
-| doubler | vdbl under load, V | 1.8 to 2.4 | 2.13 | 2.00 | 2.25 |
+| vdiv | trip shift by the comparator's kickback, mV | within 10 | -2.0 | -1.0 | -2.0 |
+| vdiv | sense node settling to 0.05 %, ns | at most 140 | 86.6 | 121.2 | 54.6 |
+| nonoverlap | smallest gap at the power switches, ns | at least 0.3 | -1.81 | -1.33 | -2.92 |
+| nonoverlap | largest overlap at the switches, pattern changed during pulses, ns | 0 | 7.08 | 1.76 | 35.0 |
+| nonoverlap | phase and pump toggles missed over 48 back-to-back pulses | 0 | 0 | 0 | 0 |
+| doubler | vdbl under load, Vout 1.0 V, V | 1.8 to 2.4 | 2.14 | 2.02 | 2.26 |
+| doubler | vdbl under boost, Vout 0.52 V, a pulse on every clock, V | at least 1.8 | 2.27 | 2.00 | 2.52 |
 | pt | largest open-loop output resistance, ohm | at most 25 | 17.7 | 18.3 | – |
 | logic_fall | failed checks of the ratio logic (Icarus) | 0 | 0 | | |
 
-The nonoverlap figures come from the bench's runs at each corner on this release's netlists, because the bench was changed to measure at the switches while the sign-off run was under way. With that bench a full pulse conducts 8.78 ns and a half pulse 4.58 ns at tt, measured at the switches. The driver draws 2.2 pJ a pulse from vdd, and the driver and power train 7.1 pJ from vdbl and 15.8 pJ from vtri, with vdbl and vtri held by sources at their loaded levels.
-
+The pt bench at ff_hot stopped in the solver at its first step. The six crossed corners of the block benches (`make crossed`, outside the sign-off: ss and ff transistors at 1.08 and 1.32 V, -20 and 100 C, with typical, wcs and bcs passives) meet every cmp and vdiv row; the pt bench stops in the solver at five of them and gives 26.3 ohm at ss, 1.08 V and 100 C with wcs passives (failure note 10.4).
 
 ### 4.4 Supply split
 
-The split below comes from `make losses` (tt, 2.4 V, 2 mA from 0.6 us, averaged over whole periods of the phase-1 pulses from 0.9 us to the last such pulse before 2.08 us). It runs the converter deck on a copy of the top level with a zero-volt source in each block's pins on vin, vdd, vdbl and vtri. The overhead is the power drawn from vin and vdd beyond the ideal input of the ratio in use.
+The split below comes from `make losses` on this release's netlists (tt, 2.4 V, 2 mA from 0.6 us, averaged over whole periods of the phase-1 pulses from 0.9 us to the last such pulse before 2.08 us; schematic). It runs the converter deck on a copy of the top level with a zero-volt source in each block's pins on vin, vdd, vdbl and vtri. The overhead is the power drawn from vin and vdd beyond the ideal input of the ratio in use.
 
 | Consumer | Rail | Current, uA | Power, uW |
 |---|---|---|---|
-| power train | vin | 1102.3 | 2639.5 |
-| Vin divider | vin | 2.5 | 6.1 |
-| doubler | vdd | 239.2 | 286.8 |
-| driver | vdd | 36.4 | 43.6 |
+| power train | vin | 1085.6 | 2599.4 |
+| Vin divider | vin | 2.6 | 6.1 |
+| doubler | vdd | 223.7 | 268.3 |
+| driver | vdd | 37.6 | 45.1 |
 | Vout comparator | vdd | 5.2 | 6.2 |
-| Vin comparator | vdd | 0.35 | 0.42 |
-| kit inverters of the logic | vdd | 0.21 | 0.25 |
-| power train, from the doubler | vdbl | 36.1 | 76.0 |
-| driver, from the doubler | vdbl | 42.0 | 88.8 |
-| power train, from the doubler | vtri | 67.0 | 202.0 |
+| Vin comparator | vdd | 0.37 | 0.45 |
+| kit inverters of the logic | vdd | 0.22 | 0.27 |
+| power train, from the doubler | vdbl | 30.2 | 63.9 |
+| driver, from the doubler | vdbl | 39.3 | 83.6 |
+| power train, from the doubler | vtri | 60.1 | 182.5 |
 
-The load takes 2011 uW and the headroom of 1/2 costs 388 uW. The overhead beyond them is 583 uW, against the plan's 400 uW, at 16.7 pulses a microsecond, or 35.0 pJ a pulse against 20 pJ. The doubler's 287 uW from vdd is the largest part, and most of what it delivers goes to vtri for the floating switches' rails. The gate-level logic's own 15.9 uW (quiescent bench) is not in this deck, which co-simulates the logic.
+The load takes 2006 uW and the headroom of 1/2 costs 394 uW. The overhead beyond them is 526 uW, against the plan's 400 uW, at 15.7 pulses a microsecond, or 33.5 pJ a pulse against 20 pJ. The doubler's 268 uW from vdd is the largest part, and most of what it delivers goes to vtri for the floating switches' rails. The gate-level logic's own 20.5 uW (quiescent bench) is not in this deck, which co-simulates the logic.
 
 
 ## 5. Simulation cost
 
-Each converter bench holds 400 MOS instances, counted by `make count` with the transistors inside kit cells: power train 84, driver 190, two comparators 56, doubler 20, divider 7, decoupling 1, and 42 in the 21 kit inverters behind the co-simulated logic. The quiescent figure runs the kit cells of the gate-level logic in a deck of their own (logic_current.sp), so no converter deck carries them.
+Each converter bench holds 391 MOS instances, counted by `make count` with the transistors inside kit cells: power train 84, driver 175, two comparators 56, doubler 24, divider 7, decoupling 1, and 44 in the 22 kit inverters behind the co-simulated logic. The quiescent figure runs the kit cells of the gate-level logic in a deck of their own (logic_current.sp), so no converter deck carries them.
 
-In a run of .ci/run on a fresh clone of this release, with eight simulations side by side on 8 cores, the converter runs at tt took 24.1, 26.4, 30.1 and 27.0 minutes at 2.4, 2.0, 2.8 and 3.4 V for 5.95 simulated microseconds at about 92 % of a core, 3.7 to 4.7 CPU-minutes a microsecond against the budget of 3 (read from the run folders' file times). The last release measured 2.5 to 3.3 for 5.75 us in the same way. The walk of 6.0 us did not finish inside its 45-minute limit at tt and ff_hot in the sign-off run, which shared the cores with other simulations and took 98 minutes in all.
+In the sign-off run of this release (`make signoff`, eight simulations side by side on 8 cores at about 100 % of a core each, read from the run folders' file times), the converter runs at tt took 888, 901 and 1064 s at 2.0, 2.4 and 2.8 V and 738 to 778 s for the three mismatch samples, for 5.95 simulated microseconds: 2.1 to 3.0 CPU-minutes a microsecond against the budget of 3. The walks took 1544 to 1679 s for 6.0 us (4.3 to 4.7) and the start-up runs 663 to 1253 s for 4.5 us (2.5 to 4.6), over the budget. The whole sign-off run took 51 minutes.
 
 ## 6. State of the rows
 
@@ -180,20 +188,23 @@ The table below gives every locked row and the project's own rows with their sta
 
 | Row | State | Figure or reason |
 |---|---|---|
-| efficiency | pending | missed at tt at 2.0 and 2.8 V and at ff_hot at 2.8 V; three runs give no figure (solver stops) |
-| vout_light, vout_full, ripple, undershoot | pending | met wherever measured; three runs give no figure |
-| vout_light_mismatch, vout_full_mismatch | pending | samples 1 and 3 met; sample 2 stops in the solver |
-| startup | pending | no corner gives a figure (section 4.2) |
-| quiescent | met | 30.8 uA at tt and 2.4 V |
-| function_tt, function | pending | no figure at tt and ff_hot; ss_cold collapses after the fall to 2.4 V |
-| vinstep_flying_nodes, vinstep_bottom_plates | pending | missed at ss_cold (-0.239 V, 1.362 V); no figure at tt and ff_hot |
-| vinstep_input_spike | pending | met at ss_cold (73.0 mV); no figure at tt and ff_hot |
-| converter_flying_nodes, converter_flying_nodes_mismatch | pending | missed wherever measured but ff_hot at 2.8 V |
+| efficiency | pending | missed at tt at 2.8 V (53.6 %), at ss_cold at 2.0 and 2.8 V (52.9, 54.3 %) and at ff_hot at 2.0 V (53.6 %); five runs give no figure (solver stops) |
+| vout_light, vout_full, ripple, undershoot | pending | met wherever measured; five runs give no figure (solver stops) |
+| vout_light_mismatch, vout_full_mismatch | met | 0.993 to 1.013 V in the three samples |
+| startup | pending | met at tt (2.44 us) and ff_hot (2.50 us); at ss_cold Vout reached 1.000 V by 2.5 us and the run stopped in the solver at 2.906 us |
+| startup_rail_span | pending | 2.06 and 2.38 V at tt and ff_hot; no figure at ss_cold (solver stop) |
+| startup_ff_trim_final, startup_ff_trim_settle | pending | no figure: the run stopped in the solver at 1.525 us, with Vout at 1.005 V |
+| startup_ff_low_vdd_final, startup_ff_low_vdd_settle | pending | missed: Vout stalls at 0.862 V at ff, 1.08 V and 100 C |
+| quiescent | met | 37.6 uA at tt and 2.4 V |
+| function_tt | met | 4 of 4 dwells at tt |
+| function | pending | ss_cold 3 of 4: the 2/3 dwell after the fall from 3.4 to 2.0 V averaged 0.933 V; tt and ff_hot 4 of 4 |
+| vinstep_flying_nodes, vinstep_bottom_plates | pending | missed at every corner (-0.129 to -0.270 V, 1.404 to 1.460 V) |
+| vinstep_input_spike | met | 72.6 to 91.8 mV |
+| converter_flying_nodes, converter_flying_nodes_mismatch | pending | missed wherever measured but tt at 2.8 V and ff_hot at 2.0 V |
 | nonoverlap_gap, nonoverlap_pattern_change | pending | missed at every corner, measured at the switches |
-| cmp, vdiv, doubler rows, logic_fall | met | section 4.3 |
+| nonoverlap_back_to_back, cmp, vdiv, doubler rows, logic_fall | met | section 4.3 |
 | model_agreement, logic_bench, logic_reset, flow rows | pending | model, logic bench and flow not built yet |
-| pt_output_resistance (etagear_pt) | pending | not laid out; the schematic gives 17.7 and 18.3 ohm at tt and ss_cold, and the bench at ff_hot stops in the solver at its first step in XDR1 |
-
+| pt_output_resistance (etagear_pt) | pending | not laid out; the schematic gives 17.7 and 18.3 ohm at tt and ss_cold, and the bench at ff_hot stops in the solver at its first step |
 
 ## 7. Use
 
