@@ -505,4 +505,9 @@ review of section 7, with their outcome.
      - low
      - Each trim row states its sense.
      - README section 2
+   * - X3
+     - With en low, vtri sat 0.46 to 0.59 V below vdbl, forward-biasing the vtri stage's box.
+     - medium
+     - MT holds vtri at vdd; M9 feeds vdbl from vtri (failure note 10.9).
+     - idle and dcstart rows
 

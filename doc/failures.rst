@@ -11,7 +11,7 @@ met on the first circuit. Its leaf cells were then redrawn (section 7), so a
 fix that names a device size describes that first circuit. Section 8 holds
 the repairs of the second review of the redrawn converter, section 9 the
 release history that the README no longer carries, and section 10 the
-start-up stall and the crossed corners.
+start-up stall, the crossed corners and the rails while disabled.
 
 1. Logic co-simulation
 ======================
@@ -1156,3 +1156,58 @@ in 1.35 us; its full pulse at tt was 8.78 ns against 8.42 ns now. Not fixed in
 this release: the phases must start from the switch that opens last, the
 open rows nonoverlap_gap and nonoverlap_pattern_change. The row stands in
 the pending list with 0.862 V.
+
+10.9 vtri below vdbl while disabled
+-----------------------------------
+
+Nothing held vtri while the pump was idle. Its reservoir sits between vtri
+and vdbl, so in the converter's DC state with en low vtri leaked below vdbl,
+which its hold keeps at vdd, and the box of the vtri stage's NMOS (p-well on
+vdbl, deep n-well on vtri) was forward-biased until the pump ran. No bench
+started from that state: the converter bench starts pre-charged, and the
+start-up bench from empty capacitors with vtri preset to vdbl. The idle
+bench (operating point with en low, schematic, before the mend) gave vtri
+minus vdbl of -0.484, -0.586 and -0.463 V at tt, ss_cold and ff_hot. From
+that state (dcstart bench, the project's sources, before the mend) the
+converter regulated at ff with 1.32 V and 27 C and at ss with 1.20 V and
+27 C, both at 2.4 V (1.002 and 1.004 V), and at ff_hot and 2.8 V it
+regulated from 1.0 us and stopped in the solver at 1.705 us in XDR1. The
+finding's stops at 317 to 347 ns, made with other sources (100 nF at vin,
+vdd through 1 ohm, vref through 500 ohm), did not recur in a scratch copy of
+the dcstart bench with those sources at ff, 1.32 V and 27 C, which ran to
+0.7 us before and after the mend.
+
+Fix: MT, a 10 um sg13_hv PMOS, holds vtri at vdd while the pump is idle, and
+the vdbl hold M9 is fed from vtri instead of vdd, so vdbl cannot sit above
+vtri while held. MB lifts their gate node to vtri once vtri is a threshold
+above vdd. MD, a 2 um long NMOS under a cascode, pulls that node low while
+en is low, weakly, so that after en falls the holds close only once vtri has
+fallen. After the mend the idle bench gives +63 uV, +82 uV and +6.7 mV, and
+the run at ff_hot and 2.8 V regulated from 1.0 us and stopped in XDR1 at
+3.805 us, as the runs of note 10.5.
+
+The operating point with en low at ss_cold needs a nodeset of vtri and vdbl
+at vdd. Without it the solver, after the mend, landed on vtri at 0 V with MT
+carrying 0.39 mA into it, a point that is no DC state: a transient from it
+threw vtri to -0.71 V within 2 ps. The nodeset is let go before the
+solution, and the circuit before the mend still settles with vtri 0.46 to
+0.59 V below vdbl under it.
+
+The mend moved the solver stops of note 10.5. In the sign-off run of this
+release the converter at tt and 3.4 V and at ss_cold and 2.4 V, the
+start-up at ss_cold and the start-up at ff, 1.20 V and 27 C ran to their
+ends, and new stops came in the converter at ss_cold and 2.0 V (5.246 us),
+at ff_hot and 3.4 V (0.145 us), in mismatch sample 3 at tt and 2.4 V
+(1.085 us) and in the walk at ss_cold (86 ns), all in XDR1 a few
+picoseconds after a clock edge. So vout_light_mismatch, vout_full_mismatch
+and vinstep_input_spike, met in the last release, give no figure, nor does
+the efficiency at ss_cold and 2.0 V and at ff_hot and 3.4 V (52.9 and
+55.7 % in the last release). In scratch copies of the walk at ss_cold, 0.1 us long, the stop
+stayed at 85.98 ns, while the Vout comparator regenerates, with the logic's
+input bridges at 50 ps, its model delay at 100 ps, its output bridges at
+200 ps, gmin at 1e-12 and the kit's box diodes without their series
+resistance; it passed with the sparse solver and with the default vntol and
+abstol, which the last release found only move the stops. In scratch copies
+of sample 3 the stop stayed at the same instant with itl4 at 100, and chgtol
+at 1e-16 passed it; at ff_hot and 2.8 V chgtol at 1e-16 took 2.6 times the
+time points over 0.6 us, a cost the benches do not take.

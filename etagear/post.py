@@ -296,7 +296,8 @@ def quiescent(record):
 BENCHES = {"converter": ("converter.txt", converter),
            "quiescent": ("quiescent.txt", quiescent),
            "vinstep": ("vinstep.txt", vinstep),
-           "startup": ("startup.txt", startup)}
+           "startup": ("startup.txt", startup),
+           "dcstart": ("dcstart.txt", startup)}
 
 
 def main(argv):

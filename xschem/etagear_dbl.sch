@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-B 4 -120 -320 3000 700 {fill=false}
-T {etagear_dbl.sch   gate-drive rails pumped on demand} -80 -300 0 0 0.5 0.5 {}
-T {------------------------------------------------------------------------} -80 -265 0 0 0.3 0.3 {}
+B 4 -120 -700 3000 700 {fill=false}
+T {etagear_dbl.sch   gate-drive rails pumped on demand} -80 -680 0 0 0.5 0.5 {}
+T {------------------------------------------------------------------------} -80 -645 0 0 0.3 0.3 {}
 T {plate drivers} 220 -10 0 0 0.3 0.3 {}
 T {doubler to vdbl (vlo + vdd)} 640 -130 0 0 0.3 0.3 {}
 T {feed} 200 -300 0 0 0.3 0.3 {}
 T {vdbl hold} 1330 -280 0 0 0.3 0.3 {}
+T {vtri hold while disabled} 1900 -640 0 0 0.3 0.3 {}
 T {second stage to vtri (vdbl + vdd)} 1840 -130 0 0 0.3 0.3 {}
 
 C {ipin.sym} 0 160 0 0 {name=p5 lab=pump}
@@ -160,31 +161,31 @@ N 1300 -60 1300 -30 {lab=vdbl}
 T {reservoir 105 pF, bottom plate on vss} 1220 60 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -120 0 0 {name=M9 w=10u l=0.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -150 0 1 {name=l17 lab=vdd}
-N 1420 -120 1420 -90 {lab=vdbl}
+C {lab_pin.sym} 1420 -150 0 1 {name=l17 lab=vtri}
+C {lab_pin.sym} 1420 -120 0 1 {name=l67 lab=vtri}
 N 1420 -90 1420 -60 {lab=vdbl}
 N 1300 -60 1420 -60 {lab=vdbl}
 N 1420 -60 1800 -60 {lab=vdbl}
 N 1800 -60 1800 -160 {lab=vdbl}
 N 1800 -160 2900 -160 {lab=vdbl}
 N 1800 -60 1800 20 {lab=vdbl}
-N 1170 -200 1360 -200 {lab=lifted}
+N 1170 -200 1260 -200 {lab=lifted}
 C {lab_wire.sym} 1260 -200 0 0 {name=l43 lab=lifted}
-N 1360 -200 1360 -120 {lab=lifted}
-N 1360 -120 1380 -120 {lab=lifted}
-T {10 um: wide enough to hold vdbl near vdd at start,} 1440 -250 0 0 0.2 0.2 {}
-T {weak enough that the ss_cold pump lifts vdbl past it} 1440 -230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1380 -120 0 0 {name=l68 lab=lifted_t}
+T {10 um: with MT, wide enough to hold vdbl near vdd at start,} 1440 -250 0 0 0.2 0.2 {}
+T {weak enough that the ss_cold pump lifts vdbl past it;} 1440 -230 0 0 0.2 0.2 {}
+T {fed from vtri, so vdbl never sits above vtri while held} 1440 -210 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -300 0 0 {name=MA w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1170 -330 0 1 {name=l40 lab=vdbl}
 C {lab_pin.sym} 1130 -300 0 0 {name=l41 lab=vdd}
 N 1170 -300 1170 -330 {lab=vdbl}
 N 1170 -270 1170 -200 {lab=lifted}
-T {turns M9 off once vdbl is a threshold above vdd} 900 -360 0 0 0.2 0.2 {}
+T {turns MP on, the follower off, once vdbl is a threshold above vdd} 800 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1170 -140 0 0 {name=RX model=rhigh w=0.5u l=600u b=0 m=1 body=vss spiceprefix=X}
 N 1170 -200 1170 -170 {lab=lifted}
 C {lab_pin.sym} 1170 -110 0 0 {name=l42 lab=vss}
-T {2 Mohm holds M9 on below that,} 930 -160 0 0 0.2 0.2 {}
+T {2 Mohm holds MP off below that,} 930 -160 0 0 0.2 0.2 {}
 T {about 1 uA from vdbl above it} 930 -140 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=M10 w=16u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -327,3 +328,56 @@ a sag the pump runs on vdd, so the gate drive
 does not wait for the Vout it has to build} 220 -380 0 0 0.2 0.2 {}
 T {100 um each: a few ohm in series with M5, M7} 380 -250 0 0 0.2 0.2 {}
 T {well on vdd, the highest of vout and vlo} 500 -120 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -480 0 0 {name=MEP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -380 0 0 {name=MEN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 -510 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 2000 -480 0 1 {name=l70 lab=vdd}
+C {lab_pin.sym} 2000 -380 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 2000 -350 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 1900 -430 0 0 {name=l73 lab=en}
+N 1900 -430 1960 -430 {lab=en}
+N 1960 -480 1960 -380 {lab=en}
+N 2000 -450 2000 -410 {lab=en_n}
+N 2000 -430 2080 -430 {lab=en_n}
+C {lab_wire.sym} 2060 -430 0 0 {name=l74 lab=en_n}
+T {minimum inverter:
+one gate load} 1860 -330 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -450 0 0 {name=MDC w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -360 0 0 {name=MD w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2160 -450 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 2200 -450 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 2200 -360 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 2200 -330 0 1 {name=l78 lab=vss}
+N 2080 -430 2080 -360 {lab=en_n}
+N 2080 -360 2160 -360 {lab=en_n}
+N 2200 -420 2200 -390 {lab=casc}
+C {lab_wire.sym} 2200 -405 0 0 {name=l86 lab=casc}
+N 2200 -480 2200 -560 {lab=lifted_t}
+N 2200 -560 2560 -560 {lab=lifted_t}
+C {lab_wire.sym} 2300 -560 0 0 {name=l79 lab=lifted_t}
+T {MDC, gate on vdd, keeps each
+device under 2.6 V with
+lifted_t at vtri} 2220 -520 0 0 0.2 0.2 {}
+T {2 um long: a few uA, so MB
+wins while vtri is still up
+after en falls} 2220 -320 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -610 0 0 {name=MB w=2u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 -640 0 1 {name=l80 lab=vtri}
+C {lab_pin.sym} 2400 -610 0 1 {name=l81 lab=vtri}
+C {lab_pin.sym} 2360 -610 0 0 {name=l82 lab=vdd}
+N 2400 -580 2400 -560 {lab=lifted_t}
+T {lifts lifted_t to vtri once vtri is a
+threshold above vdd: MT and M9 off} 2430 -680 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -470 0 0 {name=MT w=10u l=0.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2600 -500 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 2600 -470 0 1 {name=l84 lab=vtri}
+C {lab_pin.sym} 2600 -440 0 1 {name=l85 lab=vtri}
+N 2560 -560 2560 -470 {lab=lifted_t}
+T {10 um, as M9, which it feeds:
+holds vtri at vdd while the pump
+is idle, so the box of M14, M16
+stays reverse-biased} 2630 -420 0 0 0.2 0.2 {}

@@ -1,0 +1,45 @@
+* etagear start-up from enable out of its DC state with en held low, at 0.2 mA
+* ----------------------------------------------------------------------------
+* dcstart.sp   vout and vdbl from enable, out of the converter's own DC state
+* ----------------------------------------------------------------------------
+* No initial condition: the run starts from the operating point with en low,
+* the state a disabled part sits in, then en rises at 20 ns. vtri and vdbl
+* start where their holds keep them, the pump and flying capacitors where
+* their leakage leaves them.
+
+.include $ROOT/spice/etagear.spice
+.include $ROOT/spice/etagear_logic_cosim.spice
+.model ratio_sel_cosim d_cosim simulation="$ROOT/build/rtl/ratio_sel_cosim.so" delay=10p
+.include $ROOT/benches/include/supplies.spice
+
+vsrc vsrc 0 {vin}
+vrefsrc vref_s 0 1.000
+vprog iprog 0 0.2m
+
+* 10 Gohm from every node to ground, 0.1 nA at 1 V: the flying capacitors,
+* bootstrap rails and pump plates have no DC path of their own, so without
+* a leak there is no operating point to start from.
+.options rshunt=1e10
+
+* vtri and vdbl are guided to vdd, where a part that is powered up with en
+* low finds them. Without the guide the solver at ss_cold can land on a
+* point that is no DC state: a transient from it throws vtri to -0.71 V in
+* 2 ps. A nodeset is let go before the solution, so a rail that nothing
+* holds still settles where its leakage leaves it.
+.nodeset v(xdut.vtri)={vdd} v(xdut.vdbl)={vdd}
+
+* Looser tolerances than the configuration's, because the converter runs set
+* CI's time. They took a quarter off a 0.8 us run of the walk at tt.
+.options reltol=2e-3 vntol=1e-4 abstol=1e-9
+
+.control
+set num_threads=1
+save v(vout) v(xdut.vdbl) v(vdd) v(xdut.xdrv.fire) v(en) v(xdut.vtri) v(xdut.xpt.b1t) v(xdut.xpt.n1t)
++ v(xdut.xpt.b2t) v(xdut.xpt.n2t) v(xdut.xpt.b1b) v(xdut.xpt.n1b) v(ratio1) v(ratio0)
+tran 1n 4.5u
+set wr_singlescale
+set wr_vecnames
+wrdata dcstart.txt v(vout) v(xdut.vdbl) v(vdd) v(xdut.xdrv.fire) v(en) v(xdut.vtri) v(xdut.xpt.b1t)
++ v(xdut.xpt.n1t) v(xdut.xpt.b2t) v(xdut.xpt.n2t) v(xdut.xpt.b1b) v(xdut.xpt.n1b) v(ratio1) v(ratio0)
+.endc
+.end

@@ -90,7 +90,7 @@ Every rising clock edge samples Vout. A low sample fires one pulse that conducts
 
 ### 3.4 Enable and start-up
 
-While en is low the logic is held in reset, S3 and S6 hold the bottom plates of C1 and C2 at vss, and vdbl is held at vdd. At enable a follower from vdd charges Vout to about 0.5 to 0.9 V, and the logic scans the falling thresholds from the 1/3 end. Pulses then fire on every clock, and the phase alternates on every one of them.
+While en is low the logic is held in reset, S3 and S6 hold the bottom plates of C1 and C2 at vss, vtri is held at vdd and vdbl is held from vtri, so the box of the vtri stage (p-well on vdbl, deep n-well on vtri) stays reverse-biased. The holds let go once vtri is a threshold above vdd. At enable a follower from vdd charges Vout to about 0.5 to 0.9 V, and the logic scans the falling thresholds from the 1/3 end. Pulses then fire on every clock, and the phase alternates on every one of them.
 
 The logic holds boost high from reset to the end of the first window of 16 clocks that holds a clock on which Vout is above its threshold. While boost is high the doubler takes its low side (vlo) from vdd instead of Vout, so vdbl rises to about twice vdd and every gate-drive rail with it, whatever Vout is. Once Vout is up, vlo moves to Vout and vdbl settles at Vout plus vdd. boost rises again after a window of 16 clocks with a request on every one, so a sag is recovered on the same drive.
 
@@ -104,33 +104,36 @@ The table below gives the converter bench at the three corners, trim code 8 (unt
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Efficiency at 2 mA, 1 us window, % | at least 55 | 57.3 / 66.7 / 53.6 / – | 52.9 / – / 54.3 / – | 53.6 / – / – / 55.7 |
-| Average Vout at 0.2 mA, V | 0.970 to 1.030 | 1.003 / 1.006 / 0.998 / – | 1.002 / – / 1.000 / – | 1.000 / – / – / 0.998 |
-| Average Vout at 2 mA, V | 0.970 to 1.030 | 0.999 / 1.001 / 0.994 / – | 0.997 / – / 0.995 / – | 0.996 / – / – / 0.994 |
-| Untrimmed error at 1 mA, mV | reported | 1.5 / 0.3 / -3.8 / – | 1.5 / – / -2.2 / – | 0.2 / – / – / -3.7 |
-| Ripple at 2 mA, mV | at most 50 | 27.8 / 28.6 / 14.8 / – | 18.2 / – / 14.3 / – | 23.9 / – / – / 19.8 |
-| Undershoot, 0.2 to 2 mA in 10 ns, mV | at most 60 | 16.8 / 19.0 / 10.8 / – | 13.6 / – / 10.5 / – | 15.6 / – / – / 12.7 |
-| Lowest flying node, V | at least -0.1 | -0.122 / -0.113 / -0.099 / – | -0.137 / – / -0.113 / – | -0.085 / – / – / -0.108 |
+| Efficiency at 2 mA, 1 us window, % | at least 55 | 57.3 / 66.7 / 53.6 / 60.4 | – / 65.0 / 54.3 / – | 53.6 / – / – / – |
+| Average Vout at 0.2 mA, V | 0.970 to 1.030 | 1.003 / 1.006 / 0.998 / 1.001 | – / 1.006 / 1.000 / – | 1.000 / – / – / – |
+| Average Vout at 2 mA, V | 0.970 to 1.030 | 0.999 / 1.001 / 0.994 / 0.997 | – / 1.001 / 0.995 / – | 0.996 / – / – / – |
+| Untrimmed error at 1 mA, mV | reported | 1.5 / 0.3 / -3.8 / -0.3 | – / 1.3 / -2.2 / – | 0.2 / – / – / – |
+| Ripple at 2 mA, mV | at most 50 | 27.8 / 28.6 / 14.8 / 22.1 | – / 24.5 / 14.3 / – | 23.9 / – / – / – |
+| Undershoot, 0.2 to 2 mA in 10 ns, mV | at most 60 | 16.9 / 19.0 / 10.8 / 12.6 | – / 17.9 / 10.5 / – | 15.6 / – / – / – |
+| Lowest flying node, V | at least -0.1 | -0.122 / -0.113 / -0.099 / -0.159 | – / -0.164 / -0.113 / – | -0.085 / – / – / – |
 
-Each cell gives the figures at 2.0, 2.4, 2.8 and 3.4 V, in the ratios 2/3, 1/2, 2/5 and 1/3. The runs without a figure stopped in the solver a few picoseconds after a clock edge, named in the kit's isolation-box model of the refill cells on vdbl (XDR1): tt at 3.4 V at 0.245 us, ss_cold at 2.4 V at 4.106 us and at 3.4 V at 1.726 us, ff_hot at 2.4 V at 3.295 us and at 2.8 V at 0.115 us (failure note 10.5). The converter bench starts from a pre-charged steady state, so its ss_cold figures hold from that state; from enable, the start-up run at ss_cold reached 1.000 V by 2.5 us (section 4.2). The three mismatch samples at tt and 2.4 V give Vout 1.013, 0.998 and 1.003 V at 0.2 mA and 1.009, 0.993 and 0.998 V at 2 mA, with 66.6, 66.9 and 66.8 % efficiency. The quiescent current at tt and 2.4 V is 37.6 uA (limit 40 uA): 17.1 uA for the converter deck (2.5 uA steady from vin, 13.3 uA steady from vdd, and the pulse term for the 1 uA output bleed) and 20.5 uA for the logic's gate-level netlist, clocked alone.
+Each cell gives the figures at 2.0, 2.4, 2.8 and 3.4 V, in the ratios 2/3, 1/2, 2/5 and 1/3. The runs without a figure stopped in the solver a few picoseconds after a clock edge, named in the kit's isolation-box model of the refill cells on vdbl (XDR1): ss_cold at 2.0 V at 5.246 us and at 3.4 V at 2.366 us, ff_hot at 2.4 V at 1.105 us, at 2.8 V at 1.805 us and at 3.4 V at 0.145 us (failure notes 10.5 and 10.9). The converter bench starts from a pre-charged steady state, so its ss_cold figures hold from that state; from enable, the start-up run at ss_cold reached 1.000 V by 2.5 us (section 4.2). Of the three mismatch samples at tt and 2.4 V, samples 1 and 2 give Vout 0.998 and 1.009 V at 0.2 mA and 0.993 and 1.005 V at 2 mA, with 66.8 % efficiency each, and sample 3 stopped in the solver at 1.085 us, as the runs above. The quiescent current at tt and 2.4 V is 37.6 uA (limit 40 uA): 17.1 uA for the converter deck (2.5 uA steady from vin, 13.3 uA steady from vdd, and the pulse term for the 1 uA output bleed) and 20.5 uA for the logic's gate-level netlist, clocked alone.
 
 ### 4.2 Ratio walk and start-up
 
-The walk starts in 2/5 at 3.0 V and 2 mA, falls to 2.4 V, and then steps to 3.0, 3.4 and 2.0 V. Each dwell is judged from 1 us after a rising step and 0.6 us after a falling one. Start-up runs from empty capacitors at the corner's own input and 0.2 mA.
+The walk starts in 2/5 at 3.0 V and 2 mA, falls to 2.4 V, and then steps to 3.0, 3.4 and 2.0 V. Each dwell is judged from 1 us after a rising step and 0.6 us after a falling one. Start-up runs from empty capacitors at the corner's own input and 0.2 mA. The start from the DC state runs from the converter's own operating point with en held low and no initial condition, then en rises at 20 ns.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Dwells holding their ratio and regulating (2.4, 3.0, 3.4, 2.0 V) | 4 | 4 | 3 | 4 |
-| Lowest Vout after the fall from 3.4 to 2.0 V, V | reported | 0.754 | 0.714 | 0.761 |
-| Lowest flying node through the walk, V | at least -0.1 | -0.181 | -0.270 | -0.129 |
-| Highest bottom plate (thin-oxide drain), V | at most 1.32 | 1.404 | 1.460 | 1.443 |
-| vin at the pin against its source, mV | at most 100 | 89.1 | 72.6 | 91.8 |
-| Start-up settling from enable, us | at most 3.0 | 2.44 | – | 2.50 |
-| Start-up final Vout, V | 0.970 to 1.030 | 1.003 | – | 0.997 |
-| Start-up final vdbl, V | reported | 2.13 | – | 2.21 |
-| Highest gate-drive rail above its node from enable, V | at most 3.3 | 2.06 | – | 2.38 |
+| Dwells holding their ratio and regulating (2.4, 3.0, 3.4, 2.0 V) | 4 | 4 | – | 4 |
+| Lowest Vout after the fall from 3.4 to 2.0 V, V | reported | 0.754 | – | 0.761 |
+| Lowest flying node through the walk, V | at least -0.1 | -0.181 | – | -0.129 |
+| Highest bottom plate (thin-oxide drain), V | at most 1.32 | 1.404 | – | 1.443 |
+| vin at the pin against its source, mV | at most 100 | 89.0 | – | 91.8 |
+| Start-up settling from enable, us | at most 3.0 | 2.41 | 2.07 | 2.22 |
+| Start-up final Vout, V | 0.970 to 1.030 | 1.003 | 0.998 | 0.997 |
+| Start-up final vdbl, V | reported | 2.13 | 2.01 | 2.20 |
+| Highest gate-drive rail above its node from enable, V | at most 3.3 | 2.06 | 1.86 | 2.38 |
+| vtri minus vdbl with en held low, V | at least 0 | +0.00006 | +0.00008 | +0.0067 |
 
-At ss_cold the logic chose the right ratio in every dwell (1/2, 2/5, 1/3, 2/3), but the 2/3 dwell after the fall from 3.4 to 2.0 V averaged 0.933 V, after a low of 0.714 V. The start-up at ss_cold reached 0.970 V at 2.0 us and 1.000 V by 2.5 us from enable, and then stopped in the solver at 2.906 us, in XDR1 as the converter runs above, so it gives no figure. At the two ff crossings of low vdd (2.4 V, 0.2 mA), the start-up at 1.20 V and 27 C reached 1.005 V by 1.5 us and stopped in the solver at 1.525 us, and the one at 1.08 V and 100 C stalled at 0.862 V with a pulse on every clock (failure note 10.8).
+The walk at ss_cold stopped in the solver at 86 ns, in XDR1 as the converter runs above, so it gives no figure (failure note 10.9). At the two ff crossings of low vdd (2.4 V, 0.2 mA), the start-up at 1.20 V and 27 C settled in 2.15 us at 0.995 V, and the one at 1.08 V and 100 C stalled at 0.862 V with a pulse on every clock (failure note 10.8).
+
+From the DC state with en held low, vtri sits at vdd and vdbl just below it (the rows above), so the box of the vtri stage is reverse-biased. From that state the converter settled at ff with 1.32 V and 27 C and at ss with 1.20 V and 27 C, both at 2.4 V (1.003 V in 2.98 us and 1.004 V in 1.76 us). At ff_hot and 2.8 V it averaged 0.995 V over the 1.5 us before it stopped in the solver at 3.805 us, in XDR1, so that row gives no figure.
 
 ### 4.3 Blocks
 
@@ -162,9 +165,9 @@ The split below comes from `make losses` on this release's netlists (tt, 2.4 V, 
 
 | Consumer | Rail | Current, uA | Power, uW |
 |---|---|---|---|
-| power train | vin | 1085.6 | 2599.4 |
+| power train | vin | 1085.5 | 2599.3 |
 | Vin divider | vin | 2.6 | 6.1 |
-| doubler | vdd | 223.7 | 268.3 |
+| doubler | vdd | 223.8 | 268.3 |
 | driver | vdd | 37.6 | 45.1 |
 | Vout comparator | vdd | 5.2 | 6.2 |
 | Vin comparator | vdd | 0.37 | 0.45 |
@@ -178,9 +181,9 @@ The load takes 2006 uW and the headroom of 1/2 costs 394 uW. The overhead beyond
 
 ## 5. Simulation cost
 
-Each converter bench holds 391 MOS instances, counted by `make count` with the transistors inside kit cells: power train 84, driver 175, two comparators 56, doubler 24, divider 7, decoupling 1, and 44 in the 22 kit inverters behind the co-simulated logic. The quiescent figure runs the kit cells of the gate-level logic in a deck of their own (logic_current.sp), so no converter deck carries them.
+Each converter bench holds 397 MOS instances, counted by `make count` with the transistors inside kit cells: power train 84, driver 175, two comparators 56, doubler 30, divider 7, decoupling 1, and 44 in the 22 kit inverters behind the co-simulated logic. The quiescent figure runs the kit cells of the gate-level logic in a deck of their own (logic_current.sp), so no converter deck carries them.
 
-In the sign-off run of this release (`make signoff`, eight simulations side by side on 8 cores at about 100 % of a core each, read from the run folders' file times), the converter runs at tt took 888, 901 and 1064 s at 2.0, 2.4 and 2.8 V and 738 to 778 s for the three mismatch samples, for 5.95 simulated microseconds: 2.1 to 3.0 CPU-minutes a microsecond against the budget of 3. The walks took 1544 to 1679 s for 6.0 us (4.3 to 4.7) and the start-up runs 663 to 1253 s for 4.5 us (2.5 to 4.6), over the budget. The whole sign-off run took 51 minutes.
+In the sign-off run of this release (`make signoff`, eight simulations side by side on 8 cores, times read from the run folders' file times), the converter runs at tt took 548, 544, 699 and 619 s at 2.0, 2.4, 2.8 and 3.4 V and 501 and 512 s for the two mismatch samples that ran to their end, for 5.95 simulated microseconds: 1.4 to 2.0 CPU-minutes a microsecond against the budget of 3. The walks took 1029 and 1031 s for 6.0 us (2.9), the starts from the DC state 409 to 443 s for 4.5 us (1.5 to 1.6), and the start-up runs 446 to 568 s for 4.5 us (1.7 to 2.1), but 825 s (3.1), over the budget, at ff, 1.08 V and 100 C, where the stalled converter fires a pulse on every clock. The whole sign-off run took 53 minutes.
 
 ## 6. State of the rows
 
@@ -188,18 +191,20 @@ The table below gives every locked row and the project's own rows with their sta
 
 | Row | State | Figure or reason |
 |---|---|---|
-| efficiency | pending | missed at tt at 2.8 V (53.6 %), at ss_cold at 2.0 and 2.8 V (52.9, 54.3 %) and at ff_hot at 2.0 V (53.6 %); five runs give no figure (solver stops) |
+| efficiency | pending | missed at tt at 2.8 V (53.6 %), at ss_cold at 2.8 V (54.3 %) and at ff_hot at 2.0 V (53.6 %); five runs give no figure (solver stops) |
 | vout_light, vout_full, ripple, undershoot | pending | met wherever measured; five runs give no figure (solver stops) |
-| vout_light_mismatch, vout_full_mismatch | met | 0.993 to 1.013 V in the three samples |
-| startup | pending | met at tt (2.44 us) and ff_hot (2.50 us); at ss_cold Vout reached 1.000 V by 2.5 us and the run stopped in the solver at 2.906 us |
-| startup_rail_span | pending | 2.06 and 2.38 V at tt and ff_hot; no figure at ss_cold (solver stop) |
-| startup_ff_trim_final, startup_ff_trim_settle | pending | no figure: the run stopped in the solver at 1.525 us, with Vout at 1.005 V |
+| vout_light_mismatch, vout_full_mismatch | pending | samples 1 and 2 meet them (0.993 to 1.009 V); sample 3 stopped in the solver at 1.085 us |
+| startup, startup_rail_span | met | 2.07 to 2.41 us and 1.86 to 2.38 V at the three corners |
+| startup_ff_trim_final, startup_ff_trim_settle | met | 0.995 V in 2.15 us at ff, 1.20 V and 27 C |
 | startup_ff_low_vdd_final, startup_ff_low_vdd_settle | pending | missed: Vout stalls at 0.862 V at ff, 1.08 V and 100 C |
+| idle_vtri_over_vdbl | met | +63 uV, +82 uV and +6.7 mV at tt, ss_cold and ff_hot |
+| dcstart_ff_27c_final, dcstart_ss_trim_final | met | 1.003 and 1.004 V |
+| dcstart_ff_hot_final | pending | no figure: the run stopped in the solver at 3.805 us, after averaging 0.995 V over 1.5 us |
 | quiescent | met | 37.6 uA at tt and 2.4 V |
 | function_tt | met | 4 of 4 dwells at tt |
-| function | pending | ss_cold 3 of 4: the 2/3 dwell after the fall from 3.4 to 2.0 V averaged 0.933 V; tt and ff_hot 4 of 4 |
-| vinstep_flying_nodes, vinstep_bottom_plates | pending | missed at every corner (-0.129 to -0.270 V, 1.404 to 1.460 V) |
-| vinstep_input_spike | met | 72.6 to 91.8 mV |
+| function | pending | tt and ff_hot 4 of 4; no figure at ss_cold, where the walk stopped in the solver at 86 ns |
+| vinstep_flying_nodes, vinstep_bottom_plates | pending | missed at tt and ff_hot (-0.181 and -0.129 V, 1.404 and 1.443 V); no figure at ss_cold |
+| vinstep_input_spike | pending | 89.0 and 91.8 mV at tt and ff_hot; no figure at ss_cold |
 | converter_flying_nodes, converter_flying_nodes_mismatch | pending | missed wherever measured but tt at 2.8 V and ff_hot at 2.0 V |
 | nonoverlap_gap, nonoverlap_pattern_change | pending | missed at every corner, measured at the switches |
 | nonoverlap_back_to_back, cmp, vdiv, doubler rows, logic_fall | met | section 4.3 |
