@@ -48,7 +48,7 @@ The top level (spice/etagear.spice) has the pins below, in this order.
 | vss | ground | 0 V | common ground and substrate |
 | vref | analog input | 1.000 V | reference |
 | clk | input | 100 MHz | controller clock |
-| en | input | | low holds the converter off and the logic in reset |
+| en | input | | low holds the converter off and the logic in reset; hold low while vdd comes up: the logic has no power-on reset |
 | trim3..trim0 | input | | Vout threshold, 6 mV a step, code 8 nominal, a higher code lowers the threshold |
 | vtrim3..vtrim0 | input | | Vin comparator threshold, code 8 nominal, a higher code raises the Vin thresholds |
 | ratio1, ratio0 | output | | 00 = 2/3, 01 = 1/2, 10 = 2/5, 11 = 1/3 |
