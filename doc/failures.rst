@@ -1204,10 +1204,15 @@ and vinstep_input_spike, met in the last release, give no figure, nor does
 the efficiency at ss_cold and 2.0 V and at ff_hot and 3.4 V (52.9 and
 55.7 % in the last release). In scratch copies of the walk at ss_cold, 0.1 us long, the stop
 stayed at 85.98 ns, while the Vout comparator regenerates, with the logic's
-input bridges at 50 ps, its model delay at 100 ps, its output bridges at
-200 ps, gmin at 1e-12 and the kit's box diodes without their series
-resistance; it passed with the sparse solver and with the default vntol and
-abstol, which the last release found only move the stops. In scratch copies
+input bridges at 50 ps or with a threshold band of 0.4 to 0.6 vdd, its
+model delay at 100 ps, its output bridges at 200 ps, gmin at 1e-12, the
+kit's box diodes without their series resistance, and XDR1 left out (then
+named in XDR2). It passed with the sparse solver, with vntol at 1e-6 alone
+and with abstol at 1e-12 alone, settings that the last release found only
+move the stops. By ngspice's diode convergence test, a reverse-biased box
+diode at gmin 1e-10 and abstol 1e-9 fails only if its voltage moves by some
+10 V between iterations, so the name most likely marks a diverging Newton
+step rather than the box (not traced further). In scratch copies
 of sample 3 the stop stayed at the same instant with itl4 at 100, and chgtol
 at 1e-16 passed it; at ff_hot and 2.8 V chgtol at 1e-16 took 2.6 times the
 time points over 0.6 us, a cost the benches do not take.
