@@ -183,7 +183,7 @@ The load takes 2006 uW and the headroom of 1/2 costs 394 uW. The overhead beyond
 
 Each converter bench holds 397 MOS instances, counted by `make count` with the transistors inside kit cells: power train 84, driver 175, two comparators 56, doubler 30, divider 7, decoupling 1, and 44 in the 22 kit inverters behind the co-simulated logic. The quiescent figure runs the kit cells of the gate-level logic in a deck of their own (logic_current.sp), so no converter deck carries them.
 
-In the sign-off run of this release (`make signoff`, eight simulations side by side on 8 cores, times read from the run folders' file times), the converter runs at tt took 548, 544, 699 and 619 s at 2.0, 2.4, 2.8 and 3.4 V and 501 and 512 s for the two mismatch samples that ran to their end, for 5.95 simulated microseconds: 1.4 to 2.0 CPU-minutes a microsecond against the budget of 3. The walks took 1029 and 1031 s for 6.0 us (2.9), the starts from the DC state 409 to 443 s for 4.5 us (1.5 to 1.6), and the start-up runs 446 to 568 s for 4.5 us (1.7 to 2.1), but 825 s (3.1), over the budget, at ff, 1.08 V and 100 C, where the stalled converter fires a pulse on every clock. The whole sign-off run took 53 minutes.
+In the sign-off run of `.ci/run` on a fresh clone of this release (eight simulations side by side on 8 cores, times read from the run folders' file times), the converter runs at tt took 608, 588, 748 and 626 s at 2.0, 2.4, 2.8 and 3.4 V and 642 and 630 s for the two mismatch samples that ran to their end, for 5.95 simulated microseconds: 1.6 to 2.1 CPU-minutes a microsecond against the budget of 3. The starts from the DC state took 474 and 512 s for 4.5 us (1.8 to 1.9) and the start-up runs 472 to 687 s for 4.5 us (1.7 to 2.5). Over the budget are the walks, 1292 and 1326 s for 6.0 us (3.6 and 3.7), and the start-up at ff, 1.08 V and 100 C, 1061 s (3.9), where the stalled converter fires a pulse on every clock. The sign-off of etagear took 36 minutes, and the whole of `.ci/run` 37. The same simulations in the sign-off run on the working tree took up to 22 % less time, so these figures vary by that much between runs.
 
 ## 6. State of the rows
 
