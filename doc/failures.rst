@@ -11,7 +11,8 @@ met on the first circuit. Its leaf cells were then redrawn (section 7), so a
 fix that names a device size describes that first circuit. Section 8 holds
 the repairs of the second review of the redrawn converter, section 9 the
 release history that the README no longer carries, and section 10 the
-start-up stall, the crossed corners and the rails while disabled.
+start-up stall, the crossed corners, the rails while disabled and the
+power-up with en high.
 
 1. Logic co-simulation
 ======================
@@ -1186,8 +1187,10 @@ fallen. After the mend the idle bench gives +63 uV, +82 uV and +6.7 mV, and
 the run at ff_hot and 2.8 V regulated from 1.0 us and stopped in XDR1 at
 3.805 us, as the runs of note 10.5.
 
-The operating point with en low at ss_cold needs a nodeset of vtri and vdbl
-at vdd. Without it the solver, after the mend, landed on vtri at 0 V with MT
+The operating point with en low found no solution at all until every node
+had 10 Gohm to ground, because the flying capacitors, bootstrap rails and
+pump plates have no DC path. At ss_cold it also needs a nodeset of vtri and
+vdbl at vdd. Without it the solver, after the mend, landed on vtri at 0 V with MT
 carrying 0.39 mA into it, a point that is no DC state: a transient from it
 threw vtri to -0.71 V within 2 ps. The nodeset is let go before the
 solution, and the circuit before the mend still settles with vtri 0.46 to
@@ -1216,3 +1219,18 @@ step rather than the box (not traced further). In scratch copies
 of sample 3 the stop stayed at the same instant with itl4 at 100, and chgtol
 at 1e-16 passed it; at ff_hot and 2.8 V chgtol at 1e-16 took 2.6 times the
 time points over 0.6 us, a cost the benches do not take.
+
+10.10 No power-on reset in the ratio logic
+------------------------------------------
+
+The ratio logic has no power-on reset. Its hold output is high while live is
+low or the wanted ratio differs from the applied one, and outside the scan
+live is set only when the decided ratio differs from the applied one. A part
+powered up with en already high and its registers at 0 therefore holds hold
+high, and fires no pulse, for as long as Vin stays in the 2/3 band. At
+ss_cold and 1.8 V, with both supplies ramped in 10 ns and en tied to vdd,
+Vout stayed at the follower's 0.526 V for 5 us; with en raised 20 ns after
+the ramp the converter started in 2.09 us (runs of the finding, not repeated
+here). Not fixed in the circuit: the pin table states that en must be held
+low while vdd comes up.
+
